@@ -1,0 +1,43 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all rtl gmid sim test unit signoff pending clean
+
+all: rtl
+
+rtl: build/rtl/hibsar_cosim.vvp build/rtl/hibsar_cosim_near.vvp
+
+build/rtl/hibsar_cosim.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s hibsar_cosim $(RTL)
+
+# staircase agreement: preset 8 codes above mid-scale, P side only
+build/rtl/hibsar_cosim_near.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s hibsar_cosim -Phibsar_cosim.PRESET_N=6\'b000000 $(RTL)
+
+gmid:
+	$(PYTHON) -m hibsar.gmid --corner tt
+	$(PYTHON) -m hibsar.gmid --corner slow --temp -20
+	$(PYTHON) -m hibsar.gmid --corner fast --temp 85
+
+sim: rtl
+	$(SIGNOFF) sim signoff/hibsar.toml convert --corner tt
+
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

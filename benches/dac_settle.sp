@@ -1,0 +1,73 @@
+* dac_switch settling of the 32-unit group on the real array, hold to up and hold to down
+
+* supplies
+vsupply vdd 0 {vdd}
+vrefsource vref_source 0 {vref}
+rref vref_source vref 2
+cref vref 0 100n
+vcmsource vcm_source 0 {vcm}
+rcm vcm_source vcm 2
+ccm vcm 0 100n
+
+* controller logic, 100 ps edges through 50 ohm
+* the 32-unit group leaves hold for up at 25 ns and for down at 75 ns, and the top plate is reset before each step
+vreset reset_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 55n 0 55.1n {vdd} 70n {vdd} 70.1n 0)
+rreset reset_source reset 50
+vup up_source 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0)
+rup up_source up 50
+vdown down_source 0 pwl(0 0 75n 0 75.1n {vdd})
+rdown down_source down 50
+vhold hold_source 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 50n 0 50.1n {vdd} 75n {vdd} 75.1n 0)
+rhold hold_source hold 50
+vlow low_source 0 0
+rlow low_source low 50
+vhigh high_source 0 {vdd}
+rhigh high_source high 50
+
+* array with its switches, every group but the largest on hold
+xarray top mid m5 m4 m3 m2 m1 m0 s l3 l2 l1 l0 vcm 0 cdac
+xm5 m5 up down hold vref vcm vdd 0 dac_switch size=32
+xm4 m4 low low high vref vcm vdd 0 dac_switch size=16
+xm3 m3 low low high vref vcm vdd 0 dac_switch size=8
+xm2 m2 low low high vref vcm vdd 0 dac_switch size=4
+xm1 m1 low low high vref vcm vdd 0 dac_switch size=2
+xm0 m0 low low high vref vcm vdd 0 dac_switch size=1
+xs s low low high vref vcm vdd 0 dac_switch size=1
+xl3 l3 low low high vref vcm vdd 0 dac_switch size=8
+xl2 l2 low low high vref vcm vdd 0 dac_switch size=4
+xl1 l1 low low high vref vcm vdd 0 dac_switch size=2
+xl0 l0 low low high vref vcm vdd 0 dac_switch size=1
+xtop top vcm reset vdd 0 top_switch
+xmid mid vcm reset vdd 0 top_switch
+
+* comparator input, about 10 fF of inverted pmos gate
+* the real comparator is left out because its input current in reset moves the top plate by tens of uV at 85 C
+xinput vdd top vdd vdd sg13_lv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwire top 0 cparasitic c=4f
+
+.control
+set num_threads=1
+save top
+tran 10p 100n
+
+* top plate 5 ns after each edge against its value 20 ns later
+let up_settled = 1e30
+let up_final = 1e30
+let down_settled = 1e30
+let down_final = 1e30
+meas tran up_settled find v(top) at=30n
+meas tran up_final find v(top) at=45n
+meas tran down_settled find v(top) at=80n
+meas tran down_final find v(top) at=95n
+if up_settled < 1e29 & up_final < 1e29 & down_settled < 1e29 & down_final < 1e29
+  let up_error = abs(up_settled - up_final)
+  let down_error = abs(down_settled - down_final)
+  let residue = max(up_error, down_error) / 0.38m
+  echo "residue_codes = $&residue"
+  let up_step = 1e3 * (up_final - down_final) / 2
+  echo "step_mv = $&up_step"
+else
+  echo "dac_settle: a measurement failed"
+end
+.endc
+.end

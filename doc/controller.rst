@@ -1,0 +1,360 @@
+Controller
+==========
+
+The controller sequences the SAR conversion, forms the corrected output code and
+runs the missing-code calibration. It is synthesisable SystemVerilog for
+sg13g2_stdcell, and the whole-circuit benches run it in ngspice through d_cosim
+and Icarus Verilog.
+
+Most analog drive outputs change at both clock edges. Each of them is held in a
+dual-edge register, which is a rising-edge flop and a falling-edge flop whose XOR
+is the output. Only one of the two flops toggles at an edge, so every output
+changes once through a single XOR gate and cannot glitch. The comparator clock is
+``clk`` gated by an enable that changes at the falling edge, while ``clk`` is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Contents
+   * - ``rtl/hibsar_ctrl.sv``
+     - controller (module ``hibsar_ctrl``)
+   * - ``rtl/dual_edge_reg.sv``
+     - dual-edge register
+   * - ``rtl/synchronizer.sv``
+     - two-flop synchroniser, also used for the reset release
+   * - ``rtl/hibsar_cosim.sv``
+     - d_cosim wrapper, simulation only
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``PRESET_P``
+     - ``6'b000001``
+     - P-side MSB groups (bit i is m\ *i*) on vref during the preset
+   * - ``PRESET_N``
+     - ``6'b000010``
+     - N-side MSB groups on ground during the preset
+   * - ``STEPS``
+     - 192
+     - step frames in a repeat before the calibration fails
+   * - ``REPEATS``
+     - 8
+     - repeats averaged into the word. Must be a power of two.
+   * - ``NMC_LIMIT``
+     - 8
+     - largest accepted count in a repeat. Must not exceed 15.
+
+The default preset starts the staircase 24 codes above mid-scale at calibration
+resolution. ``PRESET_N = 6'b000000`` starts it 8 codes above, which the agreement
+bench needs.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - 80 MHz clock, 16 cycles a conversion
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``pd``
+     - in
+     - power-down, asynchronous
+   * - ``cal``
+     - in
+     - calibration start on a rising edge, asynchronous
+   * - ``cal_word_in[3:0]``, ``cal_load``
+     - in
+     - calibration word preload on a rising ``cal_load``
+   * - ``cmp_p``, ``cmp_n``
+     - in
+     - comparator latch outputs. ``cmp_p`` high means vinp > vinn. ``cmp_n`` is not used by the logic.
+   * - ``pre``
+     - out
+     - sampler precharge through the unboosted gates
+   * - ``track``
+     - out
+     - bootstrapped sampling switches closed
+   * - ``top_rst``
+     - out
+     - top plates and bridge nodes reset to vcm
+   * - ``cmp_clk``
+     - out
+     - comparator clock, high = evaluate
+   * - ``sleep``
+     - out
+     - power-down of the analog blocks
+   * - ``tsg_en``, ``tsg_pulse``
+     - out
+     - staircase generator enable and step pulse
+   * - ``up_p``, ``dn_p``, ``hold_p``, ``up_n``, ``dn_n``, ``hold_n`` [10:0]
+     - out
+     - bottom-plate switches to vref, ground and vcm. All low leaves a plate to the sampler.
+   * - ``dout[9:0]``, ``dvalid``
+     - out
+     - corrected code and its one-cycle strobe
+   * - ``raw[10:0]``
+     - out
+     - uncorrected 11-bit code of the same frame
+   * - ``cal_word[3:0]``, ``cal_busy``, ``cal_fail``
+     - out
+     - calibration word and status
+
+The plate index i of the switch vectors is assigned as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - 0 to 5
+     - 6
+     - 7 to 10
+   * - Group
+     - m0 to m5 (1 to 32 MSB units)
+     - sampling unit s
+     - l0 to l3 (1 to 8 LSB units)
+
+Conversion
+----------
+
+Cycle k of a frame is the clock period that starts at its k-th rising edge. A
+frame begins with cycle 15 and ends with cycle 14.
+
+.. list-table:: Normal frame
+   :header-rows: 1
+
+   * - Edge
+     - Action
+   * - rising, cycle 15
+     - output register loaded, ``dvalid`` high for this cycle. ``top_rst`` and ``pre`` high. Plates 0 to 6 released to the sampler, plates 7 to 10 on hold.
+   * - falling, cycle 15
+     - ``pre`` low, ``track`` high
+   * - rising, cycle 3
+     - ``top_rst`` low
+   * - falling, cycle 3
+     - ``track`` low, every plate on hold
+   * - rising, cycles 4 to 14
+     - ``cmp_clk`` high for the high half-cycle
+   * - falling, cycle 4+j
+     - decision b(j+1) captured from ``cmp_p``. For j up to 9, capacitor C_j is switched at once.
+
+The capacitors C_0 to C_9 are m5, m4, m3, m2, m1, m0, l3, l2, l1 and l0. A
+decision of 1 puts the P-side plate on vref (``up``) and the N-side plate on
+ground (``dn``). A decision of 0 does the opposite. Decision b11 switches
+nothing. The sampling unit stays on hold until the next frame.
+
+The output register loads ``raw = {b1 ... b11}`` and
+
+    dout = (raw - w * (raw >> 5)) >> 1
+
+with w the current ``cal_word``. The subtraction is exact and never negative for
+w up to 15. ``dvalid`` is high in cycle 15 after every frame whose cycles 4 to 14
+made a conversion, calibration frames included, and ``raw`` and ``dout`` change
+only at that edge.
+
+Calibration
+-----------
+
+A rising ``cal`` is accepted when no calibration is running and the controller is
+not in power-down. ``cal_busy`` and ``tsg_en`` go high, ``cal_fail`` is cleared,
+and the calibration starts at the next frame boundary. It makes ``REPEATS``
+repeats. Each is one preset frame followed by at most ``STEPS`` step frames.
+
+.. list-table:: Calibration frames, differences from a normal frame
+   :header-rows: 1
+
+   * - Frame
+     - Rising edge of cycle 15
+     - Later edges
+   * - preset
+     - ``top_rst`` high, ``pre`` and ``track`` low, every plate on hold except the ``PRESET_P`` groups on ``up`` (P side) and the ``PRESET_N`` groups on ``dn`` (N side)
+     - ``top_rst`` low at the rising edge of cycle 3. The preset plates return to hold at the falling edge of cycle 3.
+   * - step
+     - every plate on hold, ``top_rst``, ``pre`` and ``track`` low, so the top plates keep their charge
+     - ``tsg_pulse`` high from the falling edge of cycle 1 to the rising edge of cycle 2 (6.25 ns)
+
+Both kinds then convert in cycles 4 to 14. The preset frame gives D[0] and step
+frame n gives D[n]. At the end of step frame n a falling crossing, D[n-1] >= 1024
+and D[n] < 1024, ends the repeat with the count Nmc = D[n-1] - D[n] - 1. A
+rising crossing is ignored. After the last repeat the word becomes
+
+    cal_word = (sum of Nmc + REPEATS/2) / REPEATS
+
+and ``cal_busy`` and ``tsg_en`` fall at the same edge. A calibration with the
+defaults takes at most 8 x 193 frames (309 us).
+
+A count above ``NMC_LIMIT``, no crossing within ``STEPS`` step frames, or power-down
+during the calibration ends it at once. The previous word is kept and
+``cal_fail`` is set. A rising ``cal_load`` loads ``cal_word_in`` whenever no
+calibration is running, in power-down too. ``cal_word_in`` must be stable from
+the rising ``cal_load`` for four clock cycles.
+
+Power-down and reset
+--------------------
+
+``pd``, ``cal`` and ``cal_load`` pass through two-flop synchronisers. The
+controller acts on the synchronised ``pd`` at the next rising edge. Power-down is
+therefore entered at the third rising edge after ``pd`` rises, and every drive
+output takes the levels below at that edge. The comparator enable is already
+cleared at the falling edge before, so no ``cmp_clk`` pulse occurs in power-down.
+A frame whose conversion ends at the edge where power-down is entered still
+strobes ``dvalid``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Power-down level
+   * - ``sleep``, ``top_rst``, ``hold_p``, ``hold_n``
+     - high
+   * - ``up_p``, ``dn_p``, ``up_n``, ``dn_n``, ``pre``, ``track``, ``cmp_clk``, ``tsg_en``, ``tsg_pulse``
+     - low
+
+The clock may keep running. The third rising edge after ``pd`` falls starts cycle
+15 of the first frame. The first ``dvalid`` comes 16 cycles later, 225 to 237.5 ns
+after ``pd`` falls at 80 MHz, and carries a valid code. ``cal_word`` keeps its
+value through power-down.
+
+``rst_n`` resets every flop at once and is released through a two-flop
+synchroniser. During reset the outputs take the power-down levels, ``sleep``
+included, and ``dout``, ``raw``, ``dvalid``, ``cal_word``, ``cal_busy`` and
+``cal_fail`` are zero. The input synchronisers reset high, so that a ``cal`` or
+``cal_load`` level held through reset is not taken for a rising edge and the
+controller waits until ``pd`` is seen low. With ``pd`` low, the fifth rising edge
+after ``rst_n`` rises starts the first frame, and the controller then converts
+continuously.
+
+d_cosim wrapper
+---------------
+
+``hibsar_cosim`` has the parameters of ``hibsar_ctrl``, one input vector ``din``
+and five output vectors. The Icarus shim of d_cosim passes each port as one
+32-bit word, and a wider port hangs ngspice (a 33-bit output was tried). The 101
+outputs are therefore split into ports of at most 32 bits. Icarus keeps the
+declaration order of the ports, and d_cosim maps them onto its node lists in that
+order, most significant bit first. A node list is written in the order of the
+tables below.
+
+.. list-table:: Input node list
+   :header-rows: 1
+
+   * - Nodes
+     - ``din`` bits
+     - Signal
+   * - 1
+     - 10
+     - ``clk``
+   * - 2
+     - 9
+     - ``rst_n``
+   * - 3
+     - 8
+     - ``pd``
+   * - 4
+     - 7
+     - ``cal``
+   * - 5 to 8
+     - 6 to 3
+     - ``cal_word_in[3:0]``
+   * - 9
+     - 2
+     - ``cal_load``
+   * - 10
+     - 1
+     - ``cmp_p``
+   * - 11
+     - 0
+     - ``cmp_n``
+
+.. list-table:: Output node list
+   :header-rows: 1
+
+   * - Nodes
+     - Port
+     - Signals, most significant first
+   * - 1 to 7
+     - ``ctl_vec[6:0]``
+     - ``pre``, ``track``, ``top_rst``, ``cmp_clk``, ``sleep``, ``tsg_en``, ``tsg_pulse``
+   * - 8 to 29
+     - ``up_vec[21:0]``
+     - ``up_p[10:0]``, ``up_n[10:0]``
+   * - 30 to 51
+     - ``dn_vec[21:0]``
+     - ``dn_p[10:0]``, ``dn_n[10:0]``
+   * - 52 to 73
+     - ``hold_vec[21:0]``
+     - ``hold_p[10:0]``, ``hold_n[10:0]``
+   * - 74 to 101
+     - ``user_vec[27:0]``
+     - ``dout[9:0]``, ``dvalid``, ``raw[10:0]``, ``cal_word[3:0]``, ``cal_busy``, ``cal_fail``
+
+The wrapper is compiled with only itself as the root module, because the shim
+takes the first root module as the cosimulated one::
+
+    mkdir -p build/rtl
+    iverilog -g2012 -s hibsar_cosim -o build/rtl/hibsar_cosim.vvp rtl/*.sv
+    iverilog -g2012 -s hibsar_cosim -Phibsar_cosim.PRESET_N=0 -o build/rtl/hibsar_cosim_near.vvp rtl/*.sv
+
+A deck names the image relative to the directory that ngspice runs in::
+
+    .model hibsar d_cosim simulation="ivlng" sim_args=["build/rtl/hibsar_cosim.vvp"] delay=300p
+
+d_cosim adds its ``delay`` parameter to every output and defaults it to 1 ns, so
+a deck must set it. The bridges need their own edges and delays set too.
+Synthesis reads ``rtl/synchronizer.sv``, ``rtl/dual_edge_reg.sv`` and
+``rtl/hibsar_ctrl.sv`` with top ``hibsar_ctrl``.
+
+Verification
+------------
+
+The Icarus testbench drives a behavioural comparator from an ideal DAC model
+that reads the controller's own switch outputs. The model has MSB weights of 32
+down to 1 units of 16 codes and LSB weights of 8 down to 1, with a settable gap
+at every MSB boundary. The model also keeps the top-plate charge through preset
+and staircase steps. A reference SAR in the testbench checks ``raw`` at every
+strobe, and ``dout`` is checked against the formula. At every clock edge the
+testbench checks for unknown outputs, more than one switch closed on a plate,
+the N side mirroring the P side during conversion, and the power-down levels. It
+also runs these cases:
+
+* reset before the first clock edge and in the middle of a frame, with every output known;
+* seven inputs with known raw and dout for w = 0 to 4;
+* calibration at gaps of 2.5 codes (2 missing codes, w = 2), of 4.2 then 2.5 codes
+  (counts 4, 4, 4, 2, 2, 2, 2, 2, rounded to w = 3) and of 10 codes (failure);
+* a calibration without a staircase, which fails after 192 step frames, with D[0] checked at zero gap;
+* ``cal_load`` ignored during calibration and accepted during power-down;
+* power-down aborting a calibration, ``cal`` ignored during power-down, and the first code after wake-up.
+
+The d_cosim smoke deck runs the wrapper in ngspice for 1 us and reads the strobes
+back through dac bridges.
+
+.. list-table:: Results, Icarus Verilog 13 and ngspice 45
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - testbench, default preset
+     - 167756 checks, 0 failures, 0 unknown outputs at reset
+   * - testbench, ``PRESET_N = 0`` (D[0] = 1032)
+     - 85396 checks, 0 failures, 0 unknown outputs at reset
+   * - d_cosim smoke deck
+     - wake-up at 92.95 ns, strobes every 200.0 ns, raw 2047 and dout 929 at w = 3, then 0 and 0
+
+The testbench also caught each of 19 planted slips in the controller, among them
+a swapped N side, a wrong decision order, the count without its -1, a rising
+crossing, a missing rounding term and a load accepted while busy. These runs were
+not kept as tests. Yosys with read_slang synthesises the controller to about 1170
+generic cells and 218 flops. The OpenROAD flow on sg13g2_stdcell has not been run.

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and again later by a second reading of the plan and the specification. Each fault below was shown by a worked case. The table keeps the case, its severity, the fix taken and the test or run that covers it. Where the covering part is not built yet, the case stands on the pending list (``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The preset puts the code 24 codes above mid-scale and every staircase step lowers it, so a count that waits for a rising crossing never fires and every calibration fails.
+     - high
+     - The controller counts the falling crossing, Nmc = D[n-1] - D[n] - 1 at the first code below 1024.
+     - ``staircase`` bench at every corner; falling and rising staircases in ``tests/test_controller.py``
+   * - R2
+     - A staircase source switched on and off dumps its drain node's charge into every step (456 uV at tt, 568 uV at the fast corner).
+     - high
+     - The source conducts continuously and a pMOS pair steers it into the top plate or into a dump node on vcm.
+     - ``tsg`` bench, ``step_high`` at every corner with 20 samples
+   * - R3
+     - With 10-bit raw codes an odd calibration word offsets alternate segments by half an LSB (56.8 dB at w = 1).
+     - high
+     - Every conversion makes 11 decisions, and dout = (raw - w M) >> 1 at calibration resolution.
+     - ``tests/test_model.py`` (correction for w = 1 to 4); controller smoke test for odd and even words; model bench (pending)
+   * - R4
+     - An LSB array that samples the input drives the bridge node to -0.3 V at full scale.
+     - medium
+     - Only the 63 MSB units and one sampling unit take the input. The LSB array stays on vcm while tracking.
+     - ``convert`` bench prints the lowest and highest top-plate and bridge-node voltages at every corner
+   * - R5
+     - Top plates that float while the sampling plates return to vin reach -0.36 V or 1.16 V.
+     - medium
+     - The top and bridge switches close in cycle 15, with the return to vin.
+     - ``convert`` bench, top-plate range
+   * - R6
+     - The 1 kOhm source alone gives 3.3 ns on 79 units at the slow corner, so 15 time constants cannot fit in 37.5 ns.
+     - medium
+     - Track lasts 50 ns and needs 9.2 time constants, so the switches of one side total at most 1 kOhm.
+     - ``sampler_settle`` bench, row ``sampler_error`` at the slow corner
+   * - R7
+     - An open top-plate reset switch leaks 0.33 nA at 85 C with the plate at 20 mV, one LSB in 12.5 ns.
+     - medium
+     - Reset switches are sized no wider than the track budget needs, and their gate is held below ground when open.
+     - ``top_leak`` bench, row ``top_leak`` at the fast corner
+   * - R8
+     - A 32-unit step settled for 7 time constants leaves 0.23 LSB at the b2 decision.
+     - medium
+     - The MSB switch settles 9 time constants at the slow corner, and the DNL budget is held at 0.7 LSB.
+     - ``dac_settle`` bench, row ``dac_settle`` at the slow corner
+   * - R9
+     - A pd pulse during calibration erased the staircase while the controller kept D[n-1], so one repeat counted 10 and the word became 3.
+     - medium
+     - pd aborts calibration, keeps the previous word and sets cal_fail. cal is ignored while pd is high. A count above 8 fails the calibration.
+     - controller smoke test (pd during calibration); logic bench (pending)
+   * - R10
+     - The staircase bench needed the 11-bit code of every frame, and only dout and the final word were outputs.
+     - medium
+     - A test port ``raw[10:0]`` carries the uncorrected code with dvalid.
+     - ``staircase`` bench reads ``raw``
+   * - R11
+     - A 3-sigma offset estimated from 20 samples reads up to 1.26 times high, so a comparator designed to 11 mV fails the 12 mV row in a quarter of seed sets.
+     - medium
+     - The comparator is designed for 3 sigma of 9.5 mV.
+     - ``offset`` row, 20 samples at tt
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The SNDR row takes only array weights, offset and comparator noise, so a sampler whose resistance moves with the input (a third harmonic near -48 dB at 2.4 MHz) still reads about 59.5 dB.
+     - high
+     - The model bench must simulate the transistor sampler, top switches and array with a 2.4 MHz sine at the slow corner and apply the fitted sampling error before the SNDR is computed.
+     - model bench (pending)
+   * - S2
+     - Inputs that the port table allowed (both near 0.8 V) put both top plates near 12 mV, and the first decision drives one to -0.18 V, where the open reset switch conducts.
+     - medium
+     - The input common mode is specified as 0.4 V +/- 25 mV, which keeps the top plates above -15 mV. The reset switch is sized and its gate held below ground for that plate voltage.
+     - ``convert`` levels at both common-mode edges; ``top_leak`` at -15 mV
+   * - S3
+     - When tracking starts with a plate on ground and vin at 0.8 V, the boosted gate reaches 2.1 V above the plate.
+     - medium
+     - Each plate is precharged to vin through an unboosted transmission gate (``pre``, the first half of cycle 15) before the bootstrap turns the switch on.
+     - ``sampler_settle`` bench, row ``sampler_stress`` (at most 1.32 V at every corner)
+   * - S4
+     - pd falling within the setup window of a clock edge can start the first frame with a short track while its code is strobed as valid.
+     - medium
+     - pd, cal and cal_load pass through two-flop synchronisers, and the first frame starts from the synchronised pd.
+     - controller smoke test (wake-up); ``convert`` bench, ``wakeup_ns``

@@ -1,0 +1,143 @@
+"""Model parameters at one corner from a short transistor run: array weights, pedestals, staircase step, comparator offset."""
+
+import dataclasses
+
+from .. import measure, model
+from .setting import Setting
+
+RESET_END = 40e-9
+FIRST_GROUP = 80e-9
+GROUP_SPACING = 30e-9
+STAIRCASE_RESET = (420e-9, 460e-9)
+PULSES = (500e-9, 700e-9, 900e-9)
+PULSE_WIDTH = 6.25e-9
+STOP = 1.1e-6
+# the comparator runs in a deck of its own, because its regeneration would set the time step of the whole array
+RAMP = (50e-9, 1.05e-6, -2e-3, 2e-3)
+RAMP_STOP = 1.1e-6
+CLOCK = 12.5e-9
+GROUP_NODES = ("m0", "m1", "m2", "m3", "m4", "m5", "s", "l0", "l1", "l2", "l3")
+
+
+def group_time(group):
+    return FIRST_GROUP + GROUP_SPACING * group
+
+
+def logic(name, node, edges):
+    """A logic source at vdd with 50 ps edges. edges holds (time, level) pairs, and (0, 1) starts it high."""
+    points = ["0 {vdd}" if edges and edges[0] == (0, 1) else "0 0"]
+    for time, level in edges:
+        if time == 0:
+            continue
+        before, after = ("0", "{vdd}") if level else ("{vdd}", "0")
+        points += [f"{time * 1e9:.4f}n {before}", f"{time * 1e9 + 0.05:.4f}n {after}"]
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def deck(setting):
+    lines = [setting.preamble("hibsar model parameters"), setting.supplies()]
+    ports = ["vinp", "vinn", "vref", "vcm", "vdd", "0", "pre", "track", "top_rst", "cmp_clk", "sleep", "tsg_en", "tsg_pulse"]
+    for side in "pn":
+        for kind in ("up", "dn", "hold"):
+            ports += [f"{kind}_{side}{group}" for group in range(model.GROUPS)]
+    ports += ["cmp_p", "cmp_n"]
+    lines += ["xdut " + " ".join(ports) + " hibsar", "",
+              "* inputs held at mid-scale through the source impedance",
+              "vinp_source vinp_board 0 {vcm}", "rinp vinp_board vinp 1k",
+              "vinn_source vinn_board 0 {vcm}", "rinn vinn_board vinn 1k", "",
+              "* controller levels"]
+    for name in ("pre", "track", "cmp_clk", "sleep"):
+        lines.append(f"v_{name} {name} 0 0")
+    lines.append(logic("v_top_rst", "top_rst", [(0, 1), (RESET_END, 0), (STAIRCASE_RESET[0], 1), (STAIRCASE_RESET[1], 0)]))
+    lines.append("v_tsg_en tsg_en 0 {vdd}")
+    lines.append(logic("v_tsg_pulse", "tsg_pulse", [edge for start in PULSES for edge in ((start, 1), (start + PULSE_WIDTH, 0))]))
+    for side in "pn":
+        for group in range(model.GROUPS):
+            start = group_time(group)
+            lines.append(logic(f"v_up_{side}{group}", f"up_{side}{group}", [(start, 1), (start + GROUP_SPACING / 2, 0)]))
+            lines.append(f"v_dn_{side}{group} dn_{side}{group} 0 0")
+            lines.append(logic(f"v_hold_{side}{group}", f"hold_{side}{group}", [(0, 1), (start, 0), (start + GROUP_SPACING / 2, 1)]))
+    lines += ["ccmp_p cmp_p 0 5f", "ccmp_n cmp_n 0 5f", ""]
+    lines += [".control", "set num_threads=1", "save v(xdut.topp) v(xdut.topn) v(vcm) v(vref) "
+              + " ".join(f"v(xdut.bot_{side}_{node})" for side in "pn" for node in GROUP_NODES),
+              f"tran 1n {STOP * 1e9:.0f}n"]
+    probes = {"pedestal_p": ("v(xdut.topp)", RESET_END + 30e-9), "pedestal_n": ("v(xdut.topn)", RESET_END + 30e-9),
+              "pedestal_vcm": ("v(vcm)", RESET_END + 30e-9)}
+    for group in range(model.GROUPS):
+        before, after = group_time(group) - 1e-9, group_time(group) + GROUP_SPACING / 2 - 1e-9
+        for side in "pn":
+            probes[f"top_{side}{group}_before"] = (f"v(xdut.top{side})", before)
+            probes[f"top_{side}{group}_after"] = (f"v(xdut.top{side})", after)
+            probes[f"plate_{side}{group}_before"] = (f"v(xdut.bot_{side}_{GROUP_NODES[group]})", before)
+            probes[f"plate_{side}{group}_after"] = (f"v(xdut.bot_{side}_{GROUP_NODES[group]})", after)
+    probes["stair_before"] = ("v(xdut.topp)", PULSES[0] - 10e-9)
+    probes["stair_after"] = ("v(xdut.topp)", PULSES[-1] + 190e-9)
+    for name, (expression, time) in probes.items():
+        lines.append(f"meas tran {name} find {expression} at={time * 1e9:.3f}n")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), list(probes)
+
+
+def comparator_deck(setting):
+    """The comparator alone, clocked at 80 MHz, with a slow differential ramp about vcm from 2.5 pF through 1 kOhm."""
+    start, stop, low, high = RAMP
+    lines = [setting.preamble("hibsar comparator trip point"), setting.supplies(),
+             "vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 6.15n 12.5n)", "rclock clock_source clock 50",
+             f"vramp_p ramp_p 0 pwl(0 {{vcm+{low / 2}}} {start * 1e9}n {{vcm+{low / 2}}} {stop * 1e9}n {{vcm+{high / 2}}})",
+             f"vramp_n ramp_n 0 pwl(0 {{vcm-{low / 2}}} {start * 1e9}n {{vcm-{low / 2}}} {stop * 1e9}n {{vcm-{high / 2}}})",
+             "rramp_p ramp_p inp 1k", "rramp_n ramp_n inn 1k",
+             "xplate_p inp 0 cap_cmim w=40u l=40u", "xplate_n inn 0 cap_cmim w=40u l=40u",
+             "xalone inp inn clock outp outn vdd 0 comparator",
+             "xload_p outp 0 cparasitic c=5f", "xload_n outn 0 cparasitic c=5f",
+             ".control", "set num_threads=1", "save v(outp)", f"tran 1n {RAMP_STOP * 1e9:.0f}n",
+             f"meas tran first_rise when v(outp)={setting.vdd / 2:.4f} rise=1 td=60n", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclasses.dataclass
+class Parameters:
+    converter: model.Converter
+    step: float
+
+    def describe(self):
+        positive, negative = self.converter.positive, self.converter.negative
+        return {"gain_p": positive.gain, "gain_n": negative.gain, "ratio_p": positive.ratio, "ratio_n": negative.ratio,
+                "pedestal_p_mv": positive.pedestal * 1e3, "pedestal_n_mv": negative.pedestal * 1e3,
+                "offset_mv": self.converter.offset * 1e3, "step_uv": self.step * 1e6}
+
+
+def ramp(time):
+    start, stop, low, high = RAMP
+    return low + (high - low) * min(max((time - start) / (stop - start), 0.0), 1.0)
+
+
+def parameters(setting):
+    """Run the parameter deck at the setting's corner and return the model built from it."""
+    text, names = deck(setting)
+    values = measure.printed(setting.run(text, "blocks"), names)
+    values |= measure.printed(setting.run(comparator_deck(setting), "comparator"), ["first_rise"])
+    sides = {}
+    for side in "pn":
+        weights = []
+        for group in range(model.GROUPS):
+            plate = values[f"plate_{side}{group}_after"] - values[f"plate_{side}{group}_before"]
+            if abs(plate) < 0.3:
+                raise measure.MeasurementError(f"the plate of group {group} on side {side} moved only {plate:.3f} V")
+            weights.append((values[f"top_{side}{group}_after"] - values[f"top_{side}{group}_before"]) / plate)
+        sides[side] = model.Side(tuple(weights), values[f"pedestal_{side}"] - values["pedestal_vcm"])
+    edges = [5e-9 + CLOCK * cycle for cycle in range(int(RAMP_STOP / CLOCK))]
+    offset = measure.trip_point(edges, ramp, values["first_rise"])
+    step = (values["stair_after"] - values["stair_before"]) / len(PULSES)
+    converter = model.Converter(sides["p"], sides["n"], offset, setting.vref, setting.vcm)
+    return Parameters(converter, step)
+
+
+def main():
+    setting = Setting.from_environment()
+    found = parameters(setting)
+    for name, value in found.describe().items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+"""What a command bench is given by the sign-off: corner, files and folder."""
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+FAILURES = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
+                      r"Unable to open|could not find|Too (few|many) parameters")
+
+
+class SimulationError(Exception):
+    """ngspice did not finish a run, or finished it with an error."""
+
+
+@dataclasses.dataclass
+class Setting:
+    corner: str
+    vdd: float
+    vref: float
+    vcm: float
+    temp: float
+    folder: Path
+    header: Path
+    netlist: Path
+    seed: str = ""
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"this bench runs under the sign-off ('signoff sim signoff/hibsar.toml BENCH'); {', '.join(missing)} unset")
+        environ = os.environ
+        return cls(environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]), float(environ.get("SIGNOFF_VREF", 0.8)),
+                   float(environ.get("SIGNOFF_VCM", 0.4)), float(environ.get("SIGNOFF_TEMP", 27)), Path(environ["SIGNOFF_DIR"]),
+                   Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), environ.get("SIGNOFF_SEED", ""))
+
+    def preamble(self, title):
+        return "\n".join([f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                          f'.include "{ROOT / "circuits" / "hibsar.sp"}"', ""])
+
+    def supplies(self):
+        """vdd stiff, vref and vcm through 2 Ohm with 100 nF behind, each with an ammeter at the macro."""
+        return "\n".join([
+            "vsupply vdd_source 0 {vdd}", "vsupply_meter vdd_source vdd 0",
+            "vref_source vref_board 0 {vref}", "rref vref_board vref_bypass 2", "cref vref_bypass 0 100n",
+            "vref_meter vref_bypass vref 0",
+            "vcm_source vcm_board 0 {vcm}", "rcm vcm_board vcm_bypass 2", "ccm vcm_bypass 0 100n",
+            "vcm_meter vcm_bypass vcm 0", ""])
+
+    def run(self, deck, name, minutes=30):
+        """Run one deck in the bench's folder and return what ngspice printed."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
+                                  timeout=minutes * 60, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name} did not finish within {minutes} minutes") from None
+        output = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(output)
+        if done.returncode != 0 or FAILURES.search(output):
+            found = FAILURES.search(output)
+            raise SimulationError(f"{name} failed ({found[0] if found else f'exit {done.returncode}'}); see {self.folder / (name + '.log')}")
+        return output

@@ -1,0 +1,68 @@
+"""Missing codes at the mid-scale boundary: a 32-step transistor staircase against the model's prediction."""
+
+import sys
+
+from .. import measure, model
+from . import blocks, whole
+from .setting import Setting, SimulationError
+
+STEPS = 32
+PRESET_P = (0,)
+PRESET_N = ()
+POWER_DOWN_END = 100e-9
+CAL_START = 130e-9
+FRAME = 16 * whole.CLOCK
+# frames after the model's crossing that the circuit is given before the run ends
+SPARE_STEPS = 4
+
+
+def main():
+    setting = Setting.from_environment()
+    parameters = blocks.parameters(setting)
+    for name, value in parameters.describe().items():
+        print(f"{name} = {value:.6g}")
+    predicted = parameters.converter.staircase(parameters.step, STEPS, PRESET_P, PRESET_N)
+    nmc_model = model.missing_codes(predicted)
+    if nmc_model is None:
+        raise measure.MeasurementError(f"the model's staircase does not cross mid-scale in {STEPS} steps: {predicted}")
+
+    # the steps after a crossing do not change its count, so the run ends a few frames after the model's crossing
+    crossing = next(index for index, (before, after) in enumerate(zip(predicted, predicted[1:]), 1) if before >= model.MID_SCALE > after)
+    steps = min(STEPS, crossing + SPARE_STEPS)
+    stop = CAL_START + FRAME * (steps + 4)
+    stimulus = {"rst_n": [(0, False), (50e-9, True)], "pd": [(0, True), (POWER_DOWN_END, False)],
+                "cal": [(0, False), (CAL_START, True)], "cal_load": [(0, False)]}
+    held = [(0, setting.vcm)]
+    link = setting.folder / "controller.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(whole.build("hibsar_cosim_near"))
+    deck = whole.deck(setting, "./controller.vvp", stimulus, held, held, stop, (), whole.USER_OUTPUTS + ["top_rst"])
+    setting.run(deck, "whole", minutes=35)
+    changes = measure.value_changes((setting.folder / "whole.vcd").read_text())
+
+    busy = measure.rising_edges(changes["d_cal_busy"])
+    if not busy:
+        raise measure.MeasurementError("calibration never started")
+    presets = [edge for edge in measure.falling_edges(changes["d_top_rst"]) if edge > busy[0]]
+    if not presets:
+        raise measure.MeasurementError("no preset frame followed the start of calibration")
+    strobes = [edge for edge in measure.rising_edges(changes["d_dvalid"]) if edge > presets[0]]
+    codes = [measure.word_at(changes, ["d_" + name for name in whole.RAW], strobe + whole.CLOCK / 2) for strobe in strobes]
+    codes = codes[:steps + 1]
+    nmc = model.missing_codes(codes)
+    print("codes = " + " ".join(map(str, codes)), file=sys.stderr)
+    print("predicted = " + " ".join(map(str, predicted)), file=sys.stderr)
+    if nmc is None:
+        raise measure.MeasurementError(f"the circuit's staircase does not cross mid-scale in {len(codes) - 1} steps,"
+                                       f" {SPARE_STEPS} more than the model needs")
+    print(f"nmc_model = {nmc_model}")
+    print(f"nmc = {nmc}")
+    print(f"nmc_error = {abs(nmc - nmc_model)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError, FileNotFoundError, ValueError) as error:
+        print(f"staircase bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

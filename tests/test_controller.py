@@ -1,0 +1,73 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+CASES = ROOT / "tests" / "cases"
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", text, re.M)}
+
+
+def compile_rtl(image, top, *sources, parameters=()):
+    command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(image)]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters]
+    subprocess.run(command + RTL + [str(source) for source in sources], check=True)
+
+
+@pytest.mark.parametrize(
+    "preset_n, preset_code",
+    [("6'b000010", 1048), ("6'b000000", 1032)],
+)
+def test_controller_bench(tmp_path, preset_n, preset_code):
+    image = tmp_path / "bench.vvp"
+    compile_rtl(
+        image,
+        "controller_smoke_tb",
+        CASES / "controller_smoke_tb.sv",
+        parameters=[("PRESET_N", preset_n), ("PRESET_CODE", preset_code)],
+    )
+    run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, check=True)
+    result = figures(run.stdout)
+    failed = [line for line in run.stdout.splitlines() if line.startswith("FAIL")]
+    assert not failed, "\n".join(failed[:20])
+    assert result["failures"] == 0
+    assert result["reset_unknowns"] == 0
+    assert result["checks"] > 10000
+
+
+def test_cosim_smoke(tmp_path):
+    compile_rtl(tmp_path / "hibsar_cosim.vvp", "hibsar_cosim")
+    run = subprocess.run(
+        [tool("ngspice"), "-b", str(CASES / "cosim_smoke.sp")],
+        cwd=tmp_path,
+        capture_output=True,
+        text=True,
+        check=True,
+    )
+    result = figures(run.stdout)
+
+    # rst_n rises at 36 ns and the fifth rising clock edge after it, at 92.55 ns,
+    # wakes the controller. d_cosim adds 300 ps and the two bridges about 100 ps.
+    assert result["wake"] == pytest.approx(92.95e-9, abs=0.1e-9)
+
+    strobes = [result[f"strobe{k}"] for k in range(1, 5)]
+    assert strobes[0] - result["wake"] == pytest.approx(200e-9, abs=0.1e-9)
+    for earlier, later in zip(strobes, strobes[1:]):
+        assert later - earlier == pytest.approx(200e-9, abs=0.1e-9)
+
+    # all ones with w = 3, then all zeros after cmp_p falls at 700 ns
+    assert [result[f"raw{k}"] for k in range(1, 5)] == [2047, 2047, 2047, 0]
+    assert [result[f"dout{k}"] for k in range(1, 5)] == [929, 929, 929, 0]
