@@ -12,7 +12,7 @@
 xup plate gate_up vref vdd sg13_lv_pmos w={wup} l=0.13u ng={fup}
 + as={wup*0.34u*(fup+1)/(2*fup)} ad={wup*0.34u*(fup+1)/(2*fup)} ps={(wup/fup+0.34u)*(fup+1)} pd={(wup/fup+0.34u)*(fup+1)} $ 25.6u at 32: 260 ohm at slow from 0.8 v
 xhold plate gate_hold vcm vss sg13_lv_nmos w={whold} l=0.13u ng={fhold}
-+ as={whold*0.34u*(fhold+1)/(2*fhold)} ad={whold*0.34u*(fhold+1)/(2*fhold)} ps={(whold/fhold+0.34u)*(fhold+1)} pd={(whold/fhold+0.34u)*(fhold+1)} $ 12.8u at 32: 260 ohm at slow, only 0.74 v of drive at vcm
++ as={whold*0.34u*(fhold+1)/(2*fhold)} ad={whold*0.34u*(fhold+1)/(2*fhold)} ps={(whold/fhold+0.34u)*(fhold+1)} pd={(whold/fhold+0.34u)*(fhold+1)} $ 12.8u at 32: 280 ohm at slow, with only 0.74 v of drive at vcm
 xdown plate gate_down vss vss sg13_lv_nmos w={wdown} l=0.13u
 + as={wdown*0.34u} ad={wdown*0.34u} ps={2*(wdown+0.34u)} pd={2*(wdown+0.34u)} $ minimum width at size 1, 130 ohm at 32
 

@@ -47,7 +47,7 @@ xblock lock gate boost boost sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 xlockup lock idle_bar vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps xpass off through the off time
 xstart lock track_on cb vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one small gate
 xfollow lock gate cb cb sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same
-xinput cb gate vin cb sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ lifts cb to vin in about 0.5 ns
+xinput cb gate vin cb sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ lifts cb to vin about 1 ns after the gate
 xground cb ground_gate vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds cb within 50 mV of ground while the gate charges
 xcascode gate vdd release vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the gate follows cb down within 0.1 v
 xoff release track_bar cb vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same

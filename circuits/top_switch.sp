@@ -1,7 +1,7 @@
 .subckt top_switch node vcm reset vdd vss
 
 * the shortest channel leaks least, because the kit's nmos threshold falls with length
-xswitch node gate vcm vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u $ 300 ohm at slow: in series with the 1 kohm source while tracking, it must settle with it
+xswitch node gate vcm vss sg13_lv_nmos w=12u l=0.13u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u $ 400 ohm at slow: it sits in series with the 1 kohm source while tracking
 
 * driver
 xbufferp reset_bar reset vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum input load

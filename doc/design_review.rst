@@ -43,12 +43,12 @@ First review
    * - R6
      - The 1 kOhm source alone gives 3.3 ns on 79 units at the slow corner, so 15 time constants cannot fit in 37.5 ns.
      - medium
-     - Track lasts 50 ns and needs 9.2 time constants, so the switches of one side total at most 1 kOhm.
+     - Track lasts 50 ns and needs 9.2 time constants, so the switches of one side total at most 1 kOhm. The top-plate reset switch is in the same loop and is sized into this budget.
      - ``sampler_settle`` bench, row ``sampler_error`` at the slow corner
    * - R7
      - An open top-plate reset switch leaks 0.33 nA at 85 C with the plate at 20 mV, one LSB in 12.5 ns.
      - medium
-     - Reset switches are sized no wider than the track budget needs, and their gate is held below ground when open.
+     - Reset switches use the shortest channel, because the nMOS threshold of this kit falls with channel length (a 2 um switch leaks about six times more at 85 C). The width is set by the track budget, in which the switch sits in series with the source.
      - ``top_leak`` bench, row ``top_leak`` at the fast corner
    * - R8
      - A 32-unit step settled for 7 time constants leaves 0.23 LSB at the b2 decision.

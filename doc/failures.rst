@@ -35,3 +35,34 @@ Zero-width codes in the testbench
 
 Loads during power-down lost
    cal_load pulses during power-down were dropped. The load is handled outside the power-down branch.
+
+Sampler and switches
+--------------------
+
+Wide fingers starve the switches
+   The first 32-unit up step was slew-limited (a residue of 21 codes). In the kit's model a single finger wider than about 10 um loses most of its saturation current (25.6 um gave a fifth of the current per um). Every switch finger is now 3.2 um or less, set with ``ng``.
+
+Long reset switch leaks more
+   A 2 um reset switch leaked about six times more than a 0.13 um one at the fast corner and 85 C, because the nMOS threshold of this kit falls with length. The top-plate and bridge-node reset switches use the shortest channel.
+
+Reset switch left out of the track budget
+   The top-plate reset switch is in series with the 1 kOhm source while tracking. Sized for the top plate alone (about 2 kOhm) it gave a 10 ns time constant and millivolts of error. It is now 12 um (about 400 Ohm at the slow corner) and still loses only 0.49 fC in 25 ns at the fast corner.
+
+Comparator in reset loads the top plate
+   With the real comparator on the top plate, its input drew a decaying current of up to 13 nA at the fast corner after a reset edge, which moved the plate by 50 uV in 15 ns. The settling benches load the top plate with a 10 fF gate instead and say so.
+
+Bootstrapped gate against the bulk
+   A bootstrapped gate sits about 2 V above a bulk on ground. The sampling switches and the two other boosted nMOS devices are in an isolated p-well tied to the bootstrap capacitor's bottom plate (cb).
+
+Hold and sampler race at the end of tracking
+   The hold switch closed while the sampling gate was still boosted and pulled vin down by 0.25 V. The hold turn-on in ``dac_switch`` is now later (its ``hold_bar`` pull-down has L = 0.5 um), and the sampling plates still reach vcm before cycle 4.
+
+Low input leaks through the recharge device
+   Near vin = 0 the boosted node sits below vdd, and the recharge pMOS leaked 230 nA into vin at the fast corner (230 uV of error). A pMOS that is off while tracking now sits in series with it.
+
+Sampler device stress (row sampler_stress, at most 1.32 V, still missed)
+   Each attempt was run on the ``sampler_settle`` bench at the fast corner (1.32 V supply) on the schematic.
+
+   1. cb floated while the capacitor charged the gate and dipped to -0.25 V, which put 1.45 V across one device. cb is now held on ground until the gate is up, with a delay set by a 100 fF capacitor.
+   2. The cascode then saw 1.45 V, and later cb fell faster than the gate (1.51 V). The gate is now pulled down to cb rather than to ground, cb falls slowly, and the pMOS that keeps the pass device off acts after the delay.
+   3. The input step through 1 kOhm kicked held nodes 50 to 90 mV past the rails. A 260 fF reservoir on vin, stiffer holders and a half-size dummy beside the release device cut this to 30 to 45 mV for under 0.1 ns, on logic-level nodes only. The boosted devices see at most 1.07 V. Best figure: 1.361 V at the fast corner (1.255 V at slow, 1.283 V at tt).

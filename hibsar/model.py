@@ -22,11 +22,13 @@ class Side:
     """One array as seen from its top plate.
 
     weights[g] is the top-plate step for one volt on the bottom plate of group g. pedestal is the
-    top plate's distance from vcm once its reset switch has opened.
+    top plate's distance from vcm once its reset switch has opened. sampling, where it was measured,
+    is the top plate's step for one volt of input; otherwise the sampled groups' weights add up to it.
     """
 
     weights: tuple
     pedestal: float = 0.0
+    sampling: float = None
 
     def __post_init__(self):
         if len(self.weights) != GROUPS:
@@ -34,6 +36,8 @@ class Side:
 
     @property
     def gain(self):
+        if self.sampling is not None:
+            return self.sampling
         return sum(self.weights[group] for group in SAMPLED)
 
     @property

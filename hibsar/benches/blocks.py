@@ -11,7 +11,10 @@ GROUP_SPACING = 30e-9
 STAIRCASE_RESET = (420e-9, 460e-9)
 PULSES = (500e-9, 700e-9, 900e-9)
 PULSE_WIDTH = 6.25e-9
-STOP = 1.1e-6
+# two samples of opposite inputs, each a frame's track phase: top switches open at +50 ns, tracking ends at +56.25 ns
+SAMPLES = (1100e-9, 1200e-9)
+SAMPLE_SWING = 0.35
+STOP = 1.32e-6
 # the comparator runs in a deck of its own, because its regeneration would set the time step of the whole array
 RAMP = (50e-9, 1.05e-6, -2e-3, 2e-3)
 RAMP_STOP = 1.1e-6
@@ -42,23 +45,29 @@ def deck(setting):
             ports += [f"{kind}_{side}{group}" for group in range(model.GROUPS)]
     ports += ["cmp_p", "cmp_n"]
     lines += ["xdut " + " ".join(ports) + " hibsar", "",
-              "* inputs held at mid-scale through the source impedance",
-              "vinp_source vinp_board 0 {vcm}", "rinp vinp_board vinp 1k",
-              "vinn_source vinn_board 0 {vcm}", "rinn vinn_board vinn 1k", "",
-              "* controller levels"]
-    for name in ("pre", "track", "cmp_clk", "sleep"):
-        lines.append(f"v_{name} {name} 0 0")
-    lines.append(logic("v_top_rst", "top_rst", [(0, 1), (RESET_END, 0), (STAIRCASE_RESET[0], 1), (STAIRCASE_RESET[1], 0)]))
-    lines.append("v_tsg_en tsg_en 0 {vdd}")
+              "* inputs through the source impedance: mid-scale, then opposite levels for the two samples"]
+    first, second = SAMPLES
+    for name, sign in (("vinp", 1), ("vinn", -1)):
+        swing = sign * SAMPLE_SWING
+        lines += [f"{name}_source {name}_board 0 pwl(0 {{vcm}} {first * 1e9 - 100}n {{vcm}} {first * 1e9 - 99}n {{vcm{swing:+}}}"
+                  f" {first * 1e9 + 60}n {{vcm{swing:+}}} {first * 1e9 + 61}n {{vcm{-swing:+}}})",
+                  f"r{name} {name}_board {name} 1k"]
+    lines += ["", "* controller levels", "v_cmp_clk cmp_clk 0 0", "v_sleep sleep 0 0"]
+    lines.append(logic("v_pre", "pre", [edge for start in SAMPLES for edge in ((start, 1), (start + 6.25e-9, 0))]))
+    lines.append(logic("v_track", "track", [edge for start in SAMPLES for edge in ((start + 6.25e-9, 1), (start + 56.25e-9, 0))]))
+    lines.append(logic("v_top_rst", "top_rst", [(0, 1), (RESET_END, 0), (STAIRCASE_RESET[0], 1), (STAIRCASE_RESET[1], 0)]
+                       + [edge for start in SAMPLES for edge in ((start, 1), (start + 50e-9, 0))]))
+    lines.append(logic("v_tsg_en", "tsg_en", [(0, 1), (SAMPLES[0] - 50e-9, 0)]))
     lines.append(logic("v_tsg_pulse", "tsg_pulse", [edge for start in PULSES for edge in ((start, 1), (start + PULSE_WIDTH, 0))]))
     for side in "pn":
         for group in range(model.GROUPS):
             start = group_time(group)
             lines.append(logic(f"v_up_{side}{group}", f"up_{side}{group}", [(start, 1), (start + GROUP_SPACING / 2, 0)]))
             lines.append(f"v_dn_{side}{group} dn_{side}{group} 0 0")
-            lines.append(logic(f"v_hold_{side}{group}", f"hold_{side}{group}", [(0, 1), (start, 0), (start + GROUP_SPACING / 2, 1)]))
+            released = [edge for sample in SAMPLES for edge in ((sample, 0), (sample + 56.25e-9, 1))] if group in model.SAMPLED else []
+            lines.append(logic(f"v_hold_{side}{group}", f"hold_{side}{group}", [(0, 1), (start, 0), (start + GROUP_SPACING / 2, 1)] + released))
     lines += ["ccmp_p cmp_p 0 5f", "ccmp_n cmp_n 0 5f", ""]
-    lines += [".control", "set num_threads=1", "save v(xdut.topp) v(xdut.topn) v(vcm) v(vref) "
+    lines += [".control", "set num_threads=1", "save v(xdut.topp) v(xdut.topn) v(vcm) v(vref) v(vinp) v(vinn) "
               + " ".join(f"v(xdut.bot_{side}_{node})" for side in "pn" for node in GROUP_NODES),
               f"tran 1n {STOP * 1e9:.0f}n"]
     probes = {"pedestal_p": ("v(xdut.topp)", RESET_END + 30e-9), "pedestal_n": ("v(xdut.topn)", RESET_END + 30e-9),
@@ -70,6 +79,10 @@ def deck(setting):
             probes[f"top_{side}{group}_after"] = (f"v(xdut.top{side})", after)
             probes[f"plate_{side}{group}_before"] = (f"v(xdut.bot_{side}_{GROUP_NODES[group]})", before)
             probes[f"plate_{side}{group}_after"] = (f"v(xdut.bot_{side}_{GROUP_NODES[group]})", after)
+    for index, sample in enumerate(SAMPLES):
+        for side in "pn":
+            probes[f"sample{index}_{side}"] = (f"v(xdut.top{side})", sample + 90e-9)
+            probes[f"input{index}_{side}"] = (f"v(vin{side})", sample + 49e-9)
     probes["stair_before"] = ("v(xdut.topp)", PULSES[0] - 10e-9)
     probes["stair_after"] = ("v(xdut.topp)", PULSES[-1] + 190e-9)
     for name, (expression, time) in probes.items():
@@ -83,8 +96,8 @@ def comparator_deck(setting):
     start, stop, low, high = RAMP
     lines = [setting.preamble("hibsar comparator trip point"), setting.supplies(),
              "vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 6.15n 12.5n)", "rclock clock_source clock 50",
-             f"vramp_p ramp_p 0 pwl(0 {{vcm+{low / 2}}} {start * 1e9}n {{vcm+{low / 2}}} {stop * 1e9}n {{vcm+{high / 2}}})",
-             f"vramp_n ramp_n 0 pwl(0 {{vcm-{low / 2}}} {start * 1e9}n {{vcm-{low / 2}}} {stop * 1e9}n {{vcm-{high / 2}}})",
+             f"vramp_p ramp_p 0 pwl(0 {{vcm{low / 2:+}}} {start * 1e9}n {{vcm{low / 2:+}}} {stop * 1e9}n {{vcm{high / 2:+}}})",
+             f"vramp_n ramp_n 0 pwl(0 {{vcm{-low / 2:+}}} {start * 1e9}n {{vcm{-low / 2:+}}} {stop * 1e9}n {{vcm{-high / 2:+}}})",
              "rramp_p ramp_p inp 1k", "rramp_n ramp_n inn 1k",
              "xplate_p inp 0 cap_cmim w=40u l=40u", "xplate_n inn 0 cap_cmim w=40u l=40u",
              "xalone inp inn clock outp outn vdd 0 comparator",
@@ -101,7 +114,8 @@ class Parameters:
 
     def describe(self):
         positive, negative = self.converter.positive, self.converter.negative
-        return {"gain_p": positive.gain, "gain_n": negative.gain, "ratio_p": positive.ratio, "ratio_n": negative.ratio,
+        return {"gain_p": positive.gain, "gain_n": negative.gain, "weight_sum_p": sum(positive.weights[group] for group in model.SAMPLED),
+                "ratio_p": positive.ratio, "ratio_n": negative.ratio,
                 "pedestal_p_mv": positive.pedestal * 1e3, "pedestal_n_mv": negative.pedestal * 1e3,
                 "offset_mv": self.converter.offset * 1e3, "step_uv": self.step * 1e6}
 
@@ -124,7 +138,12 @@ def parameters(setting):
             if abs(plate) < 0.3:
                 raise measure.MeasurementError(f"the plate of group {group} on side {side} moved only {plate:.3f} V")
             weights.append((values[f"top_{side}{group}_after"] - values[f"top_{side}{group}_before"]) / plate)
-        sides[side] = model.Side(tuple(weights), values[f"pedestal_{side}"] - values["pedestal_vcm"])
+        # the sampling gain and pedestal from two samples of opposite inputs, sampler included
+        top, other = values[f"sample0_{side}"], values[f"sample1_{side}"]
+        level, other_level = values[f"input0_{side}"], values[f"input1_{side}"]
+        gain = -(top - other) / (level - other_level)
+        pedestal = top - setting.vcm - gain * (setting.vcm - level)
+        sides[side] = model.Side(tuple(weights), pedestal, gain)
     edges = [5e-9 + CLOCK * cycle for cycle in range(int(RAMP_STOP / CLOCK))]
     offset = measure.trip_point(edges, ramp, values["first_rise"])
     step = (values["stair_after"] - values["stair_before"]) / len(PULSES)

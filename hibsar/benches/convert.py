@@ -39,11 +39,11 @@ def bin_edges(converter, word, volts, common_mode):
 
 
 def levels(converter, word):
-    """(vinp, vinn) of every frame: 16 levels at their code's centre, the outer four at the common-mode edges, then two across a boundary."""
+    """(vinp, vinn) of every frame: 16 levels at their code's centre, four of them at the common-mode edges, then two across a boundary."""
     found = []
     for index in range(16):
         volts = -0.75 + 0.1 * index
-        common_mode = 0.4 + (COMMON_MODE_EDGE if index in (0, 15) else -COMMON_MODE_EDGE if index in (1, 14) else 0.0)
+        common_mode = 0.4 + (COMMON_MODE_EDGE if index in (1, 14) else -COMMON_MODE_EDGE if index in (2, 13) else 0.0)
         low, high = bin_edges(converter, word, volts, common_mode)
         found.append(differential_input((low + high) / 2, common_mode))
 
@@ -112,6 +112,12 @@ def main():
         raise measure.MeasurementError("the circuit gave no conversion after power-down")
     if not FIRST_SAMPLE_BOUNDS[0] <= samples[0] <= FIRST_SAMPLE_BOUNDS[1]:
         raise measure.MeasurementError(f"the first sample came at {samples[0] * 1e9:.1f} ns, outside the bench's assumed window")
+
+    # the word register is loaded during power-down and must still hold the word after it
+    held = measure.word_at(changes, [f"d_cal_word{bit}" for bit in reversed(range(4))], strobes[-1])
+    if held != word:
+        raise measure.MeasurementError(f"the calibration register holds {held} after power-down, not the loaded {word}")
+    print(f"cal_word = {held}")
 
     worst, first_valid = 0, None
     for index, (positive, negative) in enumerate(chosen):

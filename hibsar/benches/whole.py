@@ -86,7 +86,7 @@ def deck(setting, vvp, stimulus, vinp, vinn, stop, measures=(), dumped=USER_OUTP
     # reltol 1e-3 halves the run time of the whole circuit; a three-frame run gave the same codes as with 1e-4
     lines = [setting.preamble("hibsar whole circuit"), ".options reltol=1e-3", setting.supplies(), *top(),
              *inputs(vinp, vinn), *pins(stimulus, stop), *controller(vvp)]
-    lines += [".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vsupply_meter) i(vref_meter) i(vcm_meter)",
+    lines += [".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in PROBES) + " v(vdd) v(vref) v(vcm) i(vsupply_meter) i(vref_meter) i(vcm_meter)",
               f"tran 1n {stop * 1e9:.1f}n", *measures,
               "eprvcd " + " ".join("d_" + name for name in dumped) + " > whole.vcd", ".endc", ".end", ""]
     return "\n".join(lines)

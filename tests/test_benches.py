@@ -1,0 +1,59 @@
+import pytest
+
+from hibsar import model
+from hibsar.benches import blocks, convert, whole
+
+
+def converter(gap=2.5):
+    return model.Converter(model.ideal_side(gap), model.ideal_side(gap), offset=0.1e-3)
+
+
+def test_levels_sit_inside_their_code():
+    chosen = converter()
+    word = model.calibrate(chosen, 0.28e-3)
+    levels = convert.levels(chosen, word)
+    assert len(levels) == 18
+    for positive, negative in levels[:16]:
+        code = model.correct(chosen.convert(positive, negative), word)
+        for shift in (-0.3, 0.3):
+            volts = (positive - negative) + shift * convert.LSB
+            common_mode = (positive + negative) / 2
+            assert model.correct(chosen.convert(*convert.differential_input(volts, common_mode)), word) == code
+
+
+def test_outer_levels_reach_both_common_mode_edges():
+    levels = convert.levels(converter(), 2)
+    modes = [round((positive + negative) / 2, 4) for positive, negative in levels]
+    assert modes[1] == modes[14] == pytest.approx(0.425)
+    assert modes[2] == modes[13] == pytest.approx(0.375)
+    assert all(0 <= volts <= 0.8 for pair in levels for volts in pair)
+
+
+def test_boundary_pair_straddles_the_segment():
+    chosen = converter()
+    below, above = convert.levels(chosen, 2)[16:]
+    assert chosen.convert(*below) < convert.BOUNDARY_RAW <= chosen.convert(*above)
+    assert (above[0] - above[1]) - (below[0] - below[1]) == pytest.approx(convert.LSB)
+
+
+def test_frames_change_between_samples():
+    levels = [(0.4 + step / 100, 0.4 - step / 100) for step in range(5)]
+    vinp, vinn, first = convert.frames(levels)
+    assert convert.FIRST_SAMPLE_BOUNDS[1] < first < convert.FIRST_SAMPLE_BOUNDS[0] + convert.FRAME
+    assert [time for time, _ in vinp[1:]] == pytest.approx([first + convert.FRAME * index for index in range(4)])
+    assert [level for _, level in vinn] == [negative for _, negative in levels]
+
+
+def test_ramp_and_stimulus():
+    start, stop, low, high = blocks.RAMP
+    assert blocks.ramp(start) == pytest.approx(low)
+    assert blocks.ramp((start + stop) / 2) == pytest.approx((low + high) / 2)
+    assert blocks.ramp(stop + 1e-6) == pytest.approx(high)
+    bits = convert.stimulus(5)
+    assert [bits[f"cal_word_in{bit}"][0][1] for bit in range(4)] == [True, False, True, False]
+
+
+def test_sources_step_with_real_edges():
+    line = whole.steps("vpd", "pd", [(0, True), (2e-6, False)])
+    assert line == "vpd pd 0 pwl(0 {vdd} 2000.0000n {vdd} 2000.1000n 0)"
+    assert len(whole.INPUTS) == 11 and len(whole.OUTPUTS) == 7 + 66 + 28
