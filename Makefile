@@ -29,7 +29,7 @@ sim: rtl
 	$(SIGNOFF) sim signoff/hibsar.toml convert --corner tt
 
 unit: rtl
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: rtl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
@@ -37,7 +37,9 @@ signoff: rtl
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: unit signoff pending
+# the pending list is printed whatever the verdict
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -96,4 +96,4 @@ With pd high every bottom plate sits on vcm, the top plates are held on vcm, the
 Results
 -------
 
-RESULTS
+The figures of every row, with the run that made each, are in the table of results in the README. They come from the schematic.

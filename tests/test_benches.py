@@ -1,7 +1,7 @@
 import pytest
 
-from hibsar import model
-from hibsar.benches import blocks, convert, whole
+from hibsar import measure, model
+from hibsar.benches import blocks, convert, staircase, whole
 
 
 def converter(gap=2.5):
@@ -57,3 +57,36 @@ def test_sources_step_with_real_edges():
     line = whole.steps("vpd", "pd", [(0, True), (2e-6, False)])
     assert line == "vpd pd 0 pwl(0 {vdd} 2000.0000n {vdd} 2000.1000n 0)"
     assert len(whole.INPUTS) == 11 and len(whole.OUTPUTS) == 7 + 66 + 28
+
+
+def dumped(strobes, busy=150e-9, top_opens=(), tracking_ends=()):
+    """Controller outputs as the staircase bench reads them: (time, raw code) strobes and edges in seconds."""
+    def edges(times, rising):
+        levels = [(0.0, "0" if rising else "1")]
+        for time in times:
+            levels += [(time, "1" if rising else "0"), (time + 1e-9, "0" if rising else "1")]
+        return levels
+
+    changes = {"d_cal_busy": [(0.0, "0"), (busy, "1")], "d_top_rst": edges(top_opens, False),
+               "d_track": edges(tracking_ends, False), "d_dvalid": edges([time for time, _ in strobes], True)}
+    for bit in range(11):
+        changes[f"d_raw{bit}"] = [(0.0, "0")] + [(time - 2e-9, str(code >> bit & 1)) for time, code in strobes]
+    return changes
+
+
+def test_calibration_codes_start_at_the_preset_frame():
+    strobes = [(350e-9, 1025), (550e-9, 1032), (750e-9, 1031), (950e-9, 1022)]
+    # a normal frame opens its top switches at 200 ns and stops tracking 6.25 ns later; the preset frame opens at 400 ns
+    changes = dumped(strobes, top_opens=(200e-9, 400e-9), tracking_ends=(206.25e-9,))
+    assert staircase.calibration_codes(changes) == [1032, 1031, 1022]
+    assert model.missing_codes(staircase.calibration_codes(changes)) == 8
+
+
+def test_calibration_codes_need_a_calibration():
+    changes = dumped([(350e-9, 1025)], top_opens=(200e-9,), tracking_ends=(206.25e-9,))
+    changes["d_cal_busy"] = [(0.0, "0")]
+    with pytest.raises(measure.MeasurementError):
+        staircase.calibration_codes(changes)
+    changes = dumped([(350e-9, 1025)], top_opens=(200e-9,), tracking_ends=(206.25e-9,))
+    with pytest.raises(measure.MeasurementError):
+        staircase.calibration_codes(changes)

@@ -1,10 +1,8 @@
 """Whole-circuit conversion against the model: 2 us in power-down, wake-up, 16 DC levels and two across a segment boundary."""
 
-import sys
-
 from .. import measure, model
 from . import blocks, whole
-from .setting import Setting, SimulationError
+from .setting import Setting, command
 
 LSB = 1.6 / 1024
 POWER_DOWN_END = 2.003e-6
@@ -97,13 +95,10 @@ def main():
         node = probe.split(".")[-1]
         for kind in ("min", "max"):
             measures.append(f"meas tran {node}_{kind} {kind} v({probe}) from={POWER_DOWN_END * 1e9 + 40:.1f}n to={stop * 1e9:.1f}n")
-    link = setting.folder / "controller.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(whole.build())
-    deck = whole.deck(setting, "./controller.vvp", stimulus(word), vinp, vinn, stop, measures,
+    deck = whole.deck(setting, setting.link(whole.build(), "controller.vvp"), stimulus(word), vinp, vinn, stop, measures,
                       whole.USER_OUTPUTS + ["track"])
     names = [line.split()[2] for line in measures]
-    values = measure.printed(setting.run(deck, "whole", minutes=35), names)
+    values = measure.printed(setting.run(deck, "whole", minutes=55), names)
     changes = measure.value_changes((setting.folder / "whole.vcd").read_text())
 
     samples = measure.falling_edges(changes["d_track"])
@@ -156,8 +151,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, FileNotFoundError, ValueError) as error:
-        print(f"convert bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "convert")

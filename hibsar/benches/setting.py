@@ -4,6 +4,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -66,3 +67,21 @@ class Setting:
             found = FAILURES.search(output)
             raise SimulationError(f"{name} failed ({found[0] if found else f'exit {done.returncode}'}); see {self.folder / (name + '.log')}")
         return output
+
+    def link(self, target, name):
+        """A link in the run folder, because ngspice lowers the case of a path that d_cosim is given."""
+        path = self.folder / name
+        path.unlink(missing_ok=True)
+        path.symlink_to(target)
+        return f"./{name}"
+
+
+def command(main, name):
+    """Run a command bench. A failed simulation or measurement ends it with an error, never with figures."""
+    from ..measure import MeasurementError
+
+    try:
+        main()
+    except (SimulationError, MeasurementError, FileNotFoundError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -4,7 +4,7 @@ import sys
 
 from .. import measure, model
 from . import blocks, whole
-from .setting import Setting, SimulationError
+from .setting import Setting, command
 
 STEPS = 32
 PRESET_P = (0,)
@@ -14,6 +14,21 @@ CAL_START = 130e-9
 FRAME = 16 * whole.CLOCK
 # frames after the model's crossing that the circuit is given before the run ends
 SPARE_STEPS = 4
+
+
+def calibration_codes(changes):
+    """Raw codes of the first calibration repeat, D[0] first, from the controller's dumped outputs."""
+    busy = measure.rising_edges(changes["d_cal_busy"])
+    if not busy:
+        raise measure.MeasurementError("calibration never started")
+    # a preset frame opens the top switches without tracking, where a normal frame stops tracking half a cycle later
+    tracking_ends = measure.falling_edges(changes["d_track"])
+    presets = [edge for edge in measure.falling_edges(changes["d_top_rst"]) if edge > busy[0]
+               and not any(edge < end < edge + whole.CLOCK for end in tracking_ends)]
+    if not presets:
+        raise measure.MeasurementError("no preset frame followed the start of calibration")
+    strobes = [edge for edge in measure.rising_edges(changes["d_dvalid"]) if edge > presets[0]]
+    return [measure.word_at(changes, ["d_" + name for name in whole.RAW], strobe + whole.CLOCK / 2) for strobe in strobes]
 
 
 def main():
@@ -33,25 +48,14 @@ def main():
     stimulus = {"rst_n": [(0, False), (50e-9, True)], "pd": [(0, True), (POWER_DOWN_END, False)],
                 "cal": [(0, False), (CAL_START, True)], "cal_load": [(0, False)]}
     held = [(0, setting.vcm)]
-    link = setting.folder / "controller.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(whole.build("hibsar_cosim_near"))
-    deck = whole.deck(setting, "./controller.vvp", stimulus, held, held, stop, (), whole.USER_OUTPUTS + ["top_rst"])
-    setting.run(deck, "whole", minutes=35)
+    deck = whole.deck(setting, setting.link(whole.build("hibsar_cosim_near"), "controller.vvp"), stimulus, held, held, stop, (), whole.USER_OUTPUTS + ["top_rst", "track"])
+    setting.run(deck, "whole", minutes=55)
     changes = measure.value_changes((setting.folder / "whole.vcd").read_text())
 
-    busy = measure.rising_edges(changes["d_cal_busy"])
-    if not busy:
-        raise measure.MeasurementError("calibration never started")
-    presets = [edge for edge in measure.falling_edges(changes["d_top_rst"]) if edge > busy[0]]
-    if not presets:
-        raise measure.MeasurementError("no preset frame followed the start of calibration")
-    strobes = [edge for edge in measure.rising_edges(changes["d_dvalid"]) if edge > presets[0]]
-    codes = [measure.word_at(changes, ["d_" + name for name in whole.RAW], strobe + whole.CLOCK / 2) for strobe in strobes]
-    codes = codes[:steps + 1]
+    codes = calibration_codes(changes)[:steps + 1]
     nmc = model.missing_codes(codes)
-    print("codes = " + " ".join(map(str, codes)), file=sys.stderr)
-    print("predicted = " + " ".join(map(str, predicted)), file=sys.stderr)
+    print("circuit codes: " + " ".join(map(str, codes)), file=sys.stderr)
+    print("model codes: " + " ".join(map(str, predicted)), file=sys.stderr)
     if nmc is None:
         raise measure.MeasurementError(f"the circuit's staircase does not cross mid-scale in {len(codes) - 1} steps,"
                                        f" {SPARE_STEPS} more than the model needs")
@@ -61,8 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, FileNotFoundError, ValueError) as error:
-        print(f"staircase bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "staircase")
