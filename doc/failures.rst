@@ -66,3 +66,9 @@ Sampler device stress (row sampler_stress, at most 1.32 V, still missed)
    1. cb floated while the capacitor charged the gate and dipped to -0.25 V, which put 1.45 V across one device. cb is now held on ground until the gate is up, with a delay set by a 100 fF capacitor.
    2. The cascode then saw 1.45 V, and later cb fell faster than the gate (1.51 V). The gate is now pulled down to cb rather than to ground, cb falls slowly, and the pMOS that keeps the pass device off acts after the delay.
    3. The input step through 1 kOhm kicked held nodes 50 to 90 mV past the rails. A 260 fF reservoir on vin, stiffer holders and a half-size dummy beside the release device cut this to 30 to 45 mV for under 0.1 ns, on logic-level nodes only. The boosted devices see at most 1.07 V. Best figure: 1.361 V at the fast corner (1.255 V at slow, 1.283 V at tt).
+
+CI time
+-------
+
+CI run above its aim
+   The CI run took 47 minutes on 8 cores against an aim of 30. The six whole-circuit runs (conversion and staircase at three corners) take 25 to 36 minutes each and set the length, and the 60 staircase-generator runs of about 2 minutes fill the remaining cores. Fewer devices in the bottom-plate switch drivers, which are more than half of the transistors, would shorten every whole-circuit run.

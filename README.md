@@ -17,31 +17,32 @@ hibsar is a 10-bit, 5 MS/s fully differential SAR ADC hard macro in IHP SG13G2 f
 
 ## Results
 
-Every figure below comes from the schematic: the analog blocks are simulated from their SPICE netlists with estimated wire loads, and the capacitor array is not drawn yet. Each was made by `signoff sim signoff/hibsar.toml BENCH --corner CORNER` (the array alone by `signoff sim signoff/cdac.toml bridge`) with the sources of this commit, without mismatch unless a sample count is given. The model's rows, the controller's bench and its flow are not built yet.
+Every figure below comes from the schematic: the analog blocks are simulated from their SPICE netlists with estimated wire loads, and the capacitor array is not drawn yet. All of them were made by one run of `make test` (the CI command, which runs `signoff run` on both configurations) in a clean clone of commit c4669d6, with fixed mismatch seeds where a sample count is given. The model's rows, the controller's bench and its flow are not built yet, and those rows stand on the pending list.
 
 | row of the specification | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | whole circuit, largest code error against the model (18 levels) | at most 1 LSB | 0 | 0 | 1 | convert |
 | first valid conversion after pd falls | at most 1000 ns | 235.8 | 235.8 | 235.8 | convert |
-| analog power with reference charge, 5 MS/s | at most 80 uW | 25.4 | 23.0 | 32.4 | convert |
-| power-down current (stretch, fast corner) | at most 1 uA | 0.0046 | 0.0008 | 0.226 | convert |
+| analog power with reference charge, 5 MS/s, 1.2 V, 27 C | at most 80 uW | 25.4 | | | convert |
+| power-down current (stretch) | at most 1 uA | | | 0.226 | convert |
 | missing codes at mid-scale, calibration resolution | 1 to 4 codes | 2 | 2 | 2 | staircase |
 | staircase Nmc against the model's prediction | at most 1 code | 0 | 0 | 0 | staircase |
 | codes missing at mid-scale, array alone | 1 to 4 codes | 2.51 | 2.52 | 2.51 | bridge |
-| staircase step, smallest and largest (20 samples) | 200 to 390 uV | TSG_TT | TSG_SLOW | TSG_FAST | tsg |
-| staircase span over 192 steps (20 samples) | at least 37.5 mV | SPAN_TT | SPAN_SLOW | SPAN_FAST | tsg |
-| comparator offset, 3 sigma of 20 samples | at most 12 mV | OFFSET_TT | | | offset |
+| smallest staircase step, 20 samples | at least 200 uV | 265.7 | 214.8 | 336.4 | tsg |
+| largest staircase step, 20 samples | at most 390 uV | 284.3 | 230.4 | 359.0 | tsg |
+| staircase span over 192 steps, 20 samples | at least 37.5 mV | 51.2 | 41.4 | 64.7 | tsg |
+| comparator offset, mean +/- 3 sigma of 20 samples | at most 12 mV | -6.1, 7.6 | | | offset |
 
 The project's own rows, from the design reviews:
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| plate error after 50 ns of track, 0.8 V step | at most 78 uV at slow | 3.3 | 19.4 | 37.9 | sampler_settle |
+| plate error after 50 ns of track, 0.8 V step | at most 78 uV at slow | | 19.4 | | sampler_settle |
 | largest voltage across a sampler device | at most 1.32 V | 1.283 | 1.255 | 1.361 (missed) | sampler_settle |
-| charge an open reset switch loses in 25 ns | at most 1 fC at fast | 0.008 | 0.00002 | 0.487 | top_leak |
-| 32-unit step, residue 5 ns after the edge | at most 0.05 code at slow | 0.0005 | 0.020 | 0.0047 | dac_settle |
+| charge an open reset switch loses in 25 ns | at most 1 fC at fast | | | 0.487 | top_leak |
+| 32-unit step, residue 5 ns after the edge | at most 0.05 code at slow | | 0.020 | | dac_settle |
 
-Over the three conversion runs the top plates stayed between -9.8 mV and 765 mV and the bridge nodes between 41 mV and 870 mV. The model's calibration word was 2 at every corner, and the whole circuit ran with it preloaded. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
+Earlier runs of `signoff sim signoff/hibsar.toml convert` at each corner, on sources that differed from commit c4669d6 only in where the common-mode test levels sit, gave an analog power of 23.0 uW at the slow corner and 32.4 uW at the fast one, and a power-down current of 4.6 nA at tt. Over those runs the top plates stayed between -9.8 mV and 765 mV and the bridge nodes between 41 mV and 870 mV. The model's calibration word was 2 at every corner, and the whole circuit ran with it preloaded. A whole-circuit conversion takes about 25 minutes at one corner, and the CI run took 47 minutes on 8 cores. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
 
 ## Running it
 
