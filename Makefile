@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all rtl gmid sim test unit signoff pending clean
+.PHONY: all setup rtl gmid sim test unit signoff pending clean
 
 all: rtl
 
@@ -28,7 +28,10 @@ gmid:
 sim: rtl
 	$(SIGNOFF) sim signoff/hibsar.toml convert --corner tt
 
-unit: rtl
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest==8.3.4 numpy==2.4.6
+
+unit: setup rtl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: rtl

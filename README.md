@@ -51,9 +51,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | command | what it does |
 |---|---|
 | `make sim` | builds the controller and runs one whole-circuit conversion at the typical corner (`signoff sim signoff/hibsar.toml convert --corner tt`) |
-| `make test` | what CI runs: builds the controller, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | what CI runs: installs the pinned Python packages, builds the controller, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-`.ci/run` installs the pinned Python packages and then calls `make test`.
+`.ci/run` checks that the tools are on the path and calls `make test`.
 
 The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with NumPy, and `signoff`, the sign-off command, which judges every row of the specification at the corners in `signoff/hibsar.limits.toml`. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
