@@ -11,8 +11,8 @@ vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 2
 cvcm vcm 0 100n
 
-* The comparator stays in reset, the state it is in whenever the top plate is sampled.
-* Clocked as in conversions it adds about +1.5 uv a frame through gate leakage, but at
+* the comparator stays in reset, the state it is in whenever the top plate is sampled.
+* clocked as in conversions it adds about +1.5 uv a frame through gate leakage, but at
 * reltol 1e-4 each comparison also leaves an integration error of similar size, and the
 * run would take two hours.
 vclock clock_source 0 0

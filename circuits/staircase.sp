@@ -4,7 +4,7 @@
 xmenp enable_bar enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum input load
 xmenn enable_bar enable vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 
-* Matched devices keep one finger width, because this kit's model changes the current
+* matched devices keep one finger width, because this kit's model changes the current
 * per micron by a factor of two or more between a 2 um finger and a 30 um one.
 
 * coarse reference, whose current only biases the replica of the fine one
@@ -18,7 +18,7 @@ xmcdiode coarse_mirror coarse_mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=1.7p
 xmcoff coarse_gate enable_bar vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 xmcup coarse_mirror enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 
-* Fine reference: vcm/R, which equals (vref - vcm)/R because vref is twice vcm. The
+* fine reference: vcm/R, which equals (vref - vcm)/R because vref is twice vcm. the
 * follower and its replica both have their source on vcm, so their v_gs cancel.
 xmfcopy fine_gate coarse_mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u $ same as xmcdiode
 xmfrep fine_gate fine_gate vcm vss sg13_lv_nmos w=40u l=1u ng=20 as=7.14p ad=7.14p ps=49.14u pd=49.14u $ twice the follower for twice its current
@@ -32,8 +32,8 @@ xmfup fine_mirror enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p
 xmfdiode fine_mirror fine_mirror vdd vdd sg13_lv_pmos w=9.6u l=7u ng=16 as=1.734p ad=1.734p ps=15.98u pd=15.98u $ 16 output units
 xmsource drain fine_mirror vdd vdd sg13_lv_pmos w=0.6u l=7u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4.2 um2 at gm/id 10 to 13: 1.2 % sigma of the step
 
-* Steering: one cascode shared by both paths keeps the source drain near vref in either
-* state. Only a mismatch between the two switches moves it, which costs charge from the step.
+* steering: one cascode shared by both paths keeps the source drain near vref in either
+* state. only a mismatch between the two switches moves it, which costs charge from the step.
 xmshared steer low drain vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short: its gate capacitance sits on the drain node
 xmout steer gate_out out vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 um2: 2.2 mv sigma, 0.6 % of a step
 xmdump steer gate_dump vcm vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as xmout

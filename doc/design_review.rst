@@ -103,3 +103,10 @@ Second review
      - medium
      - pd, cal and cal_load pass through two-flop synchronisers, and the first frame starts from the synchronised pd.
      - controller smoke test (wake-up); ``convert`` bench, ``wakeup_ns``
+
+Changes made during design
+--------------------------
+
+The staircase reference current is vcm/R rather than (vref - vcm)/R. The two are equal at every corner, because vref is twice vcm, and an nMOS follower and its replica can then both sit with their source on vcm, so their V_GS cancel without an amplifier. Every loop-free way to cancel V_GS against vref - vcm needs a node near vref + V_GS or vcm - V_GS, for which there is no headroom at 1.14 V. The replica of the fine reference is biased by a second, coarse reference cell fed from a plain resistor, because deriving its bias from the fine current would make a self-biased loop.
+
+The comparator stays in reset in the ``tsg`` bench, as it is whenever the top plate is sampled. Its gate leakage during conversions adds about 0.5 % to a step and is left out of the staircase figures.

@@ -72,3 +72,42 @@ CI time
 
 CI run above its aim
    The CI run took 47 minutes on 8 cores against an aim of 30. The six whole-circuit runs (conversion and staircase at three corners) take 25 to 36 minutes each and set the length, and the 60 staircase-generator runs of about 2 minutes fill the remaining cores. Fewer devices in the bottom-plate switch drivers, which are more than half of the transistors, would shorten every whole-circuit run.
+
+Comparator
+----------
+
+State-dependent latch load
+   The offset read +17 mV with no mismatch. The NOR latch loaded the StrongARM nodes with a capacitance that depended on the held state, which gave hysteresis. Inverters now buffer the StrongARM nodes into a NAND latch.
+
+Offset row at 12.9 mV
+   Latch mismatch was seen through a preamplifier gain of only about 2.5, and 3 sigma of 20 samples read 12.9 mV against 12 mV. The input pair and latch devices were enlarged and the tail narrowed to 3 um, which gave 7.6 mV.
+
+Noise estimate at 326 uV
+   The input pair integrated too little charge before the latch took over. 32 fF MIM capacitors on the input-pair drains bring the estimate (from ``.noise`` on the pair biased as during evaluation) to 246 uV rms at tt and 194 uV at slow.
+
+Slow decision at high common mode (open)
+   A 75 uV input at the slow corner resolves in 2.29 ns at 0.4 V common mode and 1.96 ns at 0.3 V, but in 3.11 ns at 0.5 V, over the plan's 3 ns. No fix has been tried yet.
+
+Staircase generator
+-------------------
+
+Mirror ratio off by 2.2
+   The output mirror gave 2.2 times its design ratio, because the kit's model changes the current per um by 2.3 to 3.4 times between 2 um fingers and one 30 to 40 um finger. Every matched device now uses equal finger widths.
+
+First step at 74 % of nominal
+   The middle node of the steering stack floated between pulses. One cascode is now shared by both steering paths.
+
+Power-down current of 14 to 18 uA
+   The on-level replica conducted from vref with enable low, and wide nMOS devices leaked with their gates on ground (0.9 uA at the fast corner). Series switches were added and those gates are parked on vcm. 12.5 nA from vdd and 3.4 nA from vcm remain at the fast corner and 85 C.
+
+Slow settling after enable
+   The first pulse after enable fell short. The output unit is now long and narrow (same matching, smaller gate) and the on-level replica carries four times the current. The first pulse delivers 99.9 % of the settled charge.
+
+Step spread of 4.5 % sigma
+   A mismatch between the two steering stacks moved the shared drain node, and that charge came out of the step. With the shared cascode and 1 um2 switches the spread is 1.2 to 1.45 % sigma.
+
+Replica cancellation off by 3 % at the fast corner (open)
+   The follower and its replica sit at different drain voltages, and the nMOS gm/gds of this kit is only about 40, so the reference current is 3 % high at the fast corner. This is inside the corner margin of the step window.
+
+Clocked comparator in the staircase bench
+   With the comparator clocked as in conversions, one 192-step run would take about 2 hours, and at reltol 1e-4 each clocked frame left an integration error of -3.5 to -7 uV against a real gate-leakage effect of +1.5 uV (shown at reltol 1e-5). The comparator stays in reset in the ``tsg`` bench, which leaves that 0.5 % out of the figures. One run takes 2 to 2.5 minutes.
