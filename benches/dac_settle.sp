@@ -1,13 +1,17 @@
 * dac_switch settling of the 32-unit group on the real array, hold to up and hold to down
 
-* supplies
+* supplies, references through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
 vsupply vdd 0 {vdd}
 vrefsource vref_source 0 {vref}
-rref vref_source vref 2
-cref vref 0 100n
+rref vref_source vref_bypass 2
+cref vref_bypass 0 100n
+lref vref_bypass vref_wire 1n
+rref_wire vref_wire vref 0.5
 vcmsource vcm_source 0 {vcm}
-rcm vcm_source vcm 2
-ccm vcm 0 100n
+rcm vcm_source vcm_bypass 2
+ccm vcm_bypass 0 100n
+lcm vcm_bypass vcm_wire 1n
+rcm_wire vcm_wire vcm 0.5
 
 * controller logic, 100 ps edges through 50 ohm
 * the 32-unit group leaves hold for up at 25 ns and for down at 75 ns, and the top plate is reset before each step

@@ -1,13 +1,17 @@
 * sampler settling with a full-scale step at the start of tracking, and device stress
 
-* supplies
+* supplies, references through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
 vsupply vdd 0 {vdd}
 vrefsource vref_source 0 {vref}
-rref vref_source vref 2
-cref vref 0 100n
+rref vref_source vref_bypass 2
+cref vref_bypass 0 100n
+lref vref_bypass vref_wire 1n
+rref_wire vref_wire vref 0.5
 vcmsource vcm_source 0 {vcm}
-rcm vcm_source vcm 2
-ccm vcm 0 100n
+rcm vcm_source vcm_bypass 2
+ccm vcm_bypass 0 100n
+lcm vcm_bypass vcm_wire 1n
+rcm_wire vcm_wire vcm 0.5
 
 * input through 1 kohm, stepping as tracking starts: up from ground, then down from vref
 vinput input_source 0 pwl(0 0 10n 0 10.1n 0.8 85n 0.8 85.1n 0)

@@ -1,10 +1,12 @@
 * top_switch leakage from an open top plate at three levels, and reset settling
 
-* supplies
+* supplies, references through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
 vsupply vdd 0 {vdd}
 vcmsource vcm_source 0 {vcm}
-rcm vcm_source vcm 2
-ccm vcm 0 100n
+rcm vcm_source vcm_bypass 2
+ccm vcm_bypass 0 100n
+lcm vcm_bypass vcm_wire 1n
+rcm_wire vcm_wire vcm 0.5
 
 * reset from the controller, 100 ps edges through 50 ohm
 vreset reset_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 62n 0 62.1n {vdd} 75n {vdd} 75.1n 0

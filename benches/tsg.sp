@@ -2,14 +2,18 @@ staircase generator, 192 steps into the positive top plate
 
 .param frame=200n
 
-* supplies
+* supplies, references through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
 vvdd vdd 0 {vdd}
 vvref vref_source 0 {vref}
-rvref vref_source vref 2
-cvref vref 0 100n
+rvref vref_source vref_bypass 2
+cvref vref_bypass 0 100n
+lvref vref_bypass vref_wire 1n
+rvref_wire vref_wire vref 0.5
 vvcm vcm_source 0 {vcm}
-rvcm vcm_source vcm 2
-cvcm vcm 0 100n
+rvcm vcm_source vcm_bypass 2
+cvcm vcm_bypass 0 100n
+lvcm vcm_bypass vcm_wire 1n
+rvcm_wire vcm_wire vcm 0.5
 
 * the comparator stays in reset, the state it is in whenever the top plate is sampled.
 * clocked as in conversions it adds about +1.5 uv a frame through gate leakage, but at

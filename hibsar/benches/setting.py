@@ -44,13 +44,12 @@ class Setting:
                           f'.include "{ROOT / "circuits" / "hibsar.sp"}"', ""])
 
     def supplies(self):
-        """vdd stiff, vref and vcm through 2 Ohm with 100 nF behind, each with an ammeter at the macro."""
-        return "\n".join([
-            "vsupply vdd_source 0 {vdd}", "vsupply_meter vdd_source vdd 0",
-            "vref_source vref_board 0 {vref}", "rref vref_board vref_bypass 2", "cref vref_bypass 0 100n",
-            "vref_meter vref_bypass vref 0",
-            "vcm_source vcm_board 0 {vcm}", "rcm vcm_board vcm_bypass 2", "ccm vcm_bypass 0 100n",
-            "vcm_meter vcm_bypass vcm 0", ""])
+        """vdd stiff, and vref and vcm through 2 Ohm onto 100 nF and then 1 nH and 0.5 Ohm of wire, each with an ammeter at the macro."""
+        lines = ["vsupply vdd_source 0 {vdd}", "vsupply_meter vdd_source vdd 0"]
+        for name, short in (("vref", "ref"), ("vcm", "cm")):
+            lines += [f"{name}_source {name}_board 0 {{{name}}}", f"r{short} {name}_board {name}_bypass 2", f"c{short} {name}_bypass 0 100n",
+                      f"l{short} {name}_bypass {name}_wire 1n", f"r{short}_wire {name}_wire {name}_pin 0.5", f"{name}_meter {name}_pin {name} 0"]
+        return "\n".join(lines + [""])
 
     def run(self, deck, name, minutes=30):
         """Run one deck in the bench's folder and return what ngspice printed."""
