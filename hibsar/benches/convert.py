@@ -13,6 +13,8 @@ FRAME = 16 * whole.CLOCK
 FIRST_SAMPLE_BOUNDS = (POWER_DOWN_END + 40e-9, POWER_DOWN_END + 110e-9)
 COMMON_MODE_EDGE = 0.025
 BOUNDARY_RAW = 1024 + 3 * model.SEGMENT
+# the levels nearest full scale, where one top plate starts near ground
+FULL_SCALE_LEVELS = (0, 15)
 
 
 def differential_input(volts, common_mode=0.4):
@@ -114,7 +116,7 @@ def main():
         raise measure.MeasurementError(f"the calibration register holds {held} after power-down, not the loaded {word}")
     print(f"cal_word = {held}")
 
-    worst, first_valid = 0, None
+    worst, worst_raw, full_scale, first_valid = 0, 0, 0, None
     for index, (positive, negative) in enumerate(chosen):
         if index >= len(samples):
             raise measure.MeasurementError(f"only {len(samples)} samples were taken for {len(chosen)} levels")
@@ -123,13 +125,17 @@ def main():
             raise measure.MeasurementError(f"no strobe followed the sample at {samples[index] * 1e9:.1f} ns")
         circuit = measure.word_at(changes, ["d_" + name for name in whole.DOUT], later[0] + whole.CLOCK / 2)
         raw = measure.word_at(changes, ["d_" + name for name in whole.RAW], later[0] + whole.CLOCK / 2)
-        expected = model.correct(converter.convert(positive, negative), word)
+        expected_raw = converter.convert(positive, negative)
+        expected = model.correct(expected_raw, word)
         error = abs(circuit - expected)
         print(f"level{index} = {positive - negative:.6f}")
         print(f"code{index} = {circuit}")
         print(f"model{index} = {expected}")
         print(f"raw{index} = {raw}")
         worst = max(worst, error)
+        worst_raw = max(worst_raw, abs(raw - expected_raw))
+        if index in FULL_SCALE_LEVELS:
+            full_scale = max(full_scale, error)
         if first_valid is None and error <= 1:
             first_valid = later[0]
 
@@ -143,6 +149,8 @@ def main():
         print(f"{node}_min_v = {values[node + '_min']:.5g}")
         print(f"{node}_max_v = {values[node + '_max']:.5g}")
     print(f"code_error_lsb = {worst}")
+    print(f"raw_error_codes = {worst_raw}")
+    print(f"full_scale_error_lsb = {full_scale}")
     if first_valid is None:
         raise measure.MeasurementError("no conversion came within 1 LSB of the model")
     print(f"wakeup_ns = {(first_valid - POWER_DOWN_END) * 1e9:.2f}")
