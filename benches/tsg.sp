@@ -22,9 +22,9 @@ rvcm_wire vcm_wire vcm 0.5
 vclock clock_source 0 0
 rclock clock_source clk 50
 
-* controller signals: enable from the start, one pulse in the low half of cycle 1 of every frame after the first
+* controller signals: enable from the start, one pulse through the whole of cycle 1 of every frame after the first
 venable enable 0 pwl(0 0 1n 0 1.05n {vdd})
-vpulse pulse 0 pulse(0 {vdd} {frame + 18.725n} 50p 50p 6.2n {frame})
+vpulse pulse 0 pulse(0 {vdd} {frame + 12.475n} 50p 50p 12.45n {frame})
 vreset reset 0 pwl(0 {vdd} 37.475n {vdd} 37.525n 0)
 
 xtsg top pulse enable vref vcm vdd 0 staircase

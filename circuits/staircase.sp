@@ -28,8 +28,8 @@ xmfon fine_mirror enable fine_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.
 xmfoff fine_gate enable_bar vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 xmfup fine_mirror enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 
-* output mirror, 16 to 1, and 4 units for the steering bias
-xmfdiode fine_mirror fine_mirror vdd vdd sg13_lv_pmos w=9.6u l=7u ng=16 as=1.734p ad=1.734p ps=15.98u pd=15.98u $ 16 output units
+* output mirror, 32 to 1, and 4 units for the steering bias
+xmfdiode fine_mirror fine_mirror vdd vdd sg13_lv_pmos w=19.2u l=7u ng=32 as=3.366p ad=3.366p ps=31.02u pd=31.02u $ 32 output units: the pulse lasts a whole clock period
 xmsource drain fine_mirror vdd vdd sg13_lv_pmos w=0.6u l=7u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4.2 um2 at gm/id 10 to 13: 1.2 % sigma of the step
 
 * steering: one cascode shared by both paths keeps the source drain near vref in either
@@ -40,9 +40,9 @@ xmdump steer gate_dump vcm vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.6
 
 * on level of the steering gates, one cascode and switch below vref
 xmlcopy low_mirror fine_mirror vdd vdd sg13_lv_pmos w=2.4u l=7u ng=4 as=0.51p ad=0.51p ps=4.7u pd=4.7u $ 4 output units
-xmlmirror low_mirror low_mirror vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 460 na in weak inversion, needs 0.1 v on low
+xmlmirror low_mirror low_mirror vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 230 na in weak inversion, needs 0.1 v on low
 xmlsink low low_mirror vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as xmlmirror
-xmlon low_top enable_bar vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 mv drop at 460 na
+xmlon low_top enable_bar vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 mv drop at 230 na
 xmlrep1 low_stack low low_top vdd sg13_lv_pmos w=2u l=0.13u ng=4 as=0.425p ad=0.425p ps=4.2u pd=4.2u $ 4 cascodes at their current density
 xmlrep2 low low low_stack vdd sg13_lv_pmos w=2u l=2u ng=4 as=0.425p ad=0.425p ps=4.2u pd=4.2u $ 4 switches at their current density
 xmloff low enable_bar vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum

@@ -120,6 +120,17 @@ def trip_point(edge_times, ramp, first_high):
     return ramp(earlier[-1])
 
 
+def value_at(times, values, time):
+    """A sampled waveform at one instant, by linear interpolation."""
+    if not times or not times[0] <= time <= times[-1]:
+        raise MeasurementError(f"{time:.4g} s lies outside the record")
+    later = next(index for index, when in enumerate(times) if when >= time)
+    if times[later] == time or later == 0:
+        return values[later]
+    share = (time - times[later - 1]) / (times[later] - times[later - 1])
+    return values[later - 1] + share * (values[later] - values[later - 1])
+
+
 def average(times, values, start, stop):
     """Time average of a sampled waveform between start and stop, by the trapezoidal rule."""
     if not start < stop or times[0] > start or times[-1] < stop:

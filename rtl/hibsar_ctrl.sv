@@ -235,8 +235,11 @@ module hibsar_ctrl #(
   assign cmp_clk = clk & cmp_enable;
 
   // analog drive, changed at both clock edges
-  function automatic drive_t rise_update(drive_t now, logic [3:0] at_cycle);
+  // The staircase pulse runs from rising edge to rising edge, a whole clock
+  // period, so that the step does not follow the clock's duty cycle.
+  function automatic drive_t rise_update(drive_t now, logic [3:0] at_cycle, frame_t kind);
     drive_t next = now;
+    if (at_cycle == 4'd0) next.tsg_pulse = kind == STEP;
     if (at_cycle == 4'd1) next.tsg_pulse = 1'b0;
     if (at_cycle == 4'd2) next.top_rst = 1'b0;
     return next;
@@ -250,7 +253,6 @@ module hibsar_ctrl #(
         next.pre = 1'b0;
         next.track = kind == NORMAL;
       end
-      4'd1: next.tsg_pulse = kind == STEP;
       4'd3: begin
         next = IDLE;
         next.top_rst = now.top_rst;
@@ -271,7 +273,7 @@ module hibsar_ctrl #(
   assign drive_rise = pd_sync ? IDLE
                     : frame_start ? frame_setup(frame_next)
                     : sleep ? drive
-                    : rise_update(drive, cycle);
+                    : rise_update(drive, cycle, frame);
 
   assign drive_fall = sleep ? drive : fall_update(drive, cycle, frame, cmp_p);
 

@@ -90,3 +90,23 @@ def test_calibration_codes_need_a_calibration():
     changes = dumped([(350e-9, 1025)], top_opens=(200e-9,), tracking_ends=(206.25e-9,))
     with pytest.raises(measure.MeasurementError):
         staircase.calibration_codes(changes)
+
+
+def test_mean_step_reads_cycle_three_of_each_frame():
+    # topp - topn rises by 250 uV over cycle 1 of every frame, and the comparisons from 62.5 ns on move it
+    # by a different amount in every frame
+    frame = staircase.FRAME
+    strobes = [1e-6 + frame * index for index in range(6)]
+    times, difference = [], []
+    for index, strobe in enumerate(strobes):
+        base, kick = 250e-6 * index, 1e-3 * index * index
+        for offset, level in ((0, base), (25e-9, base), (37.5e-9, base + 250e-6), (62.5e-9, base + 250e-6),
+                              (63e-9, base + 250e-6 + kick), (frame - 1e-9, base + kick)):
+            times.append(strobe + offset)
+            difference.append(level)
+    assert staircase.mean_step(strobes, times, difference, 5) == pytest.approx(250e-6)
+    assert staircase.mean_step(strobes, times, [-value for value in difference], 5) == pytest.approx(-250e-6)
+    with pytest.raises(measure.MeasurementError):
+        staircase.mean_step(strobes, times, difference, 1)
+    with pytest.raises(measure.MeasurementError):
+        staircase.mean_step(strobes, times, difference, 7)

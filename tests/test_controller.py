@@ -28,16 +28,16 @@ def compile_rtl(image, top, *sources, parameters=()):
 
 
 @pytest.mark.parametrize(
-    "preset_n, preset_code",
-    [("6'b000010", 1048), ("6'b000000", 1032)],
+    "preset_n, preset_code, duty",
+    [("6'b000010", 1048, 0.5), ("6'b000000", 1032, 0.5), ("6'b000010", 1048, 0.45), ("6'b000010", 1048, 0.55)],
 )
-def test_controller_bench(tmp_path, preset_n, preset_code):
+def test_controller_bench(tmp_path, preset_n, preset_code, duty):
     image = tmp_path / "bench.vvp"
     compile_rtl(
         image,
         "controller_smoke_tb",
         CASES / "controller_smoke_tb.sv",
-        parameters=[("PRESET_N", preset_n), ("PRESET_CODE", preset_code)],
+        parameters=[("PRESET_N", preset_n), ("PRESET_CODE", preset_code), ("DUTY", duty)],
     )
     run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, check=True)
     result = figures(run.stdout)

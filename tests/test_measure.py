@@ -92,3 +92,14 @@ def test_table_reads_wrdata(tmp_path):
     path.write_text(" 0.0 1.0 0.0\n")
     with pytest.raises(MeasurementError):
         measure.table(path, ["a", "b"])
+
+
+def test_value_at_interpolates():
+    times, values = [0.0, 1.0, 3.0], [0.0, 2.0, -2.0]
+    assert measure.value_at(times, values, 0.5) == pytest.approx(1.0)
+    assert measure.value_at(times, values, 2.5) == pytest.approx(-1.0)
+    assert measure.value_at(times, values, 3.0) == pytest.approx(-2.0)
+    with pytest.raises(MeasurementError):
+        measure.value_at(times, values, 3.5)
+    with pytest.raises(MeasurementError):
+        measure.value_at([], [], 0.0)

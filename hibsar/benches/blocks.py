@@ -10,7 +10,7 @@ FIRST_GROUP = 80e-9
 GROUP_SPACING = 30e-9
 STAIRCASE_RESET = (420e-9, 460e-9)
 PULSES = (500e-9, 700e-9, 900e-9)
-PULSE_WIDTH = 6.25e-9
+PULSE_WIDTH = 12.5e-9
 # two samples of opposite inputs, each a frame's track phase: top switches open at +50 ns, tracking ends at +56.25 ns
 SAMPLES = (1100e-9, 1200e-9)
 SAMPLE_SWING = 0.35

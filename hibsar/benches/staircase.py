@@ -14,10 +14,12 @@ CAL_START = 130e-9
 FRAME = 16 * whole.CLOCK
 # frames after the model's crossing that the circuit is given before the run ends
 SPARE_STEPS = 4
+# from the strobe that starts a frame to the middle of its cycle 3
+STEP_LEVEL_DELAY = 4.5 * whole.CLOCK
 
 
-def calibration_codes(changes):
-    """Raw codes of the first calibration repeat, D[0] first, from the controller's dumped outputs."""
+def calibration_strobes(changes):
+    """dvalid edges from the end of the first preset frame on: the edge that starts step frame k strobes D[k - 1]."""
     busy = measure.rising_edges(changes["d_cal_busy"])
     if not busy:
         raise measure.MeasurementError("calibration never started")
@@ -27,8 +29,24 @@ def calibration_codes(changes):
                and not any(edge < end < edge + whole.CLOCK for end in tracking_ends)]
     if not presets:
         raise measure.MeasurementError("no preset frame followed the start of calibration")
-    strobes = [edge for edge in measure.rising_edges(changes["d_dvalid"]) if edge > presets[0]]
-    return [measure.word_at(changes, ["d_" + name for name in whole.RAW], strobe + whole.CLOCK / 2) for strobe in strobes]
+    return [edge for edge in measure.rising_edges(changes["d_dvalid"]) if edge > presets[0]]
+
+
+def calibration_codes(changes):
+    """Raw codes of the first calibration repeat, D[0] first, from the controller's dumped outputs."""
+    return [measure.word_at(changes, ["d_" + name for name in whole.RAW], strobe + whole.CLOCK / 2)
+            for strobe in calibration_strobes(changes)]
+
+
+def mean_step(strobes, times, difference, frames):
+    """Mean rise of topp - topn from one step frame to the next, over step frames 1 to frames.
+
+    Each level is read in cycle 3, after the pulse and before the first comparison.
+    """
+    if frames < 2 or len(strobes) < frames:
+        raise measure.MeasurementError(f"{frames} step frames asked for, {len(strobes)} strobes dumped")
+    levels = [measure.value_at(times, difference, strobe + STEP_LEVEL_DELAY) for strobe in strobes[:frames]]
+    return (levels[-1] - levels[0]) / (frames - 1)
 
 
 def main():
@@ -48,7 +66,9 @@ def main():
     stimulus = {"rst_n": [(0, False), (50e-9, True)], "pd": [(0, True), (POWER_DOWN_END, False)],
                 "cal": [(0, False), (CAL_START, True)], "cal_load": [(0, False)]}
     held = [(0, setting.vcm)]
-    deck = whole.deck(setting, setting.link(whole.build("hibsar_cosim_near"), "controller.vvp"), stimulus, held, held, stop, (), whole.USER_OUTPUTS + ["top_rst", "track"])
+    written = ["let top_difference = v(xdut.topp) - v(xdut.topn)", "wrdata top_difference.txt top_difference"]
+    deck = whole.deck(setting, setting.link(whole.build("hibsar_cosim_near"), "controller.vvp"), stimulus, held, held, stop, written,
+                      whole.USER_OUTPUTS + ["top_rst", "track"])
     setting.run(deck, "whole", minutes=55)
     changes = measure.value_changes((setting.folder / "whole.vcd").read_text())
 
@@ -62,6 +82,13 @@ def main():
     print(f"nmc_model = {nmc_model}")
     print(f"nmc = {nmc}")
     print(f"nmc_error = {abs(nmc - nmc_model)}")
+
+    # the step frames before the crossing; the frame after it presets the next repeat
+    top = measure.table(setting.folder / "top_difference.txt", ["difference"])
+    crossing_found = next(index for index, (before, after) in enumerate(zip(codes, codes[1:]), 1) if before >= model.MID_SCALE > after)
+    step = mean_step(calibration_strobes(changes), top["time"], top["difference"], crossing_found)
+    print(f"circuit_step_uv = {step * 1e6:.4g}")
+    print(f"step_difference_pct = {100 * (step / parameters.step - 1):.3g}")
 
 
 if __name__ == "__main__":

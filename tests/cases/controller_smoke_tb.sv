@@ -3,7 +3,8 @@
 module controller_smoke_tb #(
   parameter logic [5:0] PRESET_P = 6'b000001,
   parameter logic [5:0] PRESET_N = 6'b000010,
-  parameter int PRESET_CODE = 1048
+  parameter int PRESET_CODE = 1048,
+  parameter real DUTY = 0.5
 );
 
   localparam real PERIOD = 12.5;
@@ -28,7 +29,16 @@ module controller_smoke_tb #(
 
   hibsar_ctrl #(.PRESET_P(PRESET_P), .PRESET_N(PRESET_N)) dut (.*);
 
-  always #(PERIOD / 2) clk = !clk;
+  // rising edges stay on the 12.5 ns grid whatever the duty cycle
+  initial begin
+    #(PERIOD / 2);
+    forever begin
+      clk = 1'b1;
+      #(PERIOD * DUTY);
+      clk = 1'b0;
+      #(PERIOD * (1.0 - DUTY));
+    end
+  end
 
   int failures = 0;
   int checks = 0;
@@ -149,6 +159,26 @@ module controller_smoke_tb #(
   always @(sleep) cmp_pulses = 0;
   always @(negedge top_rst) if (!track) frame_preset = 1'b1;
   always @(posedge tsg_pulse) frame_step = 1'b1;
+
+  // staircase pulse of exactly one period, rising edge to rising edge
+  realtime pulse_start;
+  int pulses = 0;
+
+  bit pulse_high = 1'b0;
+
+  always @(posedge tsg_pulse) begin
+    pulse_start = $realtime;
+    pulse_high = 1'b1;
+    check(clk, "staircase pulse starts away from a rising clock edge");
+  end
+
+  always @(negedge tsg_pulse) if (pulse_high) begin
+    pulse_high = 1'b0;
+    pulses++;
+    check($realtime - pulse_start > PERIOD - 0.001 && $realtime - pulse_start < PERIOD + 0.001,
+          $sformatf("staircase pulse of %0.3f ns", $realtime - pulse_start));
+    check(clk, "staircase pulse ends away from a rising clock edge");
+  end
 
   always @(posedge dvalid) begin
     int expected;
@@ -330,6 +360,8 @@ module controller_smoke_tb #(
           && !cal_busy && !cal_fail, "reset levels in a frame");
     cycles(2);
 
+    check(pulses > 100, $sformatf("only %0d staircase pulses", pulses));
+    $display("pulses = %0d", pulses);
     $display("checks = %0d", checks);
     $display("reset_unknowns = %0d", reset_unknowns);
     $display("failures = %0d", failures);
