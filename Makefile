@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl gmid sim test unit signoff pending clean
+.PHONY: all setup rtl gmid sim test unit signoff pending crossings clean
 
 all: rtl
 
@@ -46,3 +46,17 @@ test: unit
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := fast_hot_low slow_hot_low slow_best_passives fast_worst_passives
+CROSSING_BENCHES := sampler_settle top_leak dac_settle bridge offset tsg
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
+
+crossings: $(CROSSING_LOGS)
+	$(PYTHON) -m hibsar.crossings build/crossings $(CROSSINGS) > doc/crossings.rst
+
+# a failed run is recorded in its log and in the table, so the other runs go on
+build/crossings/%.log: $(wildcard circuits/*.sp benches/*.sp) signoff/crossings/hibsar.toml
+	mkdir -p $(@D)
+	$(SIGNOFF) sim signoff/crossings/hibsar.toml $(basename $(notdir $@)) --corner $(notdir $(@D)) --samples 0 \
+		--out $(basename $@) > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@

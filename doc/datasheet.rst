@@ -30,6 +30,11 @@ Operating conditions
 
 The common-mode range keeps both top plates above -15 mV after sampling, where the open reset switches still hold their charge. A common mode far from vcm moves both top plates toward a rail and is not supported.
 
+References
+----------
+
+vref and vcm are not buffered inside the macro. The bottom-plate switches draw their charge from the reference pins in the low half of every comparison cycle, so each pin needs a decoupling capacitor of 100 nF or more outside the macro, reached through no more than 1 nH and 0.5 Ohm of bond wire and routing. Every bench feeds both pins this way, behind 2 Ohm of source resistance. The capacitor supplies the charge of each decision, and the source only has to deliver the average current given with the power in the results.
+
 Ports
 -----
 
@@ -91,7 +96,9 @@ A rising cal starts eight repeats. Each repeat presets the top plates 24 codes a
 Power-down
 ----------
 
-With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running. The first frame starts two clock cycles after pd falls (the synchroniser), and its code is valid.
+With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running. pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
+
+The power-down current given in the results is that of the analog blocks alone. The controller stays powered to keep the calibration word and its leakage is not included yet.
 
 Results
 -------

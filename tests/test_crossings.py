@@ -1,0 +1,37 @@
+import pytest
+
+from hibsar import crossings
+from hibsar.measure import MeasurementError
+
+LOG = """top_leak fast_hot_low: low_charge=-4.8178e-16, charge_fc=0.48178, settled=1.5598e-07, settle_ns=3.9788
+row top_leak, met on the schematic: 0.481778 fC (at most 1) at fast_hot_low
+exit status 0
+"""
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| leak at tt | at most 1 | 0.2 | fC | tt | 0.2 | 0.2 | met on the schematic |
+| leak | at most 1 | 1.48 | fC | fast_hot_low | 1.48 | 1.48 | missed on the schematic |
+"""
+
+
+def test_figures_of_a_run():
+    assert crossings.figures(LOG, "top_leak", "fast_hot_low") == {"charge_fc": pytest.approx(0.48178), "settle_ns": pytest.approx(3.9788)}
+
+
+def test_failed_and_garbled_runs():
+    assert crossings.figures(LOG.replace("exit status 0", "exit status 1"), "top_leak", "fast_hot_low") is None
+    assert crossings.figures("ngspice: Timestep too small\nexit status 1\n", "top_leak", "fast_hot_low") is None
+    with pytest.raises(MeasurementError):
+        crossings.figures(LOG.replace("exit status 0\n", ""), "top_leak", "fast_hot_low")
+    with pytest.raises(MeasurementError):
+        crossings.figures(LOG.replace("charge_fc=0.48178, ", ""), "top_leak", "fast_hot_low")
+
+
+def test_rows_of_one_corner():
+    assert crossings.rows(TABLE, "fast_hot_low") == [("leak", "at most 1", "1.48", "fC", "missed on the schematic")]
+    with pytest.raises(MeasurementError):
+        crossings.rows(TABLE + "| short | row |\n", "tt")
+
+
+def test_every_crossing_is_configured():
+    assert set(crossings.corners()) == {"fast_hot_low", "slow_hot_low", "slow_best_passives", "fast_worst_passives"}
