@@ -68,6 +68,13 @@ class Converter:
         topn = self.vcm + self.negative.pedestal + sum(self.negative.weights[group] * self.vcm for group in negative_groups)
         return topp, topn
 
+    def switch(self, topp, topn, step, bit):
+        """Top plates after the capacitor that follows decision step has switched on this decision."""
+        group = SWITCH_ORDER[step]
+        topp += self.positive.weights[group] * ((self.vref if bit else 0.0) - self.vcm)
+        topn += self.negative.weights[group] * ((0.0 if bit else self.vref) - self.vcm)
+        return topp, topn
+
     def search(self, topp, topn):
         """Eleven decisions from these top plates. The comparator's outp is high when topn - topp > offset."""
         raw = 0
@@ -75,13 +82,18 @@ class Converter:
             bit = topn - topp > self.offset
             raw = raw << 1 | bit
             if step < len(SWITCH_ORDER):
-                group = SWITCH_ORDER[step]
-                topp += self.positive.weights[group] * ((self.vref if bit else 0.0) - self.vcm)
-                topn += self.negative.weights[group] * ((0.0 if bit else self.vref) - self.vcm)
+                topp, topn = self.switch(topp, topn, step, bit)
         return raw
 
     def convert(self, vinp, vinn):
         return self.search(*self.sample(vinp, vinn))
+
+    def residue(self, vinp, vinn, raw):
+        """topn - topp before the eleventh decision, with the capacitors switched as the first ten bits of raw say."""
+        topp, topn = self.sample(vinp, vinn)
+        for step in range(len(SWITCH_ORDER)):
+            topp, topn = self.switch(topp, topn, step, raw >> (BITS - 1 - step) & 1)
+        return topn - topp
 
     def staircase(self, step, steps, positive_groups=PRESET_P, negative_groups=PRESET_N):
         """Codes D[0..steps] of one calibration repeat: the preset, then a step onto topp before each conversion."""

@@ -101,3 +101,15 @@ def test_staircase_falls_by_the_step():
 def test_side_needs_eleven_weights():
     with pytest.raises(ValueError):
         model.Side((0.1,) * 10)
+
+
+def test_residue_decides_the_last_bit():
+    converter = ideal(gap=2.5, offset=0.2e-3)
+    for volts in (-0.5003, -0.0171, 0.0002, 0.3337, 0.7011):
+        vinp, vinn = 0.4 + volts / 2, 0.4 - volts / 2
+        raw = converter.convert(vinp, vinn)
+        residue = converter.residue(vinp, vinn, raw)
+        assert (residue > 0.2e-3) == bool(raw & 1)
+        # within one LSB unit of the threshold, and far from it with the first bit flipped
+        assert abs(residue - 0.2e-3) < 1e-3
+        assert abs(converter.residue(vinp, vinn, raw ^ 1 << 10)) > 0.3

@@ -15,6 +15,8 @@ COMMON_MODE_EDGE = 0.025
 BOUNDARY_RAW = 1024 + 3 * model.SEGMENT
 # the levels nearest full scale, where one top plate starts near ground
 FULL_SCALE_LEVELS = (0, 15)
+# the residue is read after the last capacitor has settled and before the eleventh decision
+RESIDUE_BEFORE_STROBE = 13e-9
 
 
 def differential_input(volts, common_mode=0.4):
@@ -97,11 +99,13 @@ def main():
         node = probe.split(".")[-1]
         for kind in ("min", "max"):
             measures.append(f"meas tran {node}_{kind} {kind} v({probe}) from={POWER_DOWN_END * 1e9 + 40:.1f}n to={stop * 1e9:.1f}n")
+    names = [line.split()[2] for line in measures]
+    measures += ["let top_difference = v(xdut.topp) - v(xdut.topn)", "wrdata top_difference.txt top_difference"]
     deck = whole.deck(setting, setting.link(whole.build(), "controller.vvp"), stimulus(word), vinp, vinn, stop, measures,
                       whole.USER_OUTPUTS + ["track"])
-    names = [line.split()[2] for line in measures]
     values = measure.printed(setting.run(deck, "whole", minutes=55), names)
     changes = measure.value_changes((setting.folder / "whole.vcd").read_text())
+    top = measure.table(setting.folder / "top_difference.txt", ["difference"])
 
     samples = measure.falling_edges(changes["d_track"])
     strobes = [edge for edge in measure.rising_edges(changes["d_dvalid"]) if edge > POWER_DOWN_END]
@@ -117,6 +121,7 @@ def main():
     print(f"cal_word = {held}")
 
     worst, worst_raw, full_scale, first_valid = 0, 0, 0, None
+    residue_errors = []
     for index, (positive, negative) in enumerate(chosen):
         if index >= len(samples):
             raise measure.MeasurementError(f"only {len(samples)} samples were taken for {len(chosen)} levels")
@@ -134,6 +139,9 @@ def main():
         print(f"raw{index} = {raw}")
         worst = max(worst, error)
         worst_raw = max(worst_raw, abs(raw - expected_raw))
+        residue = -measure.value_at(top["time"], top["difference"], later[0] - RESIDUE_BEFORE_STROBE)
+        residue_errors.append(residue - converter.residue(positive, negative, raw))
+        print(f"residue_error{index}_uv = {residue_errors[-1] * 1e6:.4g}")
         if index in FULL_SCALE_LEVELS:
             full_scale = max(full_scale, error)
         if first_valid is None and error <= 1:
@@ -150,6 +158,8 @@ def main():
         print(f"{node}_max_v = {values[node + '_max']:.5g}")
     print(f"code_error_lsb = {worst}")
     print(f"raw_error_codes = {worst_raw}")
+    print(f"residue_error_uv = {max(map(abs, residue_errors)) * 1e6:.4g}")
+    print(f"residue_shift_uv = {sum(residue_errors) / len(residue_errors) * 1e6:.4g}")
     print(f"full_scale_error_lsb = {full_scale}")
     if first_valid is None:
         raise measure.MeasurementError("no conversion came within 1 LSB of the model")
