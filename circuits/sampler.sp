@@ -53,6 +53,13 @@ xcascode gate vdd release vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xoff release track_bar cb vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same
 xdummy release track_on release vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half of xoff: takes back the charge that xoff leaves on the gate
 
+* isolated well
+* sized for one row of the seven switches, xinput and xfollow with vertical gates. along the row, 0.34 um diffusions,
+* 0.13 um gates and Act.b gaps give 9.44 um, and NW.d to the ring on both sides 10.06 um. across it, the 2.4 um finger
+* with its Gat.c end cap and gate contact, Gat.d to a 0.3 um tap on cb, and NW.f and NW.d to the ring give 3.87 um.
+* the kit's ring is 1.05 um wide, which adds 2.1 um to each.
+xwell cb vdd vss isolbox w=12.2u l=6u
+
 * sampling switches
 xswitch5 s5 gate vin cb sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.224p ad=1.224p ps=8.22u pd=8.22u $ 0.15u a unit: 80 ohm a side, far below the 1 kohm source
 xswitch4 s4 gate vin cb sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ scaled with weight
@@ -85,7 +92,7 @@ xreservoir vin vss cap_cmim w=13u l=13u $ 260 ff: slows the source's edges so th
 * estimated wire loads
 xwgate gate vss cparasitic c=3f
 xwboost boost vss cparasitic c=2f
-xwcb cb vss cparasitic c=15f $ isolated well and the capacitor's bottom plate
+xwcb cb vss cparasitic c=15f $ the capacitor's bottom plate and the well's wiring
 xwvin vin vss cparasitic c=5f
 xwpre pre_bar vss cparasitic c=2f
 xwpreon pre_on vss cparasitic c=2f
