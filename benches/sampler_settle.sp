@@ -89,7 +89,7 @@ end
 
 * every terminal pair of every sampler device, and every junction's reverse bias
 * stress pairs, written by python3 -m hibsar.stress from the sampler's netlist
-let stress_pairs = vector(139) * 0 - 1e30
+let stress_pairs = vector(137) * 0 - 1e30
 let stress_pairs[0] = vecmax(abs(v(low) - v(xdut.pd_bar)))
 let stress_pairs[1] = vecmax(abs(v(xdut.pd_bar) - v(vdd)))
 let stress_pairs[2] = vecmax(abs(v(low) - v(vdd)))
@@ -158,77 +158,75 @@ let stress_pairs[64] = vecmax(abs(v(xdut.idle_bar) - v(xdut.lock)))
 let stress_pairs[65] = vecmax(abs(v(xdut.lock) - v(vdd)))
 let stress_pairs[66] = vecmax(abs(v(xdut.lock) - v(xdut.track_on)))
 let stress_pairs[67] = vecmax(abs(v(xdut.cb) - v(xdut.lock)))
-let stress_pairs[68] = vecmax(abs(v(xdut.lock)))
-let stress_pairs[69] = vecmax(abs(v(xdut.cb) - v(xdut.track_on)))
-let stress_pairs[70] = vecmax(abs(v(xdut.cb)))
-let stress_pairs[71] = vecmax(abs(v(xdut.cb) - v(xdut.gate)))
-let stress_pairs[72] = vecmax(abs(v(xdut.cb) - v(vin)))
-let stress_pairs[73] = vecmax(abs(v(xdut.gate) - v(vin)))
-let stress_pairs[74] = vecmax(abs(v(xdut.cb) - v(xdut.ground_gate)))
-let stress_pairs[75] = vecmax(abs(v(xdut.gate) - v(vdd)))
-let stress_pairs[76] = vecmax(abs(v(xdut.gate) - v(xdut.release)))
-let stress_pairs[77] = vecmax(abs(v(xdut.gate)))
-let stress_pairs[78] = vecmax(abs(v(xdut.release) - v(vdd)))
-let stress_pairs[79] = vecmax(abs(v(vdd)))
+let stress_pairs[68] = vecmax(abs(v(xdut.cb) - v(xdut.track_on)))
+let stress_pairs[69] = vecmax(abs(v(xdut.cb) - v(xdut.gate)))
+let stress_pairs[70] = vecmax(abs(v(xdut.cb) - v(vin)))
+let stress_pairs[71] = vecmax(abs(v(xdut.gate) - v(vin)))
+let stress_pairs[72] = vecmax(abs(v(xdut.cb) - v(xdut.ground_gate)))
+let stress_pairs[73] = vecmax(abs(v(xdut.cb)))
+let stress_pairs[74] = vecmax(abs(v(xdut.gate) - v(vdd)))
+let stress_pairs[75] = vecmax(abs(v(xdut.gate) - v(xdut.release)))
+let stress_pairs[76] = vecmax(abs(v(xdut.release) - v(vdd)))
+let stress_pairs[77] = vecmax(abs(v(xdut.cb) - v(vdd)))
+let stress_pairs[78] = vecmax(abs(v(xdut.cb) - v(xdut.release)))
+let stress_pairs[79] = vecmax(abs(v(xdut.release) - v(xdut.track_bar)))
 let stress_pairs[80] = vecmax(abs(v(xdut.release)))
-let stress_pairs[81] = vecmax(abs(v(xdut.release) - v(xdut.track_bar)))
-let stress_pairs[82] = vecmax(abs(v(xdut.cb) - v(xdut.release)))
-let stress_pairs[83] = vecmax(abs(v(xdut.cb) - v(xdut.track_bar)))
-let stress_pairs[84] = vecmax(abs(v(xdut.release) - v(xdut.track_on)))
-let stress_pairs[85] = vecmax(abs(v(xdut.cb) - v(vdd)))
-let stress_pairs[86] = vecmax(abs(v(xdut.gate) - v(m5)))
-let stress_pairs[87] = vecmax(abs(v(m5) - v(vin)))
-let stress_pairs[88] = vecmax(abs(v(xdut.cb) - v(m5)))
-let stress_pairs[89] = vecmax(abs(v(xdut.gate) - v(m4)))
-let stress_pairs[90] = vecmax(abs(v(m4) - v(vin)))
-let stress_pairs[91] = vecmax(abs(v(xdut.cb) - v(m4)))
-let stress_pairs[92] = vecmax(abs(v(xdut.gate) - v(m3)))
-let stress_pairs[93] = vecmax(abs(v(m3) - v(vin)))
-let stress_pairs[94] = vecmax(abs(v(xdut.cb) - v(m3)))
-let stress_pairs[95] = vecmax(abs(v(xdut.gate) - v(m2)))
-let stress_pairs[96] = vecmax(abs(v(m2) - v(vin)))
-let stress_pairs[97] = vecmax(abs(v(xdut.cb) - v(m2)))
-let stress_pairs[98] = vecmax(abs(v(xdut.gate) - v(m1)))
-let stress_pairs[99] = vecmax(abs(v(m1) - v(vin)))
-let stress_pairs[100] = vecmax(abs(v(xdut.cb) - v(m1)))
-let stress_pairs[101] = vecmax(abs(v(xdut.gate) - v(m0)))
-let stress_pairs[102] = vecmax(abs(v(m0) - v(vin)))
-let stress_pairs[103] = vecmax(abs(v(xdut.cb) - v(m0)))
-let stress_pairs[104] = vecmax(abs(v(xdut.gate) - v(s)))
-let stress_pairs[105] = vecmax(abs(v(s) - v(vin)))
-let stress_pairs[106] = vecmax(abs(v(xdut.cb) - v(s)))
-let stress_pairs[107] = vecmax(abs(v(xdut.pre_on) - v(m5)))
-let stress_pairs[108] = vecmax(abs(v(m5)))
-let stress_pairs[109] = vecmax(abs(v(xdut.pre_on) - v(vin)))
-let stress_pairs[110] = vecmax(abs(v(vin)))
-let stress_pairs[111] = vecmax(abs(v(xdut.pre_bar) - v(m5)))
-let stress_pairs[112] = vecmax(abs(v(m5) - v(vdd)))
-let stress_pairs[113] = vecmax(abs(v(xdut.pre_bar) - v(vin)))
-let stress_pairs[114] = vecmax(abs(v(vdd) - v(vin)))
-let stress_pairs[115] = vecmax(abs(v(xdut.pre_on) - v(m4)))
-let stress_pairs[116] = vecmax(abs(v(m4)))
-let stress_pairs[117] = vecmax(abs(v(xdut.pre_bar) - v(m4)))
-let stress_pairs[118] = vecmax(abs(v(m4) - v(vdd)))
-let stress_pairs[119] = vecmax(abs(v(xdut.pre_on) - v(m3)))
-let stress_pairs[120] = vecmax(abs(v(m3)))
-let stress_pairs[121] = vecmax(abs(v(xdut.pre_bar) - v(m3)))
-let stress_pairs[122] = vecmax(abs(v(m3) - v(vdd)))
-let stress_pairs[123] = vecmax(abs(v(xdut.pre_on) - v(m2)))
-let stress_pairs[124] = vecmax(abs(v(m2)))
-let stress_pairs[125] = vecmax(abs(v(xdut.pre_bar) - v(m2)))
-let stress_pairs[126] = vecmax(abs(v(m2) - v(vdd)))
-let stress_pairs[127] = vecmax(abs(v(xdut.pre_on) - v(m1)))
-let stress_pairs[128] = vecmax(abs(v(m1)))
-let stress_pairs[129] = vecmax(abs(v(xdut.pre_bar) - v(m1)))
-let stress_pairs[130] = vecmax(abs(v(m1) - v(vdd)))
-let stress_pairs[131] = vecmax(abs(v(xdut.pre_on) - v(m0)))
-let stress_pairs[132] = vecmax(abs(v(m0)))
-let stress_pairs[133] = vecmax(abs(v(xdut.pre_bar) - v(m0)))
-let stress_pairs[134] = vecmax(abs(v(m0) - v(vdd)))
-let stress_pairs[135] = vecmax(abs(v(xdut.pre_on) - v(s)))
-let stress_pairs[136] = vecmax(abs(v(s)))
-let stress_pairs[137] = vecmax(abs(v(xdut.pre_bar) - v(s)))
-let stress_pairs[138] = vecmax(abs(v(s) - v(vdd)))
+let stress_pairs[81] = vecmax(abs(v(xdut.cb) - v(xdut.track_bar)))
+let stress_pairs[82] = vecmax(abs(v(xdut.release) - v(xdut.track_on)))
+let stress_pairs[83] = vecmax(abs(v(vdd)))
+let stress_pairs[84] = vecmax(abs(v(xdut.gate) - v(m5)))
+let stress_pairs[85] = vecmax(abs(v(m5) - v(vin)))
+let stress_pairs[86] = vecmax(abs(v(xdut.cb) - v(m5)))
+let stress_pairs[87] = vecmax(abs(v(xdut.gate) - v(m4)))
+let stress_pairs[88] = vecmax(abs(v(m4) - v(vin)))
+let stress_pairs[89] = vecmax(abs(v(xdut.cb) - v(m4)))
+let stress_pairs[90] = vecmax(abs(v(xdut.gate) - v(m3)))
+let stress_pairs[91] = vecmax(abs(v(m3) - v(vin)))
+let stress_pairs[92] = vecmax(abs(v(xdut.cb) - v(m3)))
+let stress_pairs[93] = vecmax(abs(v(xdut.gate) - v(m2)))
+let stress_pairs[94] = vecmax(abs(v(m2) - v(vin)))
+let stress_pairs[95] = vecmax(abs(v(xdut.cb) - v(m2)))
+let stress_pairs[96] = vecmax(abs(v(xdut.gate) - v(m1)))
+let stress_pairs[97] = vecmax(abs(v(m1) - v(vin)))
+let stress_pairs[98] = vecmax(abs(v(xdut.cb) - v(m1)))
+let stress_pairs[99] = vecmax(abs(v(xdut.gate) - v(m0)))
+let stress_pairs[100] = vecmax(abs(v(m0) - v(vin)))
+let stress_pairs[101] = vecmax(abs(v(xdut.cb) - v(m0)))
+let stress_pairs[102] = vecmax(abs(v(xdut.gate) - v(s)))
+let stress_pairs[103] = vecmax(abs(v(s) - v(vin)))
+let stress_pairs[104] = vecmax(abs(v(xdut.cb) - v(s)))
+let stress_pairs[105] = vecmax(abs(v(xdut.pre_on) - v(m5)))
+let stress_pairs[106] = vecmax(abs(v(m5)))
+let stress_pairs[107] = vecmax(abs(v(xdut.pre_on) - v(vin)))
+let stress_pairs[108] = vecmax(abs(v(vin)))
+let stress_pairs[109] = vecmax(abs(v(xdut.pre_bar) - v(m5)))
+let stress_pairs[110] = vecmax(abs(v(m5) - v(vdd)))
+let stress_pairs[111] = vecmax(abs(v(xdut.pre_bar) - v(vin)))
+let stress_pairs[112] = vecmax(abs(v(vdd) - v(vin)))
+let stress_pairs[113] = vecmax(abs(v(xdut.pre_on) - v(m4)))
+let stress_pairs[114] = vecmax(abs(v(m4)))
+let stress_pairs[115] = vecmax(abs(v(xdut.pre_bar) - v(m4)))
+let stress_pairs[116] = vecmax(abs(v(m4) - v(vdd)))
+let stress_pairs[117] = vecmax(abs(v(xdut.pre_on) - v(m3)))
+let stress_pairs[118] = vecmax(abs(v(m3)))
+let stress_pairs[119] = vecmax(abs(v(xdut.pre_bar) - v(m3)))
+let stress_pairs[120] = vecmax(abs(v(m3) - v(vdd)))
+let stress_pairs[121] = vecmax(abs(v(xdut.pre_on) - v(m2)))
+let stress_pairs[122] = vecmax(abs(v(m2)))
+let stress_pairs[123] = vecmax(abs(v(xdut.pre_bar) - v(m2)))
+let stress_pairs[124] = vecmax(abs(v(m2) - v(vdd)))
+let stress_pairs[125] = vecmax(abs(v(xdut.pre_on) - v(m1)))
+let stress_pairs[126] = vecmax(abs(v(m1)))
+let stress_pairs[127] = vecmax(abs(v(xdut.pre_bar) - v(m1)))
+let stress_pairs[128] = vecmax(abs(v(m1) - v(vdd)))
+let stress_pairs[129] = vecmax(abs(v(xdut.pre_on) - v(m0)))
+let stress_pairs[130] = vecmax(abs(v(m0)))
+let stress_pairs[131] = vecmax(abs(v(xdut.pre_bar) - v(m0)))
+let stress_pairs[132] = vecmax(abs(v(m0) - v(vdd)))
+let stress_pairs[133] = vecmax(abs(v(xdut.pre_on) - v(s)))
+let stress_pairs[134] = vecmax(abs(v(s)))
+let stress_pairs[135] = vecmax(abs(v(xdut.pre_bar) - v(s)))
+let stress_pairs[136] = vecmax(abs(v(s) - v(vdd)))
 set stress_pairs_labels = ( xpdbarp.drain-gate,xpdbarn.drain-gate
 + xpdbarp.drain-source,xpdbarp.drain-bulk,xtrackpb.gate-source,xtrackpb.gate-bulk,xprepb.gate-source,xprepb.gate-bulk
 + xpdbarp.gate-source,xpdbarp.gate-bulk
@@ -246,7 +244,7 @@ set stress_pairs_labels = ( xpdbarp.drain-gate,xpdbarn.drain-gate
 + xtracknb.drain-gate
 + xtrackonp.drain-gate,xtrackonn.drain-gate
 + xtrackonp.drain-source,xtrackonp.drain-bulk,xrefill.gate-source
-+ xtrackonn.drain-source,xtrackonn.drain-bulk,xstart.gate-bulk,xdummy.gate-bulk
++ xtrackonn.drain-source,xtrackonn.drain-bulk,xdummy.gate-bulk
 + xprepa.drain-gate,xprena.drain-gate
 + xprepa.drain-source,xprepa.drain-bulk,xprepb.drain-source,xprepb.drain-bulk,xpreonp.gate-source,xpreonp.gate-bulk,xprep5.gate-bulk,xprep4.gate-bulk,xprep3.gate-bulk,xprep2.gate-bulk,xprep1.gate-bulk,xprep0.gate-bulk,xprep6.gate-bulk
 + xprepa.gate-source,xprepa.gate-bulk
@@ -296,25 +294,23 @@ set stress_pairs_labels = ( xpdbarp.drain-gate,xpdbarn.drain-gate
 + xlockup.drain-gate
 + xlockup.drain-source,xlockup.drain-bulk
 + xstart.drain-gate
-+ xstart.drain-source,xfollow.drain-source,xfollow.drain-bulk
-+ xstart.drain-bulk
-+ xstart.gate-source
-+ xstart.source-bulk,xground.drain-source,xground.drain-bulk,xoff.source-bulk,xwell.well-substrate
-+ xfollow.gate-source,xfollow.gate-bulk,xinput.drain-gate,xinput.gate-bulk,xswitch5.gate-bulk,xswitch4.gate-bulk,xswitch3.gate-bulk,xswitch2.gate-bulk,xswitch1.gate-bulk,xswitch0.gate-bulk,xswitch6.gate-bulk
++ xstart.drain-source,xstart.drain-bulk,xfollow.drain-source,xfollow.drain-bulk
++ xstart.gate-source,xstart.gate-bulk
++ xfollow.gate-source,xfollow.gate-bulk,xinput.drain-gate,xinput.gate-bulk,xcascode.drain-bulk,xswitch5.gate-bulk,xswitch4.gate-bulk,xswitch3.gate-bulk,xswitch2.gate-bulk,xswitch1.gate-bulk,xswitch0.gate-bulk,xswitch6.gate-bulk
 + xinput.drain-source,xinput.source-bulk,xswitch5.source-bulk,xswitch4.source-bulk,xswitch3.source-bulk,xswitch2.source-bulk,xswitch1.source-bulk,xswitch0.source-bulk,xswitch6.source-bulk
 + xinput.gate-source,xswitch5.gate-source,xswitch4.gate-source,xswitch3.gate-source,xswitch2.gate-source,xswitch1.gate-source,xswitch0.gate-source,xswitch6.gate-source
 + xground.drain-gate
++ xground.drain-source,xground.drain-bulk,xoff.source-bulk,xwell.well-substrate
 + xcascode.drain-gate
 + xcascode.drain-source
-+ xcascode.drain-bulk
 + xcascode.gate-source
-+ xcascode.gate-bulk,xwell.isolation-substrate
-+ xcascode.source-bulk,xoff.drain-bulk,xdummy.drain-bulk,xdummy.source-bulk
++ xcascode.gate-bulk,xwell.well-isolation
++ xcascode.source-bulk,xoff.drain-source
 + xoff.drain-gate
-+ xoff.drain-source
++ xoff.drain-bulk,xdummy.drain-bulk,xdummy.source-bulk
 + xoff.gate-source
 + xdummy.drain-gate,xdummy.gate-source
-+ xwell.well-isolation
++ xwell.isolation-substrate
 + xswitch5.drain-gate
 + xswitch5.drain-source,xpren5.drain-source,xprep5.drain-source
 + xswitch5.drain-bulk
@@ -402,11 +398,11 @@ let junction_pairs[28] = vecmax(v(xdut.refill))
 let junction_pairs[29] = vecmax(v(xdut.boost) - v(xdut.gate))
 let junction_pairs[30] = vecmax(v(xdut.boost) - v(xdut.lock))
 let junction_pairs[31] = vecmax(v(vdd) - v(xdut.lock))
-let junction_pairs[32] = vecmax(v(xdut.lock))
-let junction_pairs[33] = vecmax(v(xdut.cb))
-let junction_pairs[34] = vecmax(v(xdut.lock) - v(xdut.cb))
-let junction_pairs[35] = vecmax(v(vin) - v(xdut.cb))
-let junction_pairs[36] = vecmax(v(xdut.gate))
+let junction_pairs[32] = vecmax(v(xdut.lock) - v(xdut.cb))
+let junction_pairs[33] = vecmax(v(vin) - v(xdut.cb))
+let junction_pairs[34] = vecmax(v(xdut.cb))
+let junction_pairs[35] = vecmax(v(xdut.gate) - v(xdut.cb))
+let junction_pairs[36] = vecmax(v(xdut.release) - v(xdut.cb))
 let junction_pairs[37] = vecmax(v(xdut.release))
 let junction_pairs[38] = vecmax(v(vdd) - v(xdut.cb))
 let junction_pairs[39] = vecmax(v(m5) - v(xdut.cb))
@@ -464,12 +460,12 @@ set junction_pairs_labels = ( xpdbarp.bulk-drain
 + xpass.bulk-drain
 + xblock.bulk-drain
 + xlockup.bulk-drain
-+ xstart.drain-bulk
-+ xstart.source-bulk,xground.drain-bulk,xoff.source-bulk
-+ xfollow.drain-bulk
++ xstart.drain-bulk,xfollow.drain-bulk
 + xinput.source-bulk,xswitch5.source-bulk,xswitch4.source-bulk,xswitch3.source-bulk,xswitch2.source-bulk,xswitch1.source-bulk,xswitch0.source-bulk,xswitch6.source-bulk
++ xground.drain-bulk,xoff.source-bulk
 + xcascode.drain-bulk
-+ xcascode.source-bulk,xoff.drain-bulk,xdummy.drain-bulk,xdummy.source-bulk
++ xcascode.source-bulk
++ xoff.drain-bulk,xdummy.drain-bulk,xdummy.source-bulk
 + xwell.well-isolation
 + xswitch5.drain-bulk
 + xswitch4.drain-bulk

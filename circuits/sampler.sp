@@ -37,28 +37,28 @@ xidlena idle_bar delayed idle_stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad
 xidlenb idle_stack track_bar vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same
 
 * bootstrap
-* the switches, xinput and xfollow sit in an isolated p-well tied to cb, so that a boosted gate stands at
-* most the capacitor voltage above its bulk
+* the switches, xinput, xfollow, xstart and xcascode sit in an isolated p-well tied to cb, so that a boosted
+* gate or drain stands at most the capacitor voltage above its bulk
 xboot boost cb cap_cmim w=13u l=13u $ 260 ff against 75 ff on the gate: 0.78 of vdd across the switch
 xcharge boost gate refill boost sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ refills 80 fc within the 150 ns off time
 xrefill refill track_on vdd refill sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum: stays off while a low vin leaves the capacitor below vdd
 xpass gate lock boost boost sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate up in 0.6 ns at fast, slow enough to keep cb near ground
 xblock lock gate boost boost sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ turns xpass off as the gate falls
 xlockup lock idle_bar vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps xpass off through the off time
-xstart lock track_on cb vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one small gate
+xstart lock track_on cb cb sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one small gate
 xfollow lock gate cb cb sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same
 xinput cb gate vin cb sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ lifts cb to vin about 1 ns after the gate
 xground cb ground_gate vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds cb within 50 mV of ground while the gate charges
-xcascode gate vdd release vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the gate follows cb down within 0.1 v
+xcascode gate vdd release cb sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the gate follows cb down within 0.1 v
 xoff release track_bar cb vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same
 xdummy release track_on release vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half of xoff: takes back the charge that xoff leaves on the gate
 
 * isolated well
-* sized for one row of the seven switches, xinput and xfollow with vertical gates. along the row, 0.34 um diffusions,
-* 0.13 um gates and Act.b gaps give 9.44 um, and NW.d to the ring on both sides 10.06 um. across it, the 2.4 um finger
-* with its Gat.c end cap and gate contact, Gat.d to a 0.3 um tap on cb, and NW.f and NW.d to the ring give 3.87 um.
-* the kit's ring is 1.05 um wide, which adds 2.1 um to each.
-xwell cb vdd vss isolbox w=12.2u l=6u
+* sized for one row of the seven switches, xinput, xfollow, xstart and xcascode with vertical gates. along the row,
+* 0.34 um diffusions, 0.13 um gates and Act.b gaps give 11.48 um, and NW.d to the ring on both sides 12.1 um. across
+* it, the 2.4 um finger with its Gat.c end cap and gate contact, Gat.d to a 0.3 um tap on cb, and NW.f and NW.d to the
+* ring give 3.87 um. the kit's ring is 1.05 um wide, which adds 2.1 um to each.
+xwell cb vdd vss isolbox w=14.2u l=6u
 
 * sampling switches
 xswitch5 s5 gate vin cb sg13_lv_nmos w=4.8u l=0.13u ng=2 as=1.224p ad=1.224p ps=8.22u pd=8.22u $ 0.15u a unit: 80 ohm a side, far below the 1 kohm source
