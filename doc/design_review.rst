@@ -91,7 +91,7 @@ Second review
    * - S2
      - Inputs that the port table allowed (both near 0.8 V) put both top plates near 12 mV, and the first decision drives one to -0.18 V, where the open reset switch conducts.
      - medium
-     - The input common mode is specified as 0.4 V +/- 25 mV, which keeps the top plates above -15 mV. The reset switch is sized and its gate held below ground for that plate voltage.
+     - The input common mode is specified as 0.4 V +/- 25 mV, which keeps the top plates above -15 mV. The reset switch is sized for that plate voltage with its gate driven to vss, not below ground.
      - ``convert`` levels at both common-mode edges; ``top_leak`` at -15 mV
    * - S3
      - When tracking starts with a plate on ground and vin at 0.8 V, the boosted gate reaches 2.1 V above the plate.
@@ -103,6 +103,106 @@ Second review
      - medium
      - pd, cal and cal_load pass through two-flop synchronisers, and the first frame starts from the synchronised pd.
      - controller smoke test (wake-up); ``convert`` bench, ``wakeup_ns``
+
+Third review
+------------
+
+The landed netlists, benches and waveforms were read at the three corners, and the work planned next was read against them. Parts that belong to later work (the drawn array, the model's statistics and the controller's leakage) stand on the pending list until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Without noise every repeat gives the same count, so the word is a floor rather than a rounded mean (w = 2 for gaps from 2.0 to 3.2 codes), and the residue reaches 0.6 LSB. The gap moves by about 0.6 code for each femtofarad between top plate and bridge node.
+     - high
+     - A row ``gap_window`` holds the extracted gap between 2.0 and 3.0 codes at every corner, and Ca is re-sized after the first extraction. The model calibrates with comparator noise.
+     - pending: ``gap_window`` on the drawn array, ``dnl`` on the model
+   * - T2
+     - The staircase pulse was the low half of a clock cycle, so a clock of 45.5 % or 54.5 % duty moved every step by 9 %.
+     - high
+     - The pulse lasts one whole period, rising edge to rising edge, and the output mirror is 32 to 1 instead of 16 to 1. ``tsg`` and the model's block run use the same 12.5 ns pulse.
+     - ``tests/test_controller.py`` at 45 %, 50 % and 55 % duty (every pulse exactly 12.5 ns); ``tsg``; ``agreement``
+   * - T3
+     - The record of S2 said that the reset switch gate is held below ground, but it is driven to vss.
+     - low
+     - Record corrected (S2). ``convert`` prints the largest code error at the two levels nearest full scale (``full_scale_error_lsb``).
+     - ``convert`` at the fast corner
+   * - T4
+     - vref and vcm reached the macro through 2 Ohm from 100 nF with no inductance.
+     - medium
+     - Every bench adds 1 nH and 0.5 Ohm between the decoupling and the pin. No row missed, so the macro has no decoupling of its own. The datasheet states what the references need.
+     - ``convert`` and ``dac_settle`` at every corner
+   * - T5
+     - The sampler's isolated p-well had no junction model.
+     - medium
+     - SAMPLER_T5
+     - ``sampler_settle``
+   * - T6
+     - ``sampler_stress`` left out bulk pairs, and its pending text understated the stress on the bootstrap loop.
+     - medium
+     - SAMPLER_T6
+     - ``sampler_settle``: ``stress_v`` and ``junction_v``; pending row
+   * - T7
+     - The notes said that a clocked comparator adds about 0.5 % to a step, and a slow-corner run gave 1.6 % less.
+     - low
+     - The ``staircase`` bench prints the whole circuit's mean differential step (``circuit_step_uv``) and its difference from the model's step (``step_difference_pct``).
+     - ``staircase`` at every corner
+   * - T8
+     - ``pd_current`` leaves out the controller.
+     - medium
+     - The figure is labelled as the analog blocks' current in the README and the datasheet. The controller's share comes with T14.
+     - pending: ``pd_current`` with the controller
+   * - T9
+     - The ``offset`` bench drove the comparator from a resistive source, while in the circuit each input floats on its top plate and takes the kickback.
+     - medium
+     - COMPARATOR_T9
+     - ``offset`` at tt, 20 samples
+   * - T10
+     - The datasheet said that the first frame starts two cycles after pd falls, and the controller starts it at the third rising edge.
+     - low
+     - Datasheet corrected.
+     - ``convert`` (``wakeup_ns``); ``tests/test_controller.py`` (first strobe 225 to 237.5 ns after pd falls)
+   * - T11
+     - A stray ``log`` file. The comparator decides in 3.11 ns at the slow corner and 0.5 V common mode against the plan's 3 ns, and the staircase replica cancels to within 3 % at the fast corner.
+     - low
+     - File removed. COMPARATOR_T11 The replica error moves the step by 3 % at the fast corner only, which the ``tsg`` rows measure with it included, and the count of missing codes does not depend on the step's size.
+     - ``offset`` decision run; ``tsg`` at every corner
+   * - T12
+     - A model bench that repeats every block run for each of 20 mismatch samples would cost about 26 minutes of CI.
+     - high
+     - Mismatch runs simulate only what mismatch moves, and the sampler fit and kT/C run once.
+     - pending: ``dnl``, ``sndr``, CI time
+   * - T13
+     - A model bench that lists only four cells cannot instantiate the top level.
+     - medium
+     - The model bench lists all six leaf cells.
+     - pending: ``model``
+   * - T14
+     - The controller leaks about 1 uA by the slow Liberty at 125 C and about ten times that at the fast corner and 85 C.
+     - medium
+     - ``make`` synthesises the controller, and ``convert`` simulates its gate netlist in power-down at its own corner and adds it.
+     - pending: ``pd_current`` (stretch)
+   * - T15
+     - A duty-cycle figure in ``tsg`` cannot fail, because that deck drives its own pulse.
+     - medium
+     - The proof is in the controller test (T2).
+     - ``tests/test_controller.py`` at 45 % and 55 % duty
+   * - T16
+     - Once the array has a layout key, a patch to ``circuits/cdac.sp`` no longer reaches ``bridge``, so the array cannot host a circuit fault.
+     - low
+     - The circuit faults go in blocks that stay schematic. The first is in the comparator.
+     - ``[[fault]]`` on the ``offset`` row
+   * - T17
+     - At the fast corner ``convert`` read a 1 LSB error at a level across a segment boundary, and raw codes differed from the model by one code at many levels.
+     - medium
+     - CONVERT_T17
+     - ``convert`` at every corner: ``raw_error_codes``, ``residue_error_uv``, ``residue_shift_uv``
 
 Changes made during design
 --------------------------

@@ -65,7 +65,11 @@ Sampler device stress (row sampler_stress, at most 1.32 V, still missed)
 
    1. cb floated while the capacitor charged the gate and dipped to -0.25 V, which put 1.45 V across one device. cb is now held on ground until the gate is up, with a delay set by a 100 fF capacitor.
    2. The cascode then saw 1.45 V, and later cb fell faster than the gate (1.51 V). The gate is now pulled down to cb rather than to ground, cb falls slowly, and the pMOS that keeps the pass device off acts after the delay.
-   3. The input step through 1 kOhm kicked held nodes 50 to 90 mV past the rails. A 260 fF reservoir on vin, stiffer holders and a half-size dummy beside the release device cut this to 30 to 45 mV for under 0.1 ns, on logic-level nodes only. The boosted devices see at most 1.07 V. Best figure: 1.361 V at the fast corner (1.255 V at slow, 1.283 V at tt).
+   3. The input step through 1 kOhm kicked held nodes 50 to 90 mV past the rails. A 260 fF reservoir on vin, stiffer holders and a half-size dummy beside the release device cut this to 30 to 45 mV for under 0.1 ns, on logic-level nodes only. The bench then gave 1.361 V at the fast corner, but its hand-picked list of node pairs left out every bulk terminal and some gate pairs.
+   4. The bench now writes every terminal pair of every sampler device from the netlist (``hibsar/stress.py``), bulk included. On the design of attempt 3 it read 1.813 V at the fast corner, from the cascode's drain (the boosted gate) to its bulk on ground, and 1.757 V at tt. ``xstart`` and ``xcascode`` were moved into the isolated well on cb, so that their drains stand at most the capacitor voltage above their bulk. This gave 1.283 V at tt and 1.271 V at slow (met), and 1.373 V at the fast corner (missed), from ``xoff``'s drain to bulk, because the cascode now kicks release 53 mV above vdd, followed by track_on to vss at 1.366 V. The plate error was unchanged (37.9 uV at fast, 22.6 uV at slow). Best figure: 1.373 V at the fast corner with every pair counted.
+
+Stress list left out the bulk
+   The first stress bench listed node pairs by hand and missed the bulk terminals, so it reported 1.36 V where the cascode's drain stood 1.81 V above its bulk. The pairs are now written from the netlist by ``python3 -m hibsar.stress``, and a unit test fails when the bench is out of date. The largest junction reverse bias is printed apart (``junction_v``, 1.814 V at the fast corner, the n-well of the pMOS devices on the boosted node to the substrate), because a junction stands far more than the 1.32 V limit on gate oxide.
 
 CI time
 -------
