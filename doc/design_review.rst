@@ -141,12 +141,12 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T5
      - The sampler's isolated p-well had no junction model.
      - medium
-     - SAMPLER_T5
+     - The kit's isolation-box diode models the well (14.2 by 6 um, from one row of the devices it holds) on cb, its n-type isolation on vdd and the substrate on vss. The plate error at the fast corner moved from 37.88 to 37.90 uV.
      - ``sampler_settle``
    * - T6
      - ``sampler_stress`` left out bulk pairs, and its pending text understated the stress on the bootstrap loop.
      - medium
-     - SAMPLER_T6
+     - The bench writes every terminal pair of every sampler device from the netlist, bulk included, into ``stress_v``, and prints the largest junction reverse bias as ``junction_v``. The cascode and its start device moved into the isolated well. The row is met at tt and slow and missed at the fast corner (1.373 V), and its pending text gives that pair.
      - ``sampler_settle``: ``stress_v`` and ``junction_v``; pending row
    * - T7
      - The notes said that a clocked comparator adds about 0.5 % to a step, and a slow-corner run gave 1.6 % less.
@@ -161,7 +161,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T9
      - The ``offset`` bench drove the comparator from a resistive source, while in the circuit each input floats on its top plate and takes the kickback.
      - medium
-     - COMPARATOR_T9
+     - The bench resets each input onto 2.49 pF of top plate through the real reset switch and moves it through the capacitance, so the kickback stays on the plate. That case gives the row's figure ``offset_mv``, and the resistive case is printed as ``offset_resistive_mv``. Over 20 samples at tt they read -6.31 to 6.50 mV and -6.00 to 6.44 mV (mean minus and plus 3 sigma), and the paired difference has a sigma of 0.26 mV.
      - ``offset`` at tt, 20 samples
    * - T10
      - The datasheet said that the first frame starts two cycles after pd falls, and the controller starts it at the third rising edge.
@@ -171,7 +171,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T11
      - A stray ``log`` file. The comparator decides in 3.11 ns at the slow corner and 0.5 V common mode against the plan's 3 ns, and the staircase replica cancels to within 3 % at the fast corner.
      - low
-     - File removed. COMPARATOR_T11 The replica error moves the step by 3 % at the fast corner only, which the ``tsg`` rows measure with it included, and the count of missing codes does not depend on the step's size.
+     - File removed. The comparator decides between 0.374 and 0.423 V of common mode, where a 74 uV input resolves in 2.38 ns or less at the slow process, against about 6 ns that the controller allows. The replica error moves the step by 3 % at the fast corner only, which the ``tsg`` rows measure with it included, and the count of missing codes does not depend on the step's size.
      - ``offset`` decision run; ``tsg`` at every corner
    * - T12
      - A model bench that repeats every block run for each of 20 mismatch samples would cost about 26 minutes of CI.

@@ -89,8 +89,14 @@ Offset row at 12.9 mV
 Noise estimate at 326 uV
    The input pair integrated too little charge before the latch took over. 32 fF MIM capacitors on the input-pair drains bring the estimate (from ``.noise`` on the pair biased as during evaluation) to 246 uV rms at tt and 194 uV at slow.
 
-Slow decision at high common mode (open)
-   A 75 uV input at the slow corner resolves in 2.29 ns at 0.4 V common mode and 1.96 ns at 0.3 V, but in 3.11 ns at 0.5 V, over the plan's 3 ns. No fix has been tried yet.
+Slow decision at high common mode
+   A 75 uV input at the slow corner resolved in 2.29 ns at 0.4 V common mode and 1.96 ns at 0.3 V, but in 3.11 ns at 0.5 V, over the plan's 3 ns. The comparator never sees 0.5 V. The input common mode is 0.4 V +/- 25 mV, the top plates keep the sampled common mode through Vcm-based switching, so the comparator decides between about 0.374 and 0.423 V, and the staircase adds at most about 10 mV. A run on floating 2.49 pF plates at the slow process and 1.14 V resolved 74 uV in 2.38 ns at 0.423 V (-20 C) and 2.36 ns (85 C), and in 3.06 ns at 0.497 V. The controller allows about 6.0 ns between the comparator's clock edge and the capture at the falling edge (5.4 ns at 45 % duty), so no change was made.
+
+Top plates reset onto the ramp
+   The first top-plate case of the ``offset`` bench reset the plates while their bottom plates already stood at the ramp's start, so the plates began at zero difference and the ramp only rose from there, and outp never rose. The bottom plates now sit on vcm during the reset and step to the ramp's start afterwards, as the sampling plates do in conversion.
+
+Offset row bounds one side only
+   The locked offset row sets a maximum of 12 mV on mean plus and minus 3 sigma, so a comparator whose offset is far negative would pass it. A planted slip on the sn integration capacitor gives -9.1 mV without mismatch. The project adds its own row ``offset_negative`` with a minimum of -12 mV on the same samples.
 
 Staircase generator
 -------------------

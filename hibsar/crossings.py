@@ -42,12 +42,14 @@ def corners():
 
 
 def figures(log, bench, corner):
-    """The bench's figures from the sign-off's own line 'bench corner: name=value, ...', or None after a failed run."""
-    status = re.search(r"(?m)^exit status (\d+)$", log)
-    if not status:
+    """The bench's figures from the sign-off's own line 'bench corner: name=value, ...', or None after a failed run.
+
+    A missed row also ends the run with a non-zero status, so only the figure line tells a failed run.
+    """
+    if not re.search(r"(?m)^exit status \d+$", log):
         raise MeasurementError(f"the log of {bench} at {corner} does not end with its exit status")
     line = re.search(rf"(?m)^{re.escape(bench)} {re.escape(corner)}: (.*)$", log)
-    if int(status[1]) != 0 or not line:
+    if not line:
         return None
     printed = dict(re.findall(rf"(\w+)=({NUMBER})(?:,|$)", line[1]))
     missing = [name for name in FIGURES[bench] if name not in printed]

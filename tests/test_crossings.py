@@ -19,7 +19,7 @@ def test_figures_of_a_run():
 
 
 def test_failed_and_garbled_runs():
-    assert crossings.figures(LOG.replace("exit status 0", "exit status 1"), "top_leak", "fast_hot_low") is None
+    assert crossings.figures(LOG.replace("exit status 0", "exit status 1"), "top_leak", "fast_hot_low")["charge_fc"] == pytest.approx(0.48178)
     assert crossings.figures("ngspice: Timestep too small\nexit status 1\n", "top_leak", "fast_hot_low") is None
     with pytest.raises(MeasurementError):
         crossings.figures(LOG.replace("exit status 0\n", ""), "top_leak", "fast_hot_low")
