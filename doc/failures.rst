@@ -116,8 +116,11 @@ Slow settling after enable
 Step spread of 4.5 % sigma
    A mismatch between the two steering stacks moved the shared drain node, and that charge came out of the step. With the shared cascode and 1 um2 switches the spread is 1.2 to 1.45 % sigma.
 
-Replica cancellation off by 3 % at the fast corner (open)
-   The follower and its replica sit at different drain voltages, and the nMOS gm/gds of this kit is only about 40, so the reference current is 3 % high at the fast corner. This is inside the corner margin of the step window.
+Replica cancellation off by 3 % at the fast corner
+   The follower and its replica sit at different drain voltages, and the nMOS gm/gds of this kit is only about 40, so the reference current is 3 % high at the fast corner. It is left as it is, because the ``tsg`` rows measure the step with this error included at every corner, and the count of missing codes does not depend on the step's size as long as the staircase crosses mid-scale in steps finer than a code.
+
+Step set by the clock's duty cycle
+   The staircase pulse was the low half of cycle 1, so the charge of every step followed the clock's duty cycle, and 45.5 % or 54.5 % duty moved the slow corner's step below 200 uV and the fast corner's above 390 uV. The controller now drives the pulse from one rising edge to the next, and the output mirror is 32 to 1 instead of 16 to 1, so the step keeps its size. At tt without mismatch the step reads 273.7 to 280.5 uV (``signoff sim ... tsg --corner tt --samples 0``), against 265.7 to 284.3 uV over 20 samples before the change. The controller test runs at 45 %, 50 % and 55 % duty and checks that every pulse lasts exactly 12.5 ns.
 
 Clocked comparator in the staircase bench
    With the comparator clocked as in conversions, one 192-step run would take about 2 hours, and at reltol 1e-4 each clocked frame left an integration error of -3.5 to -7 uV against a real gate-leakage effect of +1.5 uV (shown at reltol 1e-5). The comparator stays in reset in the ``tsg`` bench, which leaves that 0.5 % out of the figures. One run takes 2 to 2.5 minutes.
