@@ -14,7 +14,11 @@ PULSE_WIDTH = 12.5e-9
 # two samples of opposite inputs, each a frame's track phase: top switches open at +50 ns, tracking ends at +56.25 ns
 SAMPLES = (1100e-9, 1200e-9)
 SAMPLE_SWING = 0.35
-STOP = 1.32e-6
+# every group is stepped up to vref and, after a fresh reset, down to ground: the mean of the two cancels the
+# first-order voltage dependence of the top plate's junction capacitance
+DOWN_RESET = (1300e-9, 1330e-9)
+FIRST_DOWN_GROUP = 1340e-9
+STOP = 1.68e-6
 # the comparator runs in a deck of its own, because its regeneration would set the time step of the whole array
 RAMP = (50e-9, 1.05e-6, -2e-3, 2e-3)
 RAMP_STOP = 1.1e-6
@@ -22,8 +26,8 @@ CLOCK = 12.5e-9
 GROUP_NODES = ("m0", "m1", "m2", "m3", "m4", "m5", "s", "l0", "l1", "l2", "l3")
 
 
-def group_time(group):
-    return FIRST_GROUP + GROUP_SPACING * group
+def group_time(group, first=FIRST_GROUP):
+    return first + GROUP_SPACING * group
 
 
 def logic(name, node, edges):
@@ -56,16 +60,17 @@ def deck(setting):
     lines.append(logic("v_pre", "pre", [edge for start in SAMPLES for edge in ((start, 1), (start + 6.25e-9, 0))]))
     lines.append(logic("v_track", "track", [edge for start in SAMPLES for edge in ((start + 6.25e-9, 1), (start + 56.25e-9, 0))]))
     lines.append(logic("v_top_rst", "top_rst", [(0, 1), (RESET_END, 0), (STAIRCASE_RESET[0], 1), (STAIRCASE_RESET[1], 0)]
-                       + [edge for start in SAMPLES for edge in ((start, 1), (start + 50e-9, 0))]))
+                       + [edge for start in SAMPLES for edge in ((start, 1), (start + 50e-9, 0))] + [(DOWN_RESET[0], 1), (DOWN_RESET[1], 0)]))
     lines.append(logic("v_tsg_en", "tsg_en", [(0, 1), (SAMPLES[0] - 50e-9, 0)]))
     lines.append(logic("v_tsg_pulse", "tsg_pulse", [edge for start in PULSES for edge in ((start, 1), (start + PULSE_WIDTH, 0))]))
     for side in "pn":
         for group in range(model.GROUPS):
-            start = group_time(group)
+            start, down = group_time(group), group_time(group, FIRST_DOWN_GROUP)
             lines.append(logic(f"v_up_{side}{group}", f"up_{side}{group}", [(start, 1), (start + GROUP_SPACING / 2, 0)]))
-            lines.append(f"v_dn_{side}{group} dn_{side}{group} 0 0")
+            lines.append(logic(f"v_dn_{side}{group}", f"dn_{side}{group}", [(down, 1), (down + GROUP_SPACING / 2, 0)]))
             released = [edge for sample in SAMPLES for edge in ((sample, 0), (sample + 56.25e-9, 1))] if group in model.SAMPLED else []
-            lines.append(logic(f"v_hold_{side}{group}", f"hold_{side}{group}", [(0, 1), (start, 0), (start + GROUP_SPACING / 2, 1)] + released))
+            lines.append(logic(f"v_hold_{side}{group}", f"hold_{side}{group}", [(0, 1), (start, 0), (start + GROUP_SPACING / 2, 1)]
+                               + released + [(down, 0), (down + GROUP_SPACING / 2, 1)]))
     lines += ["ccmp_p cmp_p 0 5f", "ccmp_n cmp_n 0 5f", ""]
     lines += [".control", "set num_threads=1", "save v(xdut.topp) v(xdut.topn) v(vcm) v(vref) v(vinp) v(vinn) "
               + " ".join(f"v(xdut.bot_{side}_{node})" for side in "pn" for node in GROUP_NODES),
@@ -73,12 +78,13 @@ def deck(setting):
     probes = {"pedestal_p": ("v(xdut.topp)", RESET_END + 30e-9), "pedestal_n": ("v(xdut.topn)", RESET_END + 30e-9),
               "pedestal_vcm": ("v(vcm)", RESET_END + 30e-9)}
     for group in range(model.GROUPS):
-        before, after = group_time(group) - 1e-9, group_time(group) + GROUP_SPACING / 2 - 1e-9
-        for side in "pn":
-            probes[f"top_{side}{group}_before"] = (f"v(xdut.top{side})", before)
-            probes[f"top_{side}{group}_after"] = (f"v(xdut.top{side})", after)
-            probes[f"plate_{side}{group}_before"] = (f"v(xdut.bot_{side}_{GROUP_NODES[group]})", before)
-            probes[f"plate_{side}{group}_after"] = (f"v(xdut.bot_{side}_{GROUP_NODES[group]})", after)
+        for direction, first in (("up", FIRST_GROUP), ("down", FIRST_DOWN_GROUP)):
+            before, after = group_time(group, first) - 1e-9, group_time(group, first) + GROUP_SPACING / 2 - 1e-9
+            for side in "pn":
+                probes[f"top_{side}{group}_{direction}_before"] = (f"v(xdut.top{side})", before)
+                probes[f"top_{side}{group}_{direction}_after"] = (f"v(xdut.top{side})", after)
+                probes[f"plate_{side}{group}_{direction}_before"] = (f"v(xdut.bot_{side}_{GROUP_NODES[group]})", before)
+                probes[f"plate_{side}{group}_{direction}_after"] = (f"v(xdut.bot_{side}_{GROUP_NODES[group]})", after)
     for index, sample in enumerate(SAMPLES):
         for side in "pn":
             probes[f"sample{index}_{side}"] = (f"v(xdut.top{side})", sample + 90e-9)
@@ -111,10 +117,11 @@ def comparator_deck(setting):
 class Parameters:
     converter: model.Converter
     step: float
+    sampled_gain: dict = dataclasses.field(default_factory=dict)
 
     def describe(self):
         positive, negative = self.converter.positive, self.converter.negative
-        return {"gain_p": positive.gain, "gain_n": negative.gain, "weight_sum_p": sum(positive.weights[group] for group in model.SAMPLED),
+        return {"gain_p": positive.gain, "gain_n": negative.gain, **{f"sampled_gain_{side}": gain for side, gain in self.sampled_gain.items()},
                 "ratio_p": positive.ratio, "ratio_n": negative.ratio,
                 "pedestal_p_mv": positive.pedestal * 1e3, "pedestal_n_mv": negative.pedestal * 1e3,
                 "offset_mv": self.converter.offset * 1e3, "step_uv": self.step * 1e6}
@@ -130,25 +137,31 @@ def parameters(setting):
     text, names = deck(setting)
     values = measure.printed(setting.run(text, "blocks"), names)
     values |= measure.printed(setting.run(comparator_deck(setting), "comparator"), ["first_rise"])
-    sides = {}
+    sides, large_signal = {}, {}
     for side in "pn":
         weights = []
         for group in range(model.GROUPS):
-            plate = values[f"plate_{side}{group}_after"] - values[f"plate_{side}{group}_before"]
-            if abs(plate) < 0.3:
-                raise measure.MeasurementError(f"the plate of group {group} on side {side} moved only {plate:.3f} V")
-            weights.append((values[f"top_{side}{group}_after"] - values[f"top_{side}{group}_before"]) / plate)
-        # the sampling gain and pedestal from two samples of opposite inputs, sampler included
+            ratios = []
+            for direction in ("up", "down"):
+                plate = values[f"plate_{side}{group}_{direction}_after"] - values[f"plate_{side}{group}_{direction}_before"]
+                if abs(plate) < 0.3:
+                    raise measure.MeasurementError(f"the plate of group {group} on side {side} moved only {plate:.3f} V {direction}")
+                ratios.append((values[f"top_{side}{group}_{direction}_after"] - values[f"top_{side}{group}_{direction}_before"]) / plate)
+            weights.append(sum(ratios) / 2)
+
+        # A conversion ends with the top plate back near vcm, so the sampled charge acts through the weights
+        # at vcm. The gain is their sum, and the two samples give only the pedestal and a check of the gain.
+        sampled = model.Side(tuple(weights))
         top, other = values[f"sample0_{side}"], values[f"sample1_{side}"]
         level, other_level = values[f"input0_{side}"], values[f"input1_{side}"]
-        gain = -(top - other) / (level - other_level)
-        pedestal = top - setting.vcm - gain * (setting.vcm - level)
-        sides[side] = model.Side(tuple(weights), pedestal, gain)
+        pedestal = (top + other) / 2 - setting.vcm - sampled.gain * (setting.vcm - (level + other_level) / 2)
+        sides[side] = model.Side(tuple(weights), pedestal)
+        large_signal[side] = -(top - other) / (level - other_level)
     edges = [5e-9 + CLOCK * cycle for cycle in range(int(RAMP_STOP / CLOCK))]
     offset = measure.trip_point(edges, ramp, values["first_rise"])
     step = (values["stair_after"] - values["stair_before"]) / len(PULSES)
     converter = model.Converter(sides["p"], sides["n"], offset, setting.vref, setting.vcm)
-    return Parameters(converter, step)
+    return Parameters(converter, step, large_signal)
 
 
 def main():
