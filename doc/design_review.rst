@@ -201,7 +201,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T17
      - At the fast corner ``convert`` read a 1 LSB error at a level across a segment boundary, and raw codes differed from the model by one code at many levels.
      - medium
-     - CONVERT_T17
+     - ``convert`` prints the largest raw-code difference and compares the circuit's residue before the last decision with the model's for the same code. The residue difference grew with the input to 0.83 mV at full scale (a 0.11 % gain error), because the model took its gain at a large swing and each weight from a step up only, both through the voltage-dependent junction capacitance of the top plate. The model now takes every weight as the mean of a step up and a step down and the gain as the sum of the sampled weights, which leaves at most 84 uV on the same run. Levels sit at the centre of an output code, so a raw difference of one code, or three beside a segment boundary, does not by itself show an error.
      - ``convert`` at every corner: ``raw_error_codes``, ``residue_error_uv``, ``residue_shift_uv``
 
 Changes made during design

@@ -15,6 +15,12 @@ Comparator set the time step of the array
 Conversion frames at reltol 1e-4
    A frame of the whole circuit cost about 100 s at reltol 1e-4, so the 6 us conversion bench needed over half an hour at one corner. The whole-circuit decks set reltol 1e-3, which halves the run time. A three-frame run gave the same raw codes at 1e-4, 1e-3 and 2e-3.
 
+Model against the whole circuit
+-------------------------------
+
+Model gain taken at a large swing
+   At the fast corner ``convert`` read 525 against the model's 524 at a level beside a segment boundary, and raw codes differed from the model's by one to three codes. ``convert`` now also compares the circuit's residue on the top plates, read after the last capacitor has settled and before the eleventh decision, with the model's residue for the same code. On the schematic at the fast corner the difference grew in proportion to the input, from -831 uV at -0.75 V to +833 uV at +0.75 V, a gain error of 0.11 %. The model had taken its sampling gain from two samples at +/-0.35 V, where the top plates stand 0.34 V from vcm, and each group's weight from one step up to vref. Both carry the voltage dependence of the junction capacitance on the top plate, while a conversion ends with the top plates back near vcm, where only the weights at vcm count. The model's block run now steps every group both up and down and takes the mean, and the gain is the sum of the sampled groups' weights. Recomputed on the same circuit run, the residue difference fell to at most 84 uV (0.1 code at calibration resolution), with no trend across the input range. The ratio of the arrays moved from 14.92 to 14.98 at the fast corner.
+
 Controller and d_cosim
 ----------------------
 
