@@ -30,6 +30,7 @@ rhigh high_source high 50
 
 * array with its switches, every group but the largest on hold
 xarray top mid m5 m4 m3 m2 m1 m0 s l3 l2 l1 l0 vcm 0 cdac
+xdecoupling vref vcm 0 decoupling
 xm5 m5 up down hold vref vcm vdd 0 dac_switch size=32
 xm4 m4 low low high vref vcm vdd 0 dac_switch size=16
 xm3 m3 low low high vref vcm vdd 0 dac_switch size=8

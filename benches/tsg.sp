@@ -28,6 +28,7 @@ vpulse pulse 0 pulse(0 {vdd} {frame + 12.475n} 50p 50p 12.45n {frame})
 vreset reset 0 pwl(0 {vdd} 37.475n {vdd} 37.525n 0)
 
 xtsg top pulse enable vref vcm vdd 0 staircase
+xdecoupling vref vcm 0 decoupling
 
 * positive side as in calibration: top and bridge switches open, every bottom plate on vcm
 xarray top mid m5 m4 m3 m2 m1 m0 s l3 l2 l1 l0 vcm 0 cdac

@@ -45,5 +45,6 @@ xwire_top_n topn vss cparasitic c=4f $ array to comparator
 
 * shared
 xcomparator topn topp cmp_clk cmp_p cmp_n vdd vss comparator
+xdecoupling vref vcm vss decoupling
 xstaircase topp tsg_pulse tsg_en vref vcm vdd vss staircase
 .ends hibsar
