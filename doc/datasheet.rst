@@ -33,7 +33,7 @@ The common-mode range keeps both top plates above -15 mV after sampling, where t
 References
 ----------
 
-vref and vcm are not buffered inside the macro. The bottom-plate switches draw their charge from the reference pins in the low half of every comparison cycle, so each pin needs a decoupling capacitor of 100 nF or more outside the macro, reached through no more than 1 nH and 0.5 Ohm of bond wire and routing. Every bench feeds both pins this way, behind 2 Ohm of source resistance. The capacitor supplies the charge of each decision, and the source only has to deliver the average current given with the power in the results.
+vref and vcm are not buffered inside the macro. The bottom-plate switches draw their charge from the reference pins in the low half of every comparison cycle. Inside the macro each pin carries 20 pF of MIM capacitance behind 10 Ohm, which damps the bond wire's ringing and supplies the fast part of each decision's charge. Outside, each pin needs a decoupling capacitor of 100 nF or more, reached through no more than 1 nH and 0.5 Ohm of bond wire and routing. Every bench feeds both pins this way, behind 2 Ohm of source resistance, and the source only has to deliver the average current given with the power in the results.
 
 Ports
 -----

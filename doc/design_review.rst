@@ -136,7 +136,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T4
      - vref and vcm reached the macro through 2 Ohm from 100 nF with no inductance.
      - medium
-     - Every bench adds 1 nH and 0.5 Ohm between the decoupling and the pin. No row missed, so the macro has no decoupling of its own. The datasheet states what the references need.
+     - Every bench adds 1 nH and 0.5 Ohm between the decoupling and the pin. The wire then rang with the pins' own capacitance at about 9 GHz and doubled the time of a whole-circuit frame, so the macro has its own decoupling block, 20 pF on each pin behind 10 Ohm of damping. The datasheet states what the references need.
      - ``convert`` and ``dac_settle`` at every corner
    * - T5
      - The sampler's isolated p-well had no junction model.
