@@ -19,10 +19,10 @@ vreset reset_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 55n 0 55.1n {vdd} 70n {vdd} 
 rreset reset_source reset 50
 vup up_source 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0)
 rup up_source up 50
-vdown down_source 0 pwl(0 0 75n 0 75.1n {vdd})
-rdown down_source down 50
-vhold hold_source 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 50n 0 50.1n {vdd} 75n {vdd} 75.1n 0)
-rhold hold_source hold 50
+vdown_bar down_bar_source 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
+rdown_bar down_bar_source down_bar 50
+vhold_bar hold_bar_source 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd})
+rhold_bar hold_bar_source hold_bar 50
 vlow low_source 0 0
 rlow low_source low 50
 vhigh high_source 0 {vdd}
@@ -31,17 +31,17 @@ rhigh high_source high 50
 * array with its switches, every group but the largest on hold
 xarray top mid m5 m4 m3 m2 m1 m0 s l3 l2 l1 l0 vcm 0 cdac
 xdecoupling vref vcm 0 decoupling
-xm5 m5 up down hold vref vcm vdd 0 dac_switch size=32
-xm4 m4 low low high vref vcm vdd 0 dac_switch size=16
-xm3 m3 low low high vref vcm vdd 0 dac_switch size=8
-xm2 m2 low low high vref vcm vdd 0 dac_switch size=4
-xm1 m1 low low high vref vcm vdd 0 dac_switch size=2
-xm0 m0 low low high vref vcm vdd 0 dac_switch size=1
-xs s low low high vref vcm vdd 0 dac_switch size=1
-xl3 l3 low low high vref vcm vdd 0 dac_switch size=8
-xl2 l2 low low high vref vcm vdd 0 dac_switch size=4
-xl1 l1 low low high vref vcm vdd 0 dac_switch size=2
-xl0 l0 low low high vref vcm vdd 0 dac_switch size=1
+xm5 m5 up down_bar hold_bar vref vcm vdd 0 dac_switch size=32
+xm4 m4 low high low vref vcm vdd 0 dac_switch size=16
+xm3 m3 low high low vref vcm vdd 0 dac_switch size=8
+xm2 m2 low high low vref vcm vdd 0 dac_switch size=4
+xm1 m1 low high low vref vcm vdd 0 dac_switch size=2
+xm0 m0 low high low vref vcm vdd 0 dac_switch size=1
+xs s low high low vref vcm vdd 0 dac_switch size=1
+xl3 l3 low high low vref vcm vdd 0 dac_switch size=8
+xl2 l2 low high low vref vcm vdd 0 dac_switch size=4
+xl1 l1 low high low vref vcm vdd 0 dac_switch size=2
+xl0 l0 low high low vref vcm vdd 0 dac_switch size=1
 xtop top vcm reset vdd 0 top_switch
 xmid mid vcm reset vdd 0 top_switch
 

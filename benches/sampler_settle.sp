@@ -25,10 +25,10 @@ vtrack track_source 0 pwl(0 0 16.25n 0 16.35n {vdd} 66.25n {vdd} 66.35n 0 91.25n
 rtrack track_source track 50
 vreset reset_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0 85n 0 85.1n {vdd} 135n {vdd} 135.1n 0)
 rreset reset_source reset 50
-vdown down_source 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-rdown down_source down 50
-vhold hold_source 0 pwl(0 0 66.25n 0 66.35n {vdd} 75n {vdd} 75.1n 0 141.25n 0 141.35n {vdd})
-rhold hold_source hold 50
+vdown_bar down_bar_source 0 pwl(0 0 10n 0 10.1n {vdd})
+rdown_bar down_bar_source down_bar 50
+vhold_bar hold_bar_source 0 pwl(0 {vdd} 66.25n {vdd} 66.35n 0 75n 0 75.1n {vdd} 141.25n {vdd} 141.35n 0)
+rhold_bar hold_bar_source hold_bar 50
 vup up_source 0 pwl(0 0 75n 0 75.1n {vdd} 85n {vdd} 85.1n 0)
 rup up_source up 50
 vlow low_source 0 0
@@ -40,17 +40,17 @@ rhigh high_source high 50
 xdut vin pre track low s m5 m4 m3 m2 m1 m0 vdd 0 sampler
 xarray top mid m5 m4 m3 m2 m1 m0 s l3 l2 l1 l0 vcm 0 cdac
 xdecoupling vref vcm 0 decoupling
-xm5 m5 up down hold vref vcm vdd 0 dac_switch size=32
-xm4 m4 up down hold vref vcm vdd 0 dac_switch size=16
-xm3 m3 up down hold vref vcm vdd 0 dac_switch size=8
-xm2 m2 up down hold vref vcm vdd 0 dac_switch size=4
-xm1 m1 up down hold vref vcm vdd 0 dac_switch size=2
-xm0 m0 up down hold vref vcm vdd 0 dac_switch size=1
-xs s up down hold vref vcm vdd 0 dac_switch size=1
-xl3 l3 low low high vref vcm vdd 0 dac_switch size=8
-xl2 l2 low low high vref vcm vdd 0 dac_switch size=4
-xl1 l1 low low high vref vcm vdd 0 dac_switch size=2
-xl0 l0 low low high vref vcm vdd 0 dac_switch size=1
+xm5 m5 up down_bar hold_bar vref vcm vdd 0 dac_switch size=32
+xm4 m4 up down_bar hold_bar vref vcm vdd 0 dac_switch size=16
+xm3 m3 up down_bar hold_bar vref vcm vdd 0 dac_switch size=8
+xm2 m2 up down_bar hold_bar vref vcm vdd 0 dac_switch size=4
+xm1 m1 up down_bar hold_bar vref vcm vdd 0 dac_switch size=2
+xm0 m0 up down_bar hold_bar vref vcm vdd 0 dac_switch size=1
+xs s up down_bar hold_bar vref vcm vdd 0 dac_switch size=1
+xl3 l3 low high low vref vcm vdd 0 dac_switch size=8
+xl2 l2 low high low vref vcm vdd 0 dac_switch size=4
+xl1 l1 low high low vref vcm vdd 0 dac_switch size=2
+xl0 l0 low high low vref vcm vdd 0 dac_switch size=1
 xtop top vcm reset vdd 0 top_switch
 xmid mid vcm reset vdd 0 top_switch
 

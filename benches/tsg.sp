@@ -34,17 +34,17 @@ xdecoupling vref vcm 0 decoupling
 xarray top mid m5 m4 m3 m2 m1 m0 s l3 l2 l1 l0 vcm 0 cdac
 xtop top vcm reset vdd 0 top_switch
 xmid mid vcm reset vdd 0 top_switch
-xm5 m5 0 0 vdd vref vcm vdd 0 dac_switch size=32
-xm4 m4 0 0 vdd vref vcm vdd 0 dac_switch size=16
-xm3 m3 0 0 vdd vref vcm vdd 0 dac_switch size=8
-xm2 m2 0 0 vdd vref vcm vdd 0 dac_switch size=4
-xm1 m1 0 0 vdd vref vcm vdd 0 dac_switch size=2
-xm0 m0 0 0 vdd vref vcm vdd 0 dac_switch size=1
-xs s 0 0 vdd vref vcm vdd 0 dac_switch size=1
-xl3 l3 0 0 vdd vref vcm vdd 0 dac_switch size=8
-xl2 l2 0 0 vdd vref vcm vdd 0 dac_switch size=4
-xl1 l1 0 0 vdd vref vcm vdd 0 dac_switch size=2
-xl0 l0 0 0 vdd vref vcm vdd 0 dac_switch size=1
+xm5 m5 0 vdd 0 vref vcm vdd 0 dac_switch size=32
+xm4 m4 0 vdd 0 vref vcm vdd 0 dac_switch size=16
+xm3 m3 0 vdd 0 vref vcm vdd 0 dac_switch size=8
+xm2 m2 0 vdd 0 vref vcm vdd 0 dac_switch size=4
+xm1 m1 0 vdd 0 vref vcm vdd 0 dac_switch size=2
+xm0 m0 0 vdd 0 vref vcm vdd 0 dac_switch size=1
+xs s 0 vdd 0 vref vcm vdd 0 dac_switch size=1
+xl3 l3 0 vdd 0 vref vcm vdd 0 dac_switch size=8
+xl2 l2 0 vdd 0 vref vcm vdd 0 dac_switch size=4
+xl1 l1 0 vdd 0 vref vcm vdd 0 dac_switch size=2
+xl0 l0 0 vdd 0 vref vcm vdd 0 dac_switch size=1
 xwire top 0 cparasitic c=4f
 
 * comparator on the top plate, the other input on vcm, outputs into the controller bridge

@@ -1,12 +1,12 @@
-.subckt dac_switch plate up down hold vref vcm vdd vss size=1
+.subckt dac_switch plate up down_bar hold_bar vref vcm vdd vss size=1
 
 * fingers stay within 3.2 um, because a single wide finger loses most of its saturation current in this kit's model
 .param wup={size*0.8u} fup={max(1,size/4)}
 .param whold={size*0.4u} fhold={max(1,size/8)}
 .param wdown={size*0.15u}
 .param woff={max(size*0.1u,0.3u)} won={max(size*0.01u,0.15u)}
-.param wholdon={max(size*0.03u,0.3u)} wholdoff={max(size*0.03u,0.15u)}
-.param wdownon={max(size*0.02u,0.3u)} wdownoff={max(size*0.02u,0.15u)}
+.param wholdon={0.22u*pwr(size,0.35)} wholdoff={max(size*0.03u,0.15u)}
+.param wdownon={0.25u+size*0.014u} wdownoff={max(size*0.02u,0.15u)}
 
 * switches
 xup plate gate_up vref vdd sg13_lv_pmos w={wup} l=0.13u ng={fup}
@@ -24,17 +24,15 @@ xupon gate_up up vss vss sg13_lv_nmos w={won} l=0.13u
 + as={won*0.34u} ad={won*0.34u} ps={2*(won+0.34u)} pd={2*(won+0.34u)} $ on edge, slower than the hold and down off edges
 
 * hold driver
-xholdbarp hold_bar hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum input load on the controller
-xholdbarn hold_bar hold vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ late hold, after the sampler has let go of the plate
-xholdon gate_hold hold_bar vdd vdd sg13_lv_pmos w={wholdon} l=0.13u
-+ as={wholdon*0.34u} ad={wholdon*0.34u} ps={2*(wholdon+0.34u)} pd={2*(wholdon+0.34u)} $ on edge, weak
+* The pull-up is long and narrow, so the hold switch closes about 100 to 200 ps after hold_bar falls, once the
+* sampler has let go of the plate. Its width follows size^0.35 because wire and drain make most of the small gates' load.
+xholdon gate_hold hold_bar vdd vdd sg13_lv_pmos w={wholdon} l=0.5u
++ as={wholdon*0.34u} ad={wholdon*0.34u} ps={2*(wholdon+0.34u)} pd={2*(wholdon+0.34u)} $ on edge, weak and late
 xholdoff gate_hold hold_bar vss vss sg13_lv_nmos w={wholdoff} l=0.13u
 + as={wholdoff*0.34u} ad={wholdoff*0.34u} ps={2*(wholdoff+0.34u)} pd={2*(wholdoff+0.34u)} $ off edge
 
 * down driver
-xdownbarp down_bar down vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum input load on the controller
-xdownbarn down_bar down vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xdownon gate_down down_bar vdd vdd sg13_lv_pmos w={wdownon} l=0.13u
+xdownon gate_down down_bar vdd vdd sg13_lv_pmos w={wdownon} l=0.3u
 + as={wdownon*0.34u} ad={wdownon*0.34u} ps={2*(wdownon+0.34u)} pd={2*(wdownon+0.34u)} $ on edge, weak
 xdownoff gate_down down_bar vss vss sg13_lv_nmos w={wdownoff} l=0.13u
 + as={wdownoff*0.34u} ad={wdownoff*0.34u} ps={2*(wdownoff+0.34u)} pd={2*(wdownoff+0.34u)} $ off edge

@@ -100,9 +100,15 @@ Ports
    * - ``tsg_en``, ``tsg_pulse``
      - out
      - staircase generator enable and step pulse
-   * - ``up_p``, ``dn_p``, ``hold_p``, ``up_n``, ``dn_n``, ``hold_n`` [10:0]
+   * - ``up_p``, ``up_n`` [10:0]
      - out
-     - bottom-plate switches to vref, ground and vcm. All low leaves a plate to the sampler.
+     - bottom-plate switch to vref, active high
+   * - ``down_bar_p``, ``down_bar_n`` [10:0]
+     - out
+     - bottom-plate switch to ground, active low
+   * - ``hold_bar_p``, ``hold_bar_n`` [10:0]
+     - out
+     - bottom-plate switch to vcm, active low. With all three switches open, the plate is left to the sampler.
    * - ``dout[9:0]``, ``dvalid``
      - out
      - corrected code and its one-cycle strobe
@@ -153,7 +159,7 @@ frame begins with cycle 15 and ends with cycle 14.
 
 The capacitors C_0 to C_9 are m5, m4, m3, m2, m1, m0, l3, l2, l1 and l0. A
 decision of 1 puts the P-side plate on vref (``up``) and the N-side plate on
-ground (``dn``). A decision of 0 does the opposite. Decision b11 switches
+ground (``down_bar`` low). A decision of 0 does the opposite. Decision b11 switches
 nothing. The sampling unit stays on hold until the next frame.
 
 The output register loads ``raw = {b1 ... b11}`` and
@@ -180,7 +186,7 @@ repeats. Each is one preset frame followed by at most ``STEPS`` step frames.
      - Rising edge of cycle 15
      - Later edges
    * - preset
-     - ``top_rst`` high, ``pre`` and ``track`` low, every plate on hold except the ``PRESET_P`` groups on ``up`` (P side) and the ``PRESET_N`` groups on ``dn`` (N side)
+     - ``top_rst`` high, ``pre`` and ``track`` low, every plate on hold except the ``PRESET_P`` groups on ``up`` (P side) and the ``PRESET_N`` groups on ground (N side)
      - ``top_rst`` low at the rising edge of cycle 3. The preset plates return to hold at the falling edge of cycle 3.
    * - step
      - every plate on hold, ``top_rst``, ``pre`` and ``track`` low, so the top plates keep their charge
@@ -218,9 +224,9 @@ strobes ``dvalid``.
 
    * - Output
      - Power-down level
-   * - ``sleep``, ``top_rst``, ``hold_p``, ``hold_n``
+   * - ``sleep``, ``top_rst``, ``down_bar_p``, ``down_bar_n``
      - high
-   * - ``up_p``, ``dn_p``, ``up_n``, ``dn_n``, ``pre``, ``track``, ``cmp_clk``, ``tsg_en``, ``tsg_pulse``
+   * - ``hold_bar_p``, ``hold_bar_n``, ``up_p``, ``up_n``, ``pre``, ``track``, ``cmp_clk``, ``tsg_en``, ``tsg_pulse``
      - low
 
 The clock may keep running. The third rising edge after ``pd`` falls starts cycle
@@ -292,11 +298,11 @@ tables below.
      - ``up_vec[21:0]``
      - ``up_p[10:0]``, ``up_n[10:0]``
    * - 30 to 51
-     - ``dn_vec[21:0]``
-     - ``dn_p[10:0]``, ``dn_n[10:0]``
+     - ``down_bar_vec[21:0]``
+     - ``down_bar_p[10:0]``, ``down_bar_n[10:0]``
    * - 52 to 73
-     - ``hold_vec[21:0]``
-     - ``hold_p[10:0]``, ``hold_n[10:0]``
+     - ``hold_bar_vec[21:0]``
+     - ``hold_bar_p[10:0]``, ``hold_bar_n[10:0]``
    * - 74 to 101
      - ``user_vec[27:0]``
      - ``dout[9:0]``, ``dvalid``, ``raw[10:0]``, ``cal_word[3:0]``, ``cal_busy``, ``cal_fail``

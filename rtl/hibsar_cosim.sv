@@ -13,8 +13,8 @@ module hibsar_cosim #(
   input  logic [10:0] din,
   output logic [6:0]  ctl_vec,
   output logic [21:0] up_vec,
-  output logic [21:0] dn_vec,
-  output logic [21:0] hold_vec,
+  output logic [21:0] down_bar_vec,
+  output logic [21:0] hold_bar_vec,
   output logic [27:0] user_vec
 );
 
@@ -22,7 +22,7 @@ module hibsar_cosim #(
   logic [3:0] cal_word_in;
 
   logic pre, track, top_rst, cmp_clk, sleep, tsg_en, tsg_pulse;
-  logic [10:0] up_p, dn_p, hold_p, up_n, dn_n, hold_n;
+  logic [10:0] up_p, down_bar_p, hold_bar_p, up_n, down_bar_n, hold_bar_n;
   logic [9:0] dout;
   logic dvalid;
   logic [10:0] raw;
@@ -33,8 +33,8 @@ module hibsar_cosim #(
 
   assign ctl_vec = {pre, track, top_rst, cmp_clk, sleep, tsg_en, tsg_pulse};
   assign up_vec = {up_p, up_n};
-  assign dn_vec = {dn_p, dn_n};
-  assign hold_vec = {hold_p, hold_n};
+  assign down_bar_vec = {down_bar_p, down_bar_n};
+  assign hold_bar_vec = {hold_bar_p, hold_bar_n};
   assign user_vec = {dout, dvalid, raw, cal_word, cal_busy, cal_fail};
 
   hibsar_ctrl #(

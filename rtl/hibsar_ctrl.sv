@@ -24,11 +24,11 @@ module hibsar_ctrl #(
   output logic        tsg_en,
   output logic        tsg_pulse,
   output logic [10:0] up_p,
-  output logic [10:0] dn_p,
-  output logic [10:0] hold_p,
+  output logic [10:0] down_bar_p,
+  output logic [10:0] hold_bar_p,
   output logic [10:0] up_n,
-  output logic [10:0] dn_n,
-  output logic [10:0] hold_n,
+  output logic [10:0] down_bar_n,
+  output logic [10:0] hold_bar_n,
 
   output logic [9:0]  dout,
   output logic        dvalid,
@@ -52,15 +52,16 @@ module hibsar_ctrl #(
     logic        top_rst;
     logic        tsg_pulse;
     logic [10:0] up_p;
-    logic [10:0] dn_p;
-    logic [10:0] hold_p;
+    logic [10:0] down_bar_p;
+    logic [10:0] hold_bar_p;
     logic [10:0] up_n;
-    logic [10:0] dn_n;
-    logic [10:0] hold_n;
+    logic [10:0] down_bar_n;
+    logic [10:0] hold_bar_n;
   } drive_t;
 
   // top switches closed, every plate on vcm
-  localparam drive_t IDLE = {4'b0010, 11'd0, 11'd0, 11'h7ff, 11'd0, 11'd0, 11'h7ff};
+  // down and hold are active low, so each needs a single inverter in dac_switch
+  localparam drive_t IDLE = {4'b0010, 11'd0, 11'h7ff, 11'd0, 11'd0, 11'h7ff, 11'd0};
 
   // capacitor switched after the decision taken at the falling edge of a cycle:
   // m5 to m0 in cycles 4 to 9, then l3 to l0 in cycles 10 to 13
@@ -73,14 +74,14 @@ module hibsar_ctrl #(
     case (kind)
       NORMAL: begin
         setup.pre = 1'b1;
-        setup.hold_p[SAMPLING:0] = '0;
-        setup.hold_n[SAMPLING:0] = '0;
+        setup.hold_bar_p[SAMPLING:0] = '1;
+        setup.hold_bar_n[SAMPLING:0] = '1;
       end
       PRESET: begin
         setup.up_p[5:0] = PRESET_P;
-        setup.hold_p[5:0] = ~PRESET_P;
-        setup.dn_n[5:0] = PRESET_N;
-        setup.hold_n[5:0] = ~PRESET_N;
+        setup.hold_bar_p[5:0] = PRESET_P;
+        setup.down_bar_n[5:0] = ~PRESET_N;
+        setup.hold_bar_n[5:0] = PRESET_N;
       end
       default: setup.top_rst = 1'b0;
     endcase
@@ -259,11 +260,11 @@ module hibsar_ctrl #(
       end
       4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13: begin
         next.up_p = (now.up_p & ~group) | (decision ? group : '0);
-        next.dn_p = (now.dn_p & ~group) | (decision ? '0 : group);
-        next.hold_p = now.hold_p & ~group;
+        next.down_bar_p = (now.down_bar_p | group) & (decision ? '1 : ~group);
+        next.hold_bar_p = now.hold_bar_p | group;
         next.up_n = (now.up_n & ~group) | (decision ? '0 : group);
-        next.dn_n = (now.dn_n & ~group) | (decision ? group : '0);
-        next.hold_n = now.hold_n & ~group;
+        next.down_bar_n = (now.down_bar_n | group) & (decision ? ~group : '1);
+        next.hold_bar_n = now.hold_bar_n | group;
       end
       default: ;
     endcase
@@ -286,10 +287,10 @@ module hibsar_ctrl #(
   assign top_rst = drive.top_rst;
   assign tsg_pulse = drive.tsg_pulse;
   assign up_p = drive.up_p;
-  assign dn_p = drive.dn_p;
-  assign hold_p = drive.hold_p;
+  assign down_bar_p = drive.down_bar_p;
+  assign hold_bar_p = drive.hold_bar_p;
   assign up_n = drive.up_n;
-  assign dn_n = drive.dn_n;
-  assign hold_n = drive.hold_n;
+  assign down_bar_n = drive.down_bar_n;
+  assign hold_bar_n = drive.hold_bar_n;
 
 endmodule

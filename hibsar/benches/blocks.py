@@ -45,7 +45,7 @@ def deck(setting):
     lines = [setting.preamble("hibsar model parameters"), setting.supplies()]
     ports = ["vinp", "vinn", "vref", "vcm", "vdd", "0", "pre", "track", "top_rst", "cmp_clk", "sleep", "tsg_en", "tsg_pulse"]
     for side in "pn":
-        for kind in ("up", "dn", "hold"):
+        for kind in ("up", "down_bar", "hold_bar"):
             ports += [f"{kind}_{side}{group}" for group in range(model.GROUPS)]
     ports += ["cmp_p", "cmp_n"]
     lines += ["xdut " + " ".join(ports) + " hibsar", "",
@@ -67,10 +67,10 @@ def deck(setting):
         for group in range(model.GROUPS):
             start, down = group_time(group), group_time(group, FIRST_DOWN_GROUP)
             lines.append(logic(f"v_up_{side}{group}", f"up_{side}{group}", [(start, 1), (start + GROUP_SPACING / 2, 0)]))
-            lines.append(logic(f"v_dn_{side}{group}", f"dn_{side}{group}", [(down, 1), (down + GROUP_SPACING / 2, 0)]))
-            released = [edge for sample in SAMPLES for edge in ((sample, 0), (sample + 56.25e-9, 1))] if group in model.SAMPLED else []
-            lines.append(logic(f"v_hold_{side}{group}", f"hold_{side}{group}", [(0, 1), (start, 0), (start + GROUP_SPACING / 2, 1)]
-                               + released + [(down, 0), (down + GROUP_SPACING / 2, 1)]))
+            lines.append(logic(f"v_down_bar_{side}{group}", f"down_bar_{side}{group}", [(0, 1), (down, 0), (down + GROUP_SPACING / 2, 1)]))
+            released = [edge for sample in SAMPLES for edge in ((sample, 1), (sample + 56.25e-9, 0))] if group in model.SAMPLED else []
+            lines.append(logic(f"v_hold_bar_{side}{group}", f"hold_bar_{side}{group}", [(start, 1), (start + GROUP_SPACING / 2, 0)]
+                               + released + [(down, 1), (down + GROUP_SPACING / 2, 0)]))
     lines += ["ccmp_p cmp_p 0 5f", "ccmp_n cmp_n 0 5f", ""]
     lines += [".control", "set num_threads=1", "save v(xdut.topp) v(xdut.topn) v(vcm) v(vref) v(vinp) v(vinn) "
               + " ".join(f"v(xdut.bot_{side}_{node})" for side in "pn" for node in GROUP_NODES),

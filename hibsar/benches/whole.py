@@ -11,7 +11,7 @@ BRIDGE_EDGE = "50p"
 # the controller's vectors in d_cosim order: each port of hibsar_cosim in turn, most significant bit first
 INPUTS = ["clk", "rst_n", "pd", "cal", "cal_word_in3", "cal_word_in2", "cal_word_in1", "cal_word_in0", "cal_load", "cmp_p", "cmp_n"]
 ANALOG_OUTPUTS = ["pre", "track", "top_rst", "cmp_clk", "sleep", "tsg_en", "tsg_pulse"] + [
-    f"{kind}_{side}{group}" for kind in ("up", "dn", "hold") for side in "pn" for group in reversed(range(model.GROUPS))]
+    f"{kind}_{side}{group}" for kind in ("up", "down_bar", "hold_bar") for side in "pn" for group in reversed(range(model.GROUPS))]
 USER_OUTPUTS = [f"dout{bit}" for bit in reversed(range(10))] + ["dvalid"] + [f"raw{bit}" for bit in reversed(range(11))] + [
     f"cal_word{bit}" for bit in reversed(range(4))] + ["cal_busy", "cal_fail"]
 OUTPUTS = ANALOG_OUTPUTS + USER_OUTPUTS
@@ -76,7 +76,7 @@ def inputs(vinp, vinn):
 def top():
     """The macro, with its ports in the order of circuits/hibsar.sp."""
     controls = ["pre", "track", "top_rst", "cmp_clk", "sleep", "tsg_en", "tsg_pulse"] + [
-        f"{kind}_{side}{group}" for side in "pn" for kind in ("up", "dn", "hold") for group in range(model.GROUPS)]
+        f"{kind}_{side}{group}" for side in "pn" for kind in ("up", "down_bar", "hold_bar") for group in range(model.GROUPS)]
     ports = ["vinp", "vinn", "vref", "vcm", "vdd", "0"] + controls + ["cmp_p", "cmp_n"]
     return ["xdut " + " ".join(ports) + " hibsar", ""]
 

@@ -20,7 +20,7 @@ module controller_smoke_tb #(
   logic cmp_n = 1'b1;
 
   logic pre, track, top_rst, cmp_clk, sleep, tsg_en, tsg_pulse;
-  logic [10:0] up_p, dn_p, hold_p, up_n, dn_n, hold_n;
+  logic [10:0] up_p, down_bar_p, hold_bar_p, up_n, down_bar_n, hold_bar_n;
   logic [9:0] dout;
   logic dvalid;
   logic [10:0] raw;
@@ -28,6 +28,12 @@ module controller_smoke_tb #(
   logic cal_busy, cal_fail;
 
   hibsar_ctrl #(.PRESET_P(PRESET_P), .PRESET_N(PRESET_N)) dut (.*);
+
+  // switch states, active high
+  wire [10:0] dn_p = ~down_bar_p;
+  wire [10:0] hold_p = ~hold_bar_p;
+  wire [10:0] dn_n = ~down_bar_n;
+  wire [10:0] hold_n = ~hold_bar_n;
 
   // rising edges stay on the 12.5 ns grid whatever the duty cycle
   initial begin
@@ -111,7 +117,7 @@ module controller_smoke_tb #(
 
   function automatic int unknown_outputs();
     logic [100:0] outputs = {pre, track, top_rst, cmp_clk, sleep, tsg_en, tsg_pulse,
-                             up_p, dn_p, hold_p, up_n, dn_n, hold_n,
+                             up_p, down_bar_p, hold_bar_p, up_n, down_bar_n, hold_bar_n,
                              dout, dvalid, raw, cal_word, cal_busy, cal_fail};
     int count = 0;
     if ($isunknown(outputs))

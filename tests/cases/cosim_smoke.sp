@@ -19,15 +19,16 @@ ain [clk rst_n pd cal word3 word2 word1 word0 cal_load cmp_p cmp_n]
 
 actrl [d_clk d_rst_n d_pd d_cal d_word3 d_word2 d_word1 d_word0 d_cal_load d_cmp_p d_cmp_n]
 + [
-+ pre track top_rst cmp_clk sleep tsg_en tsg_pulse up_p10 up_p9 up_p8 up_p7 up_p6
-+ up_p5 up_p4 up_p3 up_p2 up_p1 up_p0 up_n10 up_n9 up_n8 up_n7 up_n6 up_n5
-+ up_n4 up_n3 up_n2 up_n1 up_n0 dn_p10 dn_p9 dn_p8 dn_p7 dn_p6 dn_p5 dn_p4
-+ dn_p3 dn_p2 dn_p1 dn_p0 dn_n10 dn_n9 dn_n8 dn_n7 dn_n6 dn_n5 dn_n4 dn_n3
-+ dn_n2 dn_n1 dn_n0 hold_p10 hold_p9 hold_p8 hold_p7 hold_p6 hold_p5 hold_p4 hold_p3 hold_p2
-+ hold_p1 hold_p0 hold_n10 hold_n9 hold_n8 hold_n7 hold_n6 hold_n5 hold_n4 hold_n3 hold_n2 hold_n1
-+ hold_n0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
-+ raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 cal_word3
-+ cal_word2 cal_word1 cal_word0 cal_busy cal_fail
++ pre track top_rst cmp_clk sleep tsg_en tsg_pulse up_p10 up_p9 up_p8 up_p7 up_p6 up_p5 up_p4 up_p3
++ up_p2 up_p1 up_p0 up_n10 up_n9 up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0 down_bar_p10
++ down_bar_p9 down_bar_p8 down_bar_p7 down_bar_p6 down_bar_p5 down_bar_p4 down_bar_p3 down_bar_p2
++ down_bar_p1 down_bar_p0 down_bar_n10 down_bar_n9 down_bar_n8 down_bar_n7 down_bar_n6 down_bar_n5
++ down_bar_n4 down_bar_n3 down_bar_n2 down_bar_n1 down_bar_n0 hold_bar_p10 hold_bar_p9 hold_bar_p8
++ hold_bar_p7 hold_bar_p6 hold_bar_p5 hold_bar_p4 hold_bar_p3 hold_bar_p2 hold_bar_p1 hold_bar_p0
++ hold_bar_n10 hold_bar_n9 hold_bar_n8 hold_bar_n7 hold_bar_n6 hold_bar_n5 hold_bar_n4 hold_bar_n3
++ hold_bar_n2 hold_bar_n1 hold_bar_n0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ dvalid raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 cal_word3 cal_word2 cal_word1
++ cal_word0 cal_busy cal_fail
 + ] hibsar
 .model hibsar d_cosim simulation="ivlng" sim_args=["hibsar_cosim.vvp"] delay=300p
 
