@@ -61,10 +61,13 @@ Bootstrapped gate against the bulk
    A bootstrapped gate sits about 2 V above a bulk on ground. The sampling switches and the two other boosted nMOS devices are in an isolated p-well tied to the bootstrap capacitor's bottom plate (cb).
 
 Hold and sampler race at the end of tracking
-   The hold switch closed while the sampling gate was still boosted and pulled vin down by 0.25 V. The hold turn-on in ``dac_switch`` is now later (its ``hold_bar`` pull-down has L = 0.5 um), and the sampling plates still reach vcm before cycle 4.
+   The hold switch closed while the sampling gate was still boosted and pulled vin down by 0.25 V. The hold turn-on in ``dac_switch`` is now later (its single-stage pull-up has L = 0.5 um), and the sampling plates still reach vcm before cycle 4.
 
 Low input leaks through the recharge device
    Near vin = 0 the boosted node sits below vdd, and the recharge pMOS leaked 230 nA into vin at the fast corner (230 uV of error). A pMOS that is off while tracking now sits in series with it.
+
+Single-stage hold and down drivers
+   The controller now drives hold and down active low (``hold_bar``, ``down_bar``), so each takes one inverter in ``dac_switch`` instead of two, 9 devices a switch instead of 13 and 402 MOS devices in the macro instead of 490. Removing the input inverter also removed the delay that made the hold turn-on late, and with the old widths the hold gate reached the switch threshold up to 40 ps early at tt. The hold pull-up now has L = 0.5 um and a width that grows as size^0.35, because wire and drain make most of the small gates' load, and the down pull-up has L = 0.3 um. Both switches close within about 10 % of their earlier times at the threshold, and the off edges come 20 to 90 ps earlier, so break-before-make holds with more margin. On the schematic ``dac_settle`` reads 0.0205 code at slow (0.0203 before), the plate error of ``sampler_settle`` is unchanged at every corner, and the ``tsg`` step at tt is unchanged to 0.01 uV. A four-frame whole-circuit deck at tt gave the same raw codes 15 % faster, with the same number of time points.
 
 Sampler device stress (row sampler_stress, at most 1.32 V, still missed)
    Each attempt was run on the ``sampler_settle`` bench at the fast corner (1.32 V supply) on the schematic.
