@@ -53,7 +53,7 @@ CROSSING_BENCHES := sampler_settle top_leak dac_settle bridge offset tsg
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
 crossings: $(CROSSING_LOGS)
-	$(PYTHON) -m hibsar.crossings build/crossings $(CROSSINGS) > doc/crossings.rst
+	$(PYTHON) -m hibsar.crossings $(shell git rev-parse --short HEAD) build/crossings $(CROSSINGS) > doc/crossings.rst
 
 # a failed run is recorded in its log and in the table, so the other runs go on
 build/crossings/%.log: $(wildcard circuits/*.sp benches/*.sp) signoff/crossings/hibsar.toml

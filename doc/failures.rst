@@ -90,7 +90,32 @@ CI time
 -------
 
 CI run above its aim
-   The CI run took 47 minutes on 8 cores against an aim of 30. The six whole-circuit runs (conversion and staircase at three corners) take 25 to 36 minutes each and set the length, and the 60 staircase-generator runs of about 2 minutes fill the remaining cores. Fewer devices in the bottom-plate switch drivers, which are more than half of the transistors, would shorten every whole-circuit run.
+   The CI run took 47 minutes on 8 cores against an aim of 30. The six whole-circuit runs (conversion and staircase at three corners) take 25 to 36 minutes each and set the length, and the 60 staircase-generator runs of about 2 minutes fill the remaining cores.
+
+Where a whole-circuit frame spends its time
+   ngspice's ``rusage`` on a four-frame deck of the whole circuit at tt gave 90 % of the time to evaluating devices, about 4,700 accepted and 2,000 rejected time points a frame, and 112 controller output edges a frame at 26 distinct times, none of them needless. ngspice lowers trtol to 1 when XSPICE devices are present, and that setting was kept. KLU was slower than the default solver on this deck. The 1 nH reference wire then doubled the time of a frame, and the damped decoupling and the single-stage drivers described above took it back. The four-frame deck was run side by side at tt in one sitting, each on one thread (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Power-down, 2 us
+        - One frame
+        - Solver iterations a frame
+      * - before the reference wire (sources of the previous CI run)
+        - 79 s
+        - 31.4 s
+        - 8,160
+      * - with the wire, before decoupling (separate sitting, against the decoupled deck at 37.4 s)
+        - 75.5 s
+        - 69.3 s
+        - 19,960
+      * - with the wire, decoupling and single-stage drivers
+        - 53 s
+        - 34.2 s
+        - 10,620
+
+   On the deck as it stands with the reference wire, the time of a frame is halved. Against the sources of the previous CI run, which had no wire, a frame is 9 % slower and the power-down phase a third faster. The staircase-generator runs fell from about 2 minutes to 54 to 84 seconds, because the decoupling and the drivers help them too.
 
 Comparator
 ----------
