@@ -190,7 +190,7 @@ repeats. Each is one preset frame followed by at most ``STEPS`` step frames.
      - ``top_rst`` low at the rising edge of cycle 3. The preset plates return to hold at the falling edge of cycle 3.
    * - step
      - every plate on hold, ``top_rst``, ``pre`` and ``track`` low, so the top plates keep their charge
-     - ``tsg_pulse`` high from the falling edge of cycle 1 to the rising edge of cycle 2 (6.25 ns)
+     - ``tsg_pulse`` high from the rising edge of cycle 1 to the rising edge of cycle 2, one whole clock period whatever the duty cycle
 
 Both kinds then convert in cycles 4 to 14. The preset frame gives D[0] and step
 frame n gives D[n]. At the end of step frame n a falling crossing, D[n-1] >= 1024
