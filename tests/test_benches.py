@@ -29,11 +29,19 @@ def test_outer_levels_reach_both_common_mode_edges():
     assert all(0 <= volts <= 0.8 for pair in levels for volts in pair)
 
 
-def test_boundary_pair_straddles_the_segment():
-    chosen = converter()
-    below, above = convert.levels(chosen, 2)[16:]
+@pytest.mark.parametrize("gap, offset", [(2.5, 0.1e-3), (2.0, -0.3e-3), (3.1, 0.25e-3)])
+def test_boundary_pair_straddles_the_segment_with_margin(gap, offset):
+    chosen = model.Converter(model.ideal_side(gap), model.ideal_side(gap), offset=offset)
+    word = model.calibrate(chosen, 0.28e-3)
+    below, above = convert.levels(chosen, word)[16:]
     assert chosen.convert(*below) < convert.BOUNDARY_RAW <= chosen.convert(*above)
-    assert (above[0] - above[1]) - (below[0] - below[1]) == pytest.approx(convert.LSB)
+    assert 0 < (above[0] - above[1]) - (below[0] - below[1]) < 4 * convert.LSB
+    # each keeps its output code when the circuit's thresholds move by 0.3 LSB either way
+    for positive, negative in (below, above):
+        code = model.correct(chosen.convert(positive, negative), word)
+        for shift in (-0.3, 0.3):
+            moved = convert.differential_input(positive - negative + shift * convert.LSB)
+            assert model.correct(chosen.convert(*moved), word) == code
 
 
 def test_frames_change_between_samples():

@@ -53,8 +53,23 @@ def levels(converter, word):
     for _ in range(50):
         middle = (below + above) / 2
         below, above = (middle, above) if converter.convert(*differential_input(middle)) < BOUNDARY_RAW else (below, middle)
-    found += [differential_input(above - LSB / 2), differential_input(above + LSB / 2)]
+    found += [differential_input(whole_bin_centre(converter, word, above, direction)) for direction in (-1, 1)]
     return found
+
+
+def whole_bin_centre(converter, word, threshold, direction):
+    """Centre of the nearest output code that lies wholly on one side of a raw threshold.
+
+    The missing codes at a segment boundary leave the next raw threshold one raw code away, so a level put half an
+    LSB from the boundary sits on a threshold of the output code. A code that straddles the boundary is skipped.
+    """
+    volts = threshold + direction * 1e-6
+    for _ in range(4):
+        low, high = bin_edges(converter, word, volts, 0.4)
+        if low >= threshold or high <= threshold:
+            return (low + high) / 2
+        volts = (low if direction < 0 else high) + direction * 1e-6
+    raise ValueError(f"no output code lies wholly beside the boundary at {threshold:.5f} V")
 
 
 def frames(levels_found):
