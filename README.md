@@ -12,37 +12,55 @@ hibsar is a 10-bit, 5 MS/s fully differential SAR ADC hard macro in IHP SG13G2 f
  vref vcm --[dac_switch x11 N]--[cdac N]-- topn ----+-----------------+
  vinn --[sampler N]--+            |
                             [top_switch x2 N]
+ vref vcm --[decoupling]-- 20 pF each, damped
  clk, rst_n, pd, cal, cal_word_in, cal_load --[controller]-- dout[9:0], dvalid, raw[10:0], cal_word, cal_busy, cal_fail
 ```
 
 ## Results
 
-Every figure below comes from the schematic: the analog blocks are simulated from their SPICE netlists with estimated wire loads, and the capacitor array is not drawn yet. All of them were made by one run of `make test` (the CI command, which runs `signoff run` on both configurations) in a clean clone of commit c4669d6, with fixed mismatch seeds where a sample count is given. The model's rows, the controller's bench and its flow are not built yet, and those rows stand on the pending list.
+Every figure below comes from the schematic: the analog blocks are simulated from their SPICE netlists with estimated wire loads, and the capacitor array is not drawn yet. Unless a line says otherwise, all of them were made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit COMMIT with an empty HOME, with fixed mismatch seeds where a sample count is given. That run took CITIME on 8 cores. The model's statistics, the controller's bench and its flow are not built yet, and those rows stand on the pending list.
 
 | row of the specification | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| whole circuit, largest code error against the model (18 levels) | at most 1 LSB | 0 | 0 | 1 | convert |
+| whole circuit, largest code error against the model (18 levels) | at most 1 LSB | CONV_TT | CONV_SLOW | CONV_FAST | convert |
 | first valid conversion after pd falls | at most 1000 ns | 235.8 | 235.8 | 235.8 | convert |
-| analog power with reference charge, 5 MS/s, 1.2 V, 27 C | at most 80 uW | 25.4 | | | convert |
-| power-down current (stretch) | at most 1 uA | | | 0.226 | convert |
+| analog power with reference charge, 5 MS/s, 1.2 V, 27 C | at most 80 uW | 25.3 | | | convert |
+| power-down current of the analog blocks (stretch) | at most 1 uA | | | 0.148 | convert |
 | missing codes at mid-scale, calibration resolution | 1 to 4 codes | 2 | 2 | 2 | staircase |
 | staircase Nmc against the model's prediction | at most 1 code | 0 | 0 | 0 | staircase |
 | codes missing at mid-scale, array alone | 1 to 4 codes | 2.51 | 2.52 | 2.51 | bridge |
-| smallest staircase step, 20 samples | at least 200 uV | 265.7 | 214.8 | 336.4 | tsg |
-| largest staircase step, 20 samples | at most 390 uV | 284.3 | 230.4 | 359.0 | tsg |
-| staircase span over 192 steps, 20 samples | at least 37.5 mV | 51.2 | 41.4 | 64.7 | tsg |
-| comparator offset, mean +/- 3 sigma of 20 samples | at most 12 mV | -6.1, 7.6 | | | offset |
+| smallest staircase step, 20 samples | at least 200 uV | 266.3 | 214.6 | 338.1 | tsg |
+| largest staircase step, 20 samples | at most 390 uV | 286.9 | 232.8 | 361.3 | tsg |
+| staircase span over 192 steps, 20 samples | at least 37.5 mV | 51.2 | 41.3 | 65.1 | tsg |
+| comparator offset on its top plates, mean - 3 sigma and mean + 3 sigma of 20 samples | at most 12 mV | -6.31, 6.50 | | | offset |
+
+The power-down current covers the analog blocks only. The controller stays powered in power-down to keep the calibration word, and its leakage is not simulated yet.
 
 The project's own rows, from the design reviews:
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| plate error after 50 ns of track, 0.8 V step | at most 78 uV at slow | | 19.4 | | sampler_settle |
-| largest voltage across a sampler device | at most 1.32 V | 1.283 | 1.255 | 1.361 (missed) | sampler_settle |
-| charge an open reset switch loses in 25 ns | at most 1 fC at fast | | | 0.487 | top_leak |
-| 32-unit step, residue 5 ns after the edge | at most 0.05 code at slow | | 0.020 | | dac_settle |
+| plate error after 50 ns of track, 0.8 V step | at most 78 uV at slow | 3.1 | 22.6 | 37.9 | sampler_settle |
+| largest voltage across any terminal pair of a sampler device, bulk included | at most 1.32 V | 1.283 | 1.263 | 1.367 (missed) | sampler_settle |
+| charge an open reset switch loses in 25 ns | at most 1 fC at fast | | | 0.499 | top_leak |
+| 32-unit step, residue 5 ns after the edge | at most 0.05 code at slow | | 0.021 | | dac_settle |
+| comparator offset on its top plates, mean - 3 sigma | at least -12 mV | -6.31 | | | offset |
 
-Earlier runs of `signoff sim signoff/hibsar.toml convert` at each corner, on sources that differed from commit c4669d6 only in where the common-mode test levels sit, gave an analog power of 23.0 uW at the slow corner and 32.4 uW at the fast one, and a power-down current of 4.6 nA at tt. Over those runs the top plates stayed between -9.8 mV and 765 mV and the bridge nodes between 41 mV and 870 mV. The model's calibration word was 2 at every corner, and the whole circuit ran with it preloaded. A whole-circuit conversion takes about 25 minutes at one corner, and the CI run took 47 minutes on 8 cores. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
+Other figures of the same run:
+
+| figure | tt | slow | fast | bench |
+|---|---|---|---|---|
+| calibration word from the model, preloaded | 2 | 2 | 2 | convert |
+| code error at the two levels nearest full scale (LSB) | FS_TT | FS_SLOW | FS_FAST | convert |
+| largest residue difference from the model before the last decision (uV) | RES_TT | RES_SLOW | RES_FAST | convert |
+| lowest and highest top plate (mV) | TOP_TT | TOP_SLOW | TOP_FAST | convert |
+| lowest and highest bridge node (mV) | MID_TT | MID_SLOW | MID_FAST | convert |
+| mean differential staircase step of the whole circuit (uV) | 273.4 | 221.6 | 344.8 | staircase |
+| the same against the model's block run | +1.5 % | +1.8 % | +1.2 % | staircase |
+| largest junction reverse bias in the sampler (V) | 1.764 | 1.716 | 1.820 | sampler_settle |
+| comparator offset with a resistive source, mean - 3 sigma and mean + 3 sigma (mV) | -6.00, 6.44 | | | offset (one run of `signoff sim ... offset --corner tt --samples 20` before the final sources) |
+
+A whole-circuit conversion takes 13 to 20 minutes at one corner in CI. The reference pins reach the macro through 1 nH and 0.5 Ohm in every bench, and the macro damps that wire with its own decoupling. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/crossings.rst` holds its results, among them a miss of `sampler_stress` with fast devices and worst-case passives that stands on the pending list. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
 
 ## Running it
 
@@ -52,6 +70,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
 |---|---|
 | `make sim` | builds the controller and runs one whole-circuit conversion at the typical corner (`signoff sim signoff/hibsar.toml convert --corner tt`) |
 | `make test` | what CI runs: installs the pinned Python packages, builds the controller, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+
+`make crossings` runs outside CI. It simulates each block's shortest bench at the four crossings of `signoff/crossings/hibsar.toml` and writes `doc/crossings.rst`.
 
 `.ci/run` checks that the tools are on the path and calls `make test`.
 
@@ -65,6 +85,6 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, I
 | `rtl/` | controller and its d_cosim wrapper |
 | `benches/` | ngspice decks |
 | `hibsar/` | Python package: model, measurements, command benches, gm/ID tables |
-| `signoff/` | configurations, the copy of the locked limits, the pending list |
-| `tests/` | unit tests, `tests/cases/` |
-| `doc/` | datasheet, controller reference, design review, design failures |
+| `signoff/` | configurations, the copy of the locked limits, the pending list, and the crossings in `signoff/crossings/` |
+| `tests/` | unit tests, `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, controller reference, design review, design failures, crossings |
