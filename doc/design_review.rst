@@ -131,7 +131,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T3
      - The record of S2 said that the reset switch gate is held below ground, but it is driven to vss.
      - low
-     - Record corrected (S2). ``convert`` prints the largest code error at the two levels nearest full scale (``full_scale_error_lsb``).
+     - Record corrected (S2). ``convert`` prints the largest code error at the two levels nearest full scale (``full_scale_error_lsb``), which is 0 at the fast corner.
      - ``convert`` at the fast corner
    * - T4
      - vref and vcm reached the macro through 2 Ohm from 100 nF with no inductance.
@@ -201,7 +201,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T17
      - At the fast corner ``convert`` read a 1 LSB error at a level across a segment boundary, and raw codes differed from the model by one code at many levels.
      - medium
-     - ``convert`` prints the largest raw-code difference and compares the circuit's residue before the last decision with the model's for the same code. The residue difference grew with the input to 0.83 mV at full scale (a 0.11 % gain error), because the model took its gain at a large swing and each weight from a step up only, both through the voltage-dependent junction capacitance of the top plate. The model now takes every weight as the mean of a step up and a step down and the gain as the sum of the sampled weights, which leaves at most 84 uV on the same run. Levels sit at the centre of an output code, so a raw difference of one code, or three beside a segment boundary, does not by itself show an error.
+     - ``convert`` prints the largest raw-code difference and compares the circuit's residue before the last decision with the model's for the same code. The residue difference grew with the input to 0.83 mV at full scale (a 0.11 % gain error), because the model took its gain at a large swing and each weight from a step up only, both through the voltage-dependent junction capacitance of the top plate. The model now takes every weight as the mean of a step up and a step down and the gain as the sum of the sampled weights, which leaves at most 84 uV on the same run. Levels sit at the centre of an output code, so a raw difference of one code, or three beside a segment boundary, does not by itself show an error. The two levels beside the segment boundary had sat half an LSB from it, which is on a threshold of the output code once the missing codes are skipped, so a difference of microvolts moved them by one LSB. They now sit at the centres of the nearest output codes wholly on either side of the boundary, and ``convert`` read 0 LSB at the fast corner.
      - ``convert`` at every corner: ``raw_error_codes``, ``residue_error_uv``, ``residue_shift_uv``
 
 Changes made during design

@@ -21,6 +21,9 @@ Model against the whole circuit
 Model gain taken at a large swing
    At the fast corner ``convert`` read 525 against the model's 524 at a level beside a segment boundary, and raw codes differed from the model's by one to three codes. ``convert`` now also compares the circuit's residue on the top plates, read after the last capacitor has settled and before the eleventh decision, with the model's residue for the same code. On the schematic at the fast corner the difference grew in proportion to the input, from -831 uV at -0.75 V to +833 uV at +0.75 V, a gain error of 0.11 %. The model had taken its sampling gain from two samples at +/-0.35 V, where the top plates stand 0.34 V from vcm, and each group's weight from one step up to vref. Both carry the voltage dependence of the junction capacitance on the top plate, while a conversion ends with the top plates back near vcm, where only the weights at vcm count. The model's block run now steps every group both up and down and takes the mean, and the gain is the sum of the sampled groups' weights. Recomputed on the same circuit run, the residue difference fell to at most 84 uV (0.1 code at calibration resolution), with no trend across the input range. The ratio of the arrays moved from 14.92 to 14.98 at the fast corner.
 
+Boundary levels on a code threshold
+   With the model corrected, a clean-clone run read a code error of 1 LSB at every corner, each time at one of the two levels across the segment boundary, while the residues of those frames matched the model within 9 uV at tt and slow. The two levels sat half an LSB on either side of the boundary. Because the boundary skips its missing codes, the next raw threshold lies one raw code beyond it, which is where the upper level sat, and a threshold of the output code fell there too. The levels are now the centres of the nearest output codes that lie wholly on either side of the boundary, and a unit test moves each by 0.3 LSB both ways without a change of code. ``convert`` then read 0 LSB at the fast corner (schematic, ``signoff sim signoff/hibsar.toml convert --corner fast``).
+
 Controller and d_cosim
 ----------------------
 
