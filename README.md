@@ -18,17 +18,17 @@ hibsar is a 10-bit, 5 MS/s fully differential SAR ADC hard macro in IHP SG13G2 f
 
 ## Results
 
-Every figure below comes from the schematic: the analog blocks are simulated from their SPICE netlists with estimated wire loads, and the capacitor array is not drawn yet. Unless a line says otherwise, all of them were made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit COMMIT with an empty HOME, with fixed mismatch seeds where a sample count is given. That run took CITIME on 8 cores. The model's statistics, the controller's bench and its flow are not built yet, and those rows stand on the pending list.
+Every figure below comes from the schematic: the analog blocks are simulated from their SPICE netlists with estimated wire loads, and the capacitor array is not drawn yet. Unless a line says otherwise, all of them were made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit 52a3508 with an empty HOME, with fixed mismatch seeds where a sample count is given. That run took 25 minutes on 8 cores. The model's statistics, the controller's bench and its flow are not built yet, and those rows stand on the pending list.
 
 | row of the specification | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| whole circuit, largest code error against the model (18 levels) | at most 1 LSB | CONV_TT | CONV_SLOW | CONV_FAST | convert |
+| whole circuit, largest code error against the model (18 levels) | at most 1 LSB | 0 | 0 | 0 | convert |
 | first valid conversion after pd falls | at most 1000 ns | 235.8 | 235.8 | 235.8 | convert |
-| analog power with reference charge, 5 MS/s, 1.2 V, 27 C | at most 80 uW | 25.3 | | | convert |
+| analog power with reference charge, 5 MS/s (limit at 1.2 V, 27 C) | at most 80 uW at tt | 25.3 | 22.9 | 32.1 | convert |
 | power-down current of the analog blocks (stretch) | at most 1 uA | | | 0.148 | convert |
 | missing codes at mid-scale, calibration resolution | 1 to 4 codes | 2 | 2 | 2 | staircase |
 | staircase Nmc against the model's prediction | at most 1 code | 0 | 0 | 0 | staircase |
-| codes missing at mid-scale, array alone | 1 to 4 codes | 2.51 | 2.52 | 2.51 | bridge |
+| codes missing at mid-scale, array alone | 1 to 4 codes | 2.51 | 2.52 | 2.51 | bridge (signoff/cdac.toml) |
 | smallest staircase step, 20 samples | at least 200 uV | 266.3 | 214.6 | 338.1 | tsg |
 | largest staircase step, 20 samples | at most 390 uV | 286.9 | 232.8 | 361.3 | tsg |
 | staircase span over 192 steps, 20 samples | at least 37.5 mV | 51.2 | 41.3 | 65.1 | tsg |
@@ -51,16 +51,17 @@ Other figures of the same run:
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
 | calibration word from the model, preloaded | 2 | 2 | 2 | convert |
-| code error at the two levels nearest full scale (LSB) | FS_TT | FS_SLOW | FS_FAST | convert |
-| largest residue difference from the model before the last decision (uV) | RES_TT | RES_SLOW | RES_FAST | convert |
-| lowest and highest top plate (mV) | TOP_TT | TOP_SLOW | TOP_FAST | convert |
-| lowest and highest bridge node (mV) | MID_TT | MID_SLOW | MID_FAST | convert |
+| code error at the two levels nearest full scale (LSB) | 0 | 0 | 0 | convert |
+| largest residue difference from the model before the last decision (uV) | 7.9 | 10.3 | 83.3 | convert |
+| largest raw-code difference from the model, levels on raw thresholds by design | 3 | 3 | 3 | convert |
+| lowest and highest top plate (mV) | 9.3, 762.4 | 6.1, 763.5 | 9.8, 765.2 | convert |
+| lowest and highest bridge node (mV) | 28.0, 898.8 | 31.0, 887.9 | 25.2, 917.3 | convert |
 | mean differential staircase step of the whole circuit (uV) | 273.4 | 221.6 | 344.8 | staircase |
 | the same against the model's block run | +1.5 % | +1.8 % | +1.2 % | staircase |
 | largest junction reverse bias in the sampler (V) | 1.764 | 1.716 | 1.820 | sampler_settle |
 | comparator offset with a resistive source, mean - 3 sigma and mean + 3 sigma (mV) | -6.00, 6.44 | | | offset (one run of `signoff sim ... offset --corner tt --samples 20` before the final sources) |
 
-A whole-circuit conversion takes 13 to 20 minutes at one corner in CI. The reference pins reach the macro through 1 nH and 0.5 Ohm in every bench, and the macro damps that wire with its own decoupling. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/crossings.rst` holds its results, among them a miss of `sampler_stress` with fast devices and worst-case passives that stands on the pending list. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
+In that run a whole-circuit conversion took 13 minutes at each corner and a whole-circuit staircase 15 to 21 minutes. The reference pins reach the macro through 1 nH and 0.5 Ohm in every bench, and the macro damps that wire with its own decoupling. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/crossings.rst` holds its results, among them a miss of `sampler_stress` with fast devices and worst-case passives that stands on the pending list. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
 
 ## Running it
 
