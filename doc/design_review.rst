@@ -209,4 +209,4 @@ Changes made during design
 
 The staircase reference current is vcm/R rather than (vref - vcm)/R. The two are equal at every corner, because vref is twice vcm, and an nMOS follower and its replica can then both sit with their source on vcm, so their V_GS cancel without an amplifier. Every loop-free way to cancel V_GS against vref - vcm needs a node near vref + V_GS or vcm - V_GS, for which there is no headroom at 1.14 V. The replica of the fine reference is biased by a second, coarse reference cell fed from a plain resistor, because deriving its bias from the fine current would make a self-biased loop.
 
-The comparator stays in reset in the ``tsg`` bench, as it is whenever the top plate is sampled. In the whole circuit it is clocked through every step frame, and the ``staircase`` bench prints the mean differential step that the whole circuit makes. At the slow corner on the schematic it read 223.4 uV against 218.0 uV from the model's block run with the comparator in reset, 2.5 % more (``signoff sim signoff/hibsar.toml staircase --corner slow``, after the one-period pulse). The count of missing codes and its agreement with the model do not depend on a difference of this size.
+The comparator stays in reset in the ``tsg`` bench, as it is whenever the top plate is sampled. In the whole circuit it is clocked through every step frame, and the ``staircase`` bench prints the mean differential step that the whole circuit makes. In the clean-clone run of commit 52a3508 (schematic) it read 273.4, 221.6 and 344.8 uV at tt, slow and fast, 1.5, 1.8 and 1.2 % more than the model's block run with the comparator in reset. The count of missing codes and its agreement with the model do not depend on a difference of this size.
