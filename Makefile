@@ -1,13 +1,14 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl gmid sim test unit signoff pending crossings clean
+.PHONY: all setup rtl layout plots gmid sim test unit signoff pending crossings clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/hibsar_cosim.vvp build/rtl/hibsar_cosim_near.vvp
 
@@ -20,21 +21,32 @@ build/rtl/hibsar_cosim_near.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s hibsar_cosim -Phibsar_cosim.PRESET_N=6\'b000000 $(RTL)
 
+layout: build/gds/cdac.gds
+
+build/gds/cdac.gds: layout/cdac.py
+	$(PYTHON) layout/cdac.py --out $@
+
+# committed pictures, made with the kit's layer colours
+plots: doc/cdac_layout.png
+
+doc/cdac_layout.png: build/gds/cdac.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 gmid:
 	$(PYTHON) -m hibsar.gmid --corner tt
 	$(PYTHON) -m hibsar.gmid --corner slow --temp -20
 	$(PYTHON) -m hibsar.gmid --corner fast --temp 85
 
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/hibsar.toml convert --corner tt
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest==8.3.4 numpy==2.4.6
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest==8.3.4 numpy==2.4.6 gdstk==1.0.2
 
-unit: setup rtl
+unit: setup rtl layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
@@ -56,7 +68,7 @@ crossings: $(CROSSING_LOGS)
 	$(PYTHON) -m hibsar.crossings $(shell git rev-parse --short HEAD) build/crossings $(CROSSINGS) > doc/crossings.rst
 
 # a failed run is recorded in its log and in the table, so the other runs go on
-build/crossings/%.log: $(wildcard circuits/*.sp benches/*.sp) signoff/crossings/hibsar.toml
+build/crossings/%.log: $(wildcard circuits/*.sp benches/*.sp) signoff/crossings/hibsar.toml build/gds/cdac.gds
 	mkdir -p $(@D)
 	$(SIGNOFF) sim signoff/crossings/hibsar.toml $(basename $(notdir $@)) --corner $(notdir $(@D)) --samples 0 \
 		--out $(basename $@) > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@

@@ -106,11 +106,11 @@ xcl0_0 mid l0 cap_cmim w=5u l=5u
 xcterm_0 mid term cap_cmim w=5u l=5u
 
 * attenuation capacitor
-* 5.43 um square, 45 fF: r = 1 + cl/ca = 14.75 with 8 fF on mid, a gap of 2.5 codes
+* 5.45 um square, 45 fF: a gap of 2.43 to 2.53 codes on the extracted array, 2.5 at tt
 * top plate on mid, because the bottom plate's substrate parasitic matters least on top
-xca mid top cap_cmim w=5.43u l=5.43u
+xca mid top cap_cmim w=5.45u l=5.45u
 
-* dummy ring
+* dummy ring, and the dummies above and below ca
 xcdummy_0 vss vss cap_cmim w=5u l=5u
 xcdummy_1 vss vss cap_cmim w=5u l=5u
 xcdummy_2 vss vss cap_cmim w=5u l=5u
@@ -147,20 +147,17 @@ xcdummy_32 vss vss cap_cmim w=5u l=5u
 xcdummy_33 vss vss cap_cmim w=5u l=5u
 xcdummy_34 vss vss cap_cmim w=5u l=5u
 xcdummy_35 vss vss cap_cmim w=5u l=5u
+xcdummy_36 vss vss cap_cmim w=5u l=5u
+xcdummy_37 vss vss cap_cmim w=5u l=5u
+xcdummy_38 vss vss cap_cmim w=5u l=5u
+xcdummy_39 vss vss cap_cmim w=5u l=5u
+xcdummy_40 vss vss cap_cmim w=5u l=5u
+xcdummy_41 vss vss cap_cmim w=5u l=5u
+xcdummy_42 vss vss cap_cmim w=5u l=5u
+xcdummy_43 vss vss cap_cmim w=5u l=5u
+xcdummy_44 vss vss cap_cmim w=5u l=5u
+xcdummy_45 vss vss cap_cmim w=5u l=5u
+xcdummy_46 vss vss cap_cmim w=5u l=5u
+xcdummy_47 vss vss cap_cmim w=5u l=5u
 
-* estimated wire loads
-xwtop top vss cparasitic c=30f $ shielded topmetal1 tree over 64 units
-xwmid mid vss cparasitic c=5f $ short run beside the centre
-xwm5 m5 vss cparasitic c=16f $ metal5 bottom plates, 0.5 fF a unit
-xwm4 m4 vss cparasitic c=8f
-xwm3 m3 vss cparasitic c=4f
-xwm2 m2 vss cparasitic c=2f
-xwm1 m1 vss cparasitic c=1f
-xwm0 m0 vss cparasitic c=0.5f
-xws s vss cparasitic c=0.5f
-xwl3 l3 vss cparasitic c=4f
-xwl2 l2 vss cparasitic c=2f
-xwl1 l1 vss cparasitic c=1f
-xwl0 l0 vss cparasitic c=0.5f
-xwterm term vss cparasitic c=0.5f
 .ends cdac

@@ -2,10 +2,12 @@
 
 * fingers stay within 3.2 um, because a single wide finger loses most of its saturation current in this kit's model
 .param wup={size*0.8u} fup={max(1,size/4)}
-.param whold={size*0.4u} fhold={max(1,size/8)}
+* the drawn array puts 12 to 14 fF of wiring on a one-unit plate, a third of a unit, so hold is never smaller than for three units
+.param hold_units={max(size,3)}
+.param whold={hold_units*0.4u} fhold={max(1,size/8)}
 .param wdown={size*0.15u}
 .param woff={max(size*0.1u,0.3u)} won={max(size*0.01u,0.15u)}
-.param wholdon={0.22u*pwr(size,0.35)} wholdoff={max(size*0.03u,0.15u)}
+.param wholdon={0.22u*pwr(hold_units,0.35)} wholdoff={max(hold_units*0.03u,0.15u)}
 .param wdownon={0.25u+size*0.014u} wdownoff={max(size*0.02u,0.15u)}
 
 * switches

@@ -100,7 +100,17 @@ With pd high every bottom plate sits on vcm, the top plates are held on vcm, the
 
 The power-down current given in the results is that of the analog blocks alone. The controller stays powered to keep the calibration word and its leakage is not included yet.
 
+Capacitor array
+---------------
+
+.. image:: cdac_layout.png
+   :width: 600
+
+Each side's array is one drawn cell, 98.3 um by 85.6 um (8,410 um2), placed twice. The 63 MSB units and the sampling unit form an 8 by 8 common-centroid block under one TopMetal1 sheet, which is the top plate. Every group of two or more units has its centroid at the block's centre, and m0 and s take two of the four central places. The LSB array (8, 4, 2 and 1 units and the termination unit) is an 8 by 2 common-centroid block under its own sheet, the bridge node. The attenuation capacitor (5.45 um square) sits in the column between the two, its MIM plate on the bridge node and its Metal5 plate on the top plate, with a vss strip on Metal5 between it and the LSB plates. A ring of dummy units on vss surrounds both blocks and separates the two sheets. Every unit is a 5 um square cap_cmim.
+
+Bottom plates reach Metal2 buses under their own column through stacked vias and Metal3 trunks below the array, which carry the ports (MSB groups on the left edge, LSB groups on the right edge). The extracted array has 0.95 fF between the top plate and the bridge node, about 0.9 fF from the top plate to the wiring of each MSB unit, and 12 to 14 fF of wiring on each one-unit group (m0, s). The layout is drawn by ``layout/cdac.py`` (``make layout``).
+
 Results
 -------
 
-The figures of every row, with the run that made each, are in the table of results in the README. They come from the schematic.
+The figures of every row, with the run that made each, are in the table of results in the README. They come from the schematic of every block except the capacitor array, which is extracted from its layout (capacitance only).

@@ -121,8 +121,8 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T1
      - Without noise every repeat gives the same count, so the word is a floor rather than a rounded mean (w = 2 for gaps from 2.0 to 3.2 codes), and the residue reaches 0.6 LSB. The gap moves by about 0.6 code for each femtofarad between top plate and bridge node.
      - high
-     - A row ``gap_window`` holds the extracted gap between 2.0 and 3.0 codes at every corner, and Ca is re-sized after the first extraction. The model calibrates with comparator noise.
-     - pending: ``gap_window`` on the drawn array, ``dnl`` on the model
+     - A row ``gap_window`` holds the extracted gap between 2.0 and 3.0 codes at every corner. The first extraction gave 2.02 codes at tt, and Ca was re-sized from 5.43 to 5.45 um after the wiring changed (Design failures, Capacitor array). The model calibrates with comparator noise.
+     - ``gap_window`` in ``signoff/cdac.toml`` on the extracted array (2.43 to 2.53 codes); the model's part is pending with ``dnl``
    * - T2
      - The staircase pulse was the low half of a clock cycle, so a clock of 45.5 % or 54.5 % duty moved every step by 9 %.
      - high
@@ -196,8 +196,8 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T16
      - Once the array has a layout key, a patch to ``circuits/cdac.sp`` no longer reaches ``bridge``, so the array cannot host a circuit fault.
      - low
-     - The circuit faults go in blocks that stay schematic. The first is in the comparator.
-     - ``[[fault]]`` on the ``offset`` row
+     - The circuit faults go in blocks that stay schematic. The first is in the comparator. The array's own fault is a slip in its layout script.
+     - ``[[fault]]`` on the ``offset`` row; ``[[fault]]`` ``unit_on_neighbour_group`` in ``signoff/cdac.toml``, caught by ``lvs``
    * - T17
      - At the fast corner ``convert`` read a 1 LSB error at a level across a segment boundary, and raw codes differed from the model by one code at many levels.
      - medium

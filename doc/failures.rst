@@ -89,6 +89,21 @@ Reference wire rang at 9 GHz
 Power-down state set by the operating point
    When the clock pin of the whole-circuit deck was driven from a digital oscillator in place of a source with its pad, ngspice's failed operating point fell back to a transient one that left the slow corner in another state (top plates at 0.30 V, the comparator tail at 0.53 V), and the power-down current read 5.83 uA for the whole 2 us in place of 0.75 nA. The change was withdrawn. Which device carries that current was not found, so the power-down current still depends on where the operating point lands, and the case stands on the pending list.
 
+Capacitor array
+---------------
+
+Each figure here comes from one ``signoff sim`` run of the named bench at one corner, on the extracted array (capacitance only) with every other block from its schematic.
+
+Gap after the first extraction (row gap_window, 2.0 to 3.0 codes)
+   The first extraction, with Ca 5.43 um square and the bottom-plate buses on Metal4 under the plates, gave a gap of 2.02 codes at tt on ``bridge``, inside the window but on its lower edge. The extracted top plate carries about 60 fF more than the schematic's estimate, mostly the couplings of the top-plate sheet to the bottom-plate nets, which act as part of each group. The attempts were:
+
+   1. Ca 5.38, 5.35 and 5.32 um: 1.44 to 1.58, 1.13 to 1.28 and 0.82 to 0.96 codes over the three corners. The gap falls as Ca shrinks, so the first guess had the wrong sign.
+   2. Ca 5.47, 5.48 and 5.49 um: 2.41, 2.51 and 2.60 codes at tt, each 0.1 code apart.
+   3. After the buses moved to Metal2 and the rows spread (next entry) the gap at 5.48 um rose to 2.77 codes at tt. Ca is now 5.45 um: 2.48 codes at tt, 2.53 at slow and 2.43 at fast.
+
+Array wiring slowed the small groups' hold
+   With the extracted array ``dac_settle`` read 0.126 code at the slow corner against 0.05 (0.0205 on the schematic array). The buses ran on Metal4 just under the Metal5 plates of other groups, which put 240 fF of wiring on m5 and 15 to 20 fF on each small group, about half a unit. The 32-unit step kicks every held plate through the top plate, and the one-unit hold switches of m0 and s still stood 1.6 mV off 5 ns after the edge. Moving the buses to Metal2 at 0.2 um and opening the row gap to 0.6 um gave 0.078 code. A 40-unit switch on m5 gave 0.081, so the large switch was not the limit. The hold switch and its driver are now never smaller than for three units, which gives 0.0066 code.
+
 CI time
 -------
 

@@ -70,13 +70,13 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | command | what it does |
 |---|---|
 | `make sim` | builds the controller and runs one whole-circuit conversion at the typical corner (`signoff sim signoff/hibsar.toml convert --corner tt`) |
-| `make test` | what CI runs: installs the pinned Python packages, builds the controller, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | what CI runs: installs the pinned Python packages (pytest, NumPy, gdstk), builds the controller, draws the array, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-`make crossings` runs outside CI. It simulates each block's shortest bench at the four crossings of `signoff/crossings/hibsar.toml` and writes `doc/crossings.rst`.
+`make layout` draws the capacitor array into `build/gds/cdac.gds`, and every `make` target that simulates or signs off draws it first. `make plots` writes the layout picture in `doc/` with KLayout's Python module (`$PYTHON_EXE`) and runs outside CI. `make crossings` runs outside CI too. It simulates each block's shortest bench at the four crossings of `signoff/crossings/hibsar.toml` and writes `doc/crossings.rst`.
 
 `.ci/run` checks that the tools are on the path and calls `make test`.
 
-The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with NumPy, and `signoff`, the sign-off command, which judges every row of the specification at the corners in `signoff/hibsar.limits.toml`. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
+The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with NumPy and gdstk, Magic, Netgen and KLayout (which `signoff` runs for the drawn array's DRC, LVS and extraction), and `signoff`, the sign-off command, which judges every row of the specification at the corners in `signoff/hibsar.limits.toml`. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
 ## Layout of the repository
 
@@ -84,6 +84,7 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, I
 |---|---|
 | `circuits/` | one subcircuit a file, and the top level `hibsar.sp` |
 | `rtl/` | controller and its d_cosim wrapper |
+| `layout/` | gdstk script of the capacitor array, and the script that draws its picture |
 | `benches/` | ngspice decks |
 | `hibsar/` | Python package: model, measurements, command benches, gm/ID tables |
 | `signoff/` | configurations, the copy of the locked limits, the pending list, and the crossings in `signoff/crossings/` |
