@@ -80,6 +80,8 @@ Sampler device stress (row sampler_stress, at most 1.32 V, still missed)
    3. The input step through 1 kOhm kicked held nodes 50 to 90 mV past the rails. A 260 fF reservoir on vin, stiffer holders and a half-size dummy beside the release device cut this to 30 to 45 mV for under 0.1 ns, on logic-level nodes only. The bench then gave 1.361 V at the fast corner, but its hand-picked list of node pairs left out every bulk terminal and some gate pairs.
    4. The bench now writes every terminal pair of every sampler device from the netlist (``hibsar/stress.py``), bulk included. On the design of attempt 3 it read 1.813 V at the fast corner, from the cascode's drain (the boosted gate) to its bulk on ground, and 1.757 V at tt. ``xstart`` and ``xcascode`` were moved into the isolated well on cb, so that their drains stand at most the capacitor voltage above their bulk. This gave 1.283 V at tt and 1.271 V at slow (met), and 1.373 V at the fast corner (missed), from ``xoff``'s drain to bulk, because the cascode now kicks release 53 mV above vdd, followed by track_on to vss at 1.366 V. The plate error was unchanged (37.9 uV at fast, 22.6 uV at slow). Best figure: 1.373 V at the fast corner with every pair counted.
 
+   With the extracted array the fast corner reads 1.364 V, from ``xtrackonn``'s drain to its source and bulk (clean-clone run of commit 886b975).
+
 Stress list left out the bulk
    The first stress bench listed node pairs by hand and missed the bulk terminals, so it reported 1.36 V where the cascode's drain stood 1.81 V above its bulk. The pairs are now written from the netlist by ``python3 -m hibsar.stress``, and a unit test fails when the bench is out of date. The largest junction reverse bias is printed apart (``junction_v``, 1.814 V at the fast corner, the n-well of the pMOS devices on the boosted node to the substrate), because a junction stands far more than the 1.32 V limit on gate oxide.
 
@@ -109,6 +111,7 @@ CI time
 
 CI run above its aim
    The CI run took 47 minutes on 8 cores against an aim of 30. The six whole-circuit runs (conversion and staircase at three corners) take 25 to 36 minutes each and set the length, and the 60 staircase-generator runs of about 2 minutes fill the remaining cores.
+   With the decoupling block and the single-stage drivers a clean-clone run took 25.1 minutes. With the extracted array it took 27.5 minutes (commit 886b975), still set by the whole-circuit staircase at the slow corner (23.5 minutes).
 
 Where a whole-circuit frame spends its time
    ngspice's ``rusage`` on a four-frame deck of the whole circuit at tt gave 90 % of the time to evaluating devices, about 4,700 accepted and 2,000 rejected time points a frame, and 112 controller output edges a frame at 26 distinct times, none of them needless. ngspice lowers trtol to 1 when XSPICE devices are present, and that setting was kept. KLU was slower than the default solver on this deck. The 1 nH reference wire then doubled the time of a frame, and the damped decoupling and the single-stage drivers described above took it back. The four-frame deck was run side by side at tt in one sitting, each on one thread (schematic):

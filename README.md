@@ -18,50 +18,51 @@ hibsar is a 10-bit, 5 MS/s fully differential SAR ADC hard macro in IHP SG13G2 f
 
 ## Results
 
-Every figure below comes from the schematic: the analog blocks are simulated from their SPICE netlists with estimated wire loads, and the capacitor array is not drawn yet. Unless a line says otherwise, all of them were made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit 52a3508 with an empty HOME, with fixed mismatch seeds where a sample count is given. That run took 25 minutes on 8 cores. The model's statistics, the controller's bench and its flow are not built yet, and those rows stand on the pending list.
+Every figure below comes from transistor simulation with the capacitor array extracted from its layout (capacitance only, `extracted` in the source column) and every other block from its SPICE netlist, or from the array alone where the bench says so. Unless a line says otherwise, all of them were made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit 886b975 with an empty HOME, with fixed mismatch seeds where a sample count is given. That run took 27.5 minutes on 8 cores. The model's statistics, the controller's bench and its flow are not built yet, and those rows stand on the pending list.
 
-| row of the specification | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| whole circuit, largest code error against the model (18 levels) | at most 1 LSB | 0 | 0 | 0 | convert |
-| first valid conversion after pd falls | at most 1000 ns | 235.8 | 235.8 | 235.8 | convert |
-| analog power with reference charge, 5 MS/s (limit at 1.2 V, 27 C) | at most 80 uW at tt | 25.3 | 22.9 | 32.1 | convert |
-| power-down current of the analog blocks (stretch) | at most 1 uA | | | 0.148 | convert |
-| missing codes at mid-scale, calibration resolution | 1 to 4 codes | 2 | 2 | 2 | staircase |
-| staircase Nmc against the model's prediction | at most 1 code | 0 | 0 | 0 | staircase |
-| codes missing at mid-scale, array alone | 1 to 4 codes | 2.51 | 2.52 | 2.51 | bridge (signoff/cdac.toml) |
-| smallest staircase step, 20 samples | at least 200 uV | 266.3 | 214.6 | 338.1 | tsg |
-| largest staircase step, 20 samples | at most 390 uV | 286.9 | 232.8 | 361.3 | tsg |
-| staircase span over 192 steps, 20 samples | at least 37.5 mV | 51.2 | 41.3 | 65.1 | tsg |
-| comparator offset on its top plates, mean - 3 sigma and mean + 3 sigma of 20 samples | at most 12 mV | -6.31, 6.50 | | | offset |
+| row of the specification | limit | tt | slow | fast | source | bench |
+|---|---|---|---|---|---|---|
+| whole circuit, largest code error against the model (18 levels) | at most 1 LSB | 0 | 0 | 0 | extracted array | convert |
+| first valid conversion after pd falls | at most 1000 ns | 235.8 | 235.8 | 235.8 | extracted array | convert |
+| analog power with reference charge, 5 MS/s (limit at 1.2 V, 27 C) | at most 80 uW at tt | 26.2 | 23.7 | 33.0 | extracted array | convert |
+| power-down current of the analog blocks (stretch) | at most 1 uA | | | 0.148 | extracted array | convert |
+| missing codes at mid-scale, calibration resolution | 1 to 4 codes | 2 | 2 | 1 | extracted array | staircase |
+| staircase Nmc against the model's prediction | at most 1 code | 0 | 0 | 0 | extracted array | staircase |
+| codes missing at mid-scale, array alone | 1 to 4 codes | 2.48 | 2.53 | 2.43 | extracted array alone | bridge (signoff/cdac.toml) |
+| smallest staircase step, 20 samples | at least 200 uV | 261.0 | 211.0 | 330.4 | extracted array | tsg |
+| largest staircase step, 20 samples | at most 390 uV | 281.5 | 229.0 | 353.3 | extracted array | tsg |
+| staircase span over 192 steps, 20 samples | at least 37.5 mV | 50.2 | 40.5 | 63.5 | extracted array | tsg |
+| comparator offset on its top plates, mean - 3 sigma and mean + 3 sigma of 20 samples | at most 12 mV | -6.31, 6.50 | | | schematic | offset |
 
-The power-down current covers the analog blocks only. The controller stays powered in power-down to keep the calibration word, and its leakage is not simulated yet.
+The power figures at slow and fast were printed by the same `convert` runs, whose row is judged at tt only. The power-down current covers the analog blocks only. The controller stays powered in power-down to keep the calibration word, and its leakage is not simulated yet.
 
-The project's own rows, from the design reviews:
+`signoff run signoff/cdac.toml` ends SIGNOFF PASS in that run: the drawn array passes the kit's DRC deck, matches its schematic in LVS, and its extraction gives the gap above. The project's own rows, from the design reviews:
 
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| plate error after 50 ns of track, 0.8 V step | at most 78 uV at slow | 3.1 | 22.6 | 37.9 | sampler_settle |
-| largest voltage across any terminal pair of a sampler device, bulk included | at most 1.32 V | 1.283 | 1.263 | 1.367 (missed) | sampler_settle |
-| charge an open reset switch loses in 25 ns | at most 1 fC at fast | | | 0.499 | top_leak |
-| 32-unit step, residue 5 ns after the edge | at most 0.05 code at slow | | 0.021 | | dac_settle |
-| comparator offset on its top plates, mean - 3 sigma | at least -12 mV | -6.31 | | | offset |
+| row | limit | tt | slow | fast | source | bench |
+|---|---|---|---|---|---|---|
+| codes missing at mid-scale, array alone (`gap_window`) | 2.0 to 3.0 codes | 2.48 | 2.53 | 2.43 | extracted array alone | bridge (signoff/cdac.toml) |
+| plate error after 50 ns of track, 0.8 V step | at most 78 uV at slow | 3.8 | 31.0 | 41.1 | extracted array | sampler_settle |
+| largest voltage across any terminal pair of a sampler device, bulk included | at most 1.32 V | 1.282 | 1.265 | 1.364 (missed) | extracted array | sampler_settle |
+| charge an open reset switch loses in 25 ns | at most 1 fC at fast | | | 0.519 | extracted array | top_leak |
+| 32-unit step, residue 5 ns after the edge | at most 0.05 code at slow | | 0.0066 | | extracted array | dac_settle |
+| comparator offset on its top plates, mean - 3 sigma | at least -12 mV | -6.31 | | | schematic | offset |
 
 Other figures of the same run:
 
-| figure | tt | slow | fast | bench |
-|---|---|---|---|---|
-| calibration word from the model, preloaded | 2 | 2 | 2 | convert |
-| code error at the two levels nearest full scale (LSB) | 0 | 0 | 0 | convert |
-| largest residue difference from the model before the last decision (uV) | 7.9 | 10.3 | 83.3 | convert |
-| largest raw-code difference from the model, levels on raw thresholds by design | 3 | 3 | 3 | convert |
-| lowest and highest top plate (mV) | 9.3, 762.4 | 6.1, 763.5 | 9.8, 765.2 | convert |
-| lowest and highest bridge node (mV) | 28.0, 898.8 | 31.0, 887.9 | 25.2, 917.3 | convert |
-| mean differential staircase step of the whole circuit (uV) | 273.4 | 221.6 | 344.8 | staircase |
-| the same against the model's block run | +1.5 % | +1.8 % | +1.2 % | staircase |
-| largest junction reverse bias in the sampler (V) | 1.764 | 1.716 | 1.820 | sampler_settle |
-| comparator offset with a resistive source, mean - 3 sigma and mean + 3 sigma (mV) | -6.00, 6.44 | | | offset (one run of `signoff sim ... offset --corner tt --samples 20` before the final sources) |
+| figure | tt | slow | fast | source | bench |
+|---|---|---|---|---|---|
+| calibration word from the model, preloaded | 2 | 2 | 2 | extracted array | convert |
+| code error at the two levels nearest full scale (LSB) | 0 | 0 | 0 | extracted array | convert |
+| largest residue difference from the model before the last decision (uV) | 9.3 | 15.3 | 81.6 | extracted array | convert |
+| largest raw-code difference from the model, levels on raw thresholds by design | 3 | 3 | 2 | extracted array | convert |
+| lowest and highest top plate (mV) | 11.1, 763.7 | 7.6, 764.9 | 12.3, 766.2 | extracted array | convert |
+| lowest and highest bridge node (mV) | 35.6, 851.3 | 37.9, 848.6 | 33.3, 857.8 | extracted array | convert |
+| mean differential staircase step of the whole circuit (uV) | 268.2 | 218.6 | 337.3 | extracted array | staircase |
+| the same against the model's block run | +1.7 % | +2.4 % | +1.5 % | extracted array | staircase |
+| largest junction reverse bias in the sampler (V) | 1.765 | 1.718 | 1.822 | extracted array | sampler_settle |
+| comparator offset with a resistive source, mean - 3 sigma and mean + 3 sigma (mV) | -6.00, 6.44 | | | schematic | offset |
 
-In that run a whole-circuit conversion took 13 minutes at each corner and a whole-circuit staircase 15 to 21 minutes. The reference pins reach the macro through 1 nH and 0.5 Ohm in every bench, and the macro damps that wire with its own decoupling. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `doc/crossings.rst` holds its results, among them a miss of `sampler_stress` with fast devices and worst-case passives that stands on the pending list. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
+In that run a whole-circuit conversion took 14.5 to 15 minutes at each corner and a whole-circuit staircase 17 to 23.5 minutes. The reference pins reach the macro through 1 nH and 0.5 Ohm in every bench, and the macro damps that wire with its own decoupling. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. `doc/crossings.rst` holds its results, made on the schematic array before the array was drawn, among them a miss of `sampler_stress` with fast devices and worst-case passives that stands on the pending list. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
 
 ## Running it
 
