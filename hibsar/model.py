@@ -75,18 +75,23 @@ class Converter:
         topn += self.negative.weights[group] * ((0.0 if bit else self.vref) - self.vcm)
         return topp, topn
 
-    def search(self, topp, topn):
-        """Eleven decisions from these top plates. The comparator's outp is high when topn - topp > offset."""
+    def search(self, topp, topn, noise=0.0, rng=None):
+        """Eleven decisions from these top plates. The comparator's outp is high when topn - topp > offset.
+
+        noise is the comparator's input-referred rms noise, drawn for every decision from rng (a random.Random).
+        """
+        if noise and rng is None:
+            raise ValueError("comparator noise needs a seeded generator")
         raw = 0
         for step in range(BITS):
-            bit = topn - topp > self.offset
+            bit = topn - topp + (rng.gauss(0.0, noise) if noise else 0.0) > self.offset
             raw = raw << 1 | bit
             if step < len(SWITCH_ORDER):
                 topp, topn = self.switch(topp, topn, step, bit)
         return raw
 
-    def convert(self, vinp, vinn):
-        return self.search(*self.sample(vinp, vinn))
+    def convert(self, vinp, vinn, noise=0.0, rng=None):
+        return self.search(*self.sample(vinp, vinn), noise, rng)
 
     def residue(self, vinp, vinn, raw):
         """topn - topp before the eleventh decision, with the capacitors switched as the first ten bits of raw say."""
@@ -95,13 +100,13 @@ class Converter:
             topp, topn = self.switch(topp, topn, step, raw >> (BITS - 1 - step) & 1)
         return topn - topp
 
-    def staircase(self, step, steps, positive_groups=PRESET_P, negative_groups=PRESET_N):
+    def staircase(self, step, steps, positive_groups=PRESET_P, negative_groups=PRESET_N, noise=0.0, rng=None):
         """Codes D[0..steps] of one calibration repeat: the preset, then a step onto topp before each conversion."""
         topp, topn = self.preset(positive_groups, negative_groups)
-        codes = [self.search(topp, topn)]
+        codes = [self.search(topp, topn, noise, rng)]
         for _ in range(steps):
             topp += step
-            codes.append(self.search(topp, topn))
+            codes.append(self.search(topp, topn, noise, rng))
         return codes
 
 
@@ -127,12 +132,18 @@ def calibration_word(counts):
     return (sum(counts) + 4) >> 3
 
 
-def calibrate(converter, step, steps=192, limit=8):
-    """The word that the controller computes, or None where it would fail. The model has no noise, so every repeat is alike."""
-    count = missing_codes(converter.staircase(step, steps))
-    if count is None or count > limit:
-        return None
-    return calibration_word([count] * 8)
+def calibrate(converter, step, steps=192, limit=8, noise=0.0, rng=None):
+    """The word that the controller computes from eight repeats, or None where it would fail.
+
+    Each repeat is a fresh staircase with its own comparator noise. Without noise every repeat is alike.
+    """
+    counts = []
+    for _ in range(8 if noise else 1):
+        count = missing_codes(converter.staircase(step, steps, noise=noise, rng=rng))
+        if count is None or count > limit:
+            return None
+        counts.append(count)
+    return calibration_word(counts if noise else counts * 8)
 
 
 def ideal_side(gap=0.0, gain=0.97, parasitic=0.0):
