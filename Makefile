@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl layout plots gmid sim test unit signoff pending crossings clean
+.PHONY: all setup rtl layout plots curves gmid sim test unit signoff pending crossings clean
 
 all: rtl layout
 
@@ -26,11 +26,18 @@ layout: build/gds/cdac.gds
 build/gds/cdac.gds: layout/cdac.py
 	$(PYTHON) layout/cdac.py --out $@
 
-# committed pictures, made with the kit's layer colours
-plots: doc/cdac_layout.png
+# committed pictures: the layout in the kit's layer colours, and the datasheet's curves from the runs
+# that the last 'make signoff' left in build/signoff/hibsar
+PLOT_RUNS ?= build/signoff/hibsar
+
+plots: doc/cdac_layout.png curves
 
 doc/cdac_layout.png: build/gds/cdac.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+curves:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir matplotlib==3.9.2
+	$(PYTHON) -m hibsar.plots $(PLOT_RUNS) doc
 
 gmid:
 	$(PYTHON) -m hibsar.gmid --corner tt

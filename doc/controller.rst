@@ -364,3 +364,91 @@ a swapped N side, a wrong decision order, the count without its -1, a rising
 crossing, a missing rounding term and a load accepted while busy. These runs were
 not kept as tests. Yosys with read_slang synthesises the controller to about 1170
 generic cells and 218 flops. The OpenROAD flow on sg13g2_stdcell has not been run.
+
+Bench against the model
+-----------------------
+
+The sign-off bench ``logic`` (``hibsar/benches/logic.py``) gives the figures of the rows
+``logic_bench`` (``logic.failures``) and ``logic_reset`` (``logic.reset_unknowns``). The model writes
+the vectors into the run folder. They hold the codes of each conversion, the staircases of each
+calibration run from ``Converter.staircase``, the switching order and polarity read from
+``Converter.switch``, the preset read from ``Converter.preset``, and ``correct(raw, w)`` for every code
+and word. ``benches/logic_tb.sv`` acts as the comparator. It plays each decision 1 ns after the rising
+``cmp_clk`` edge, and 1 ns after the falling clock edge it turns ``cmp_p`` to the opposite value, so a
+decision taken at any other edge is wrong.
+
+The testbench checks every frame:
+
+* ``raw`` is the code played.
+* ``dout`` is the model's correction of that code with the word held before the strobe.
+* The frame has 11 comparator clocks.
+* The bottom-plate drive before and after each decision follows the model's order and polarity.
+* Normal, preset and step frames start with the right drive.
+
+At every clock edge it checks for unknown outputs and the power-down levels. It also checks that
+``tsg_en`` equals ``cal_busy``, and that ``raw`` and ``dout`` change only with ``dvalid``. A calibration
+run checks the step frames of each repeat against the model's crossing and the number of repeats. At
+the end it checks ``cal_word``, ``cal_fail`` and ``cal_busy`` against ``model.calibrate``. On a failure
+the expected word is the one held before the calibration.
+
+.. list-table:: Cases of the bench
+   :header-rows: 1
+
+   * - Group
+     - Cases
+     - Checks
+   * - conversions
+     - 1856 conversions. The first are 258 codes at and around every segment boundary and at both ends
+       of the range (ideal array), at words 0, 3, 8 and 15. Next come 380 codes near every boundary of an
+       array with 2.5 missing codes, at words 2 and 5. The last 64 have 2 codes rms of comparator noise,
+       at word 7.
+     - 199331
+   * - calibrations
+     - 18 calibration runs. Nine gaps give counts 0 to 8, with 0.3 codes rms of comparator noise from a
+       fixed seed, so that the repeats differ. Three runs have sums of 3, 4 and 5 modulo 8. One crossing
+       comes in step frame 192, which is accepted. Another comes in frame 193 and fails. Four more runs
+       fail: a flat staircase, a rising crossing only, ten missing codes, and nine missing codes in the
+       seventh repeat. 33 conversions with the resulting word follow.
+     - 972555
+   * - edges
+     - 9 calibration runs, each with one event: ``pd`` rising during the run, a one-clock ``pd`` pulse,
+       ``pd`` acted at the edge that ends the last frame or one edge later, ``cal`` raised at a clock
+       edge, ``cal`` a clock after ``pd`` falls, a second ``cal``, and ``cal_load`` during a run that ends
+       and during one that fails. 8 events outside calibration: a one-clock ``pd`` pulse, a ``pd`` glitch
+       between edges, ``pd`` rising and falling at clock edges, ``cal`` in power-down, ``cal`` raised as
+       ``pd`` falls, ``cal_load`` in power-down, and two wake-ups that check the first ``dvalid`` at the
+       19th rising edge after ``pd`` falls. 3 conversions.
+     - 402548
+   * - preloads
+     - every word from 0 to 15 loaded with ``cal_load``, then 8 conversions each (128)
+     - 15423
+
+The expected values at the awkward edges follow the rules above. If ``pd`` is acted on at the edge that
+ends the last frame, the calibration is aborted: ``cal_fail`` is set, the word is kept, and that frame
+still strobes ``dvalid``. A ``cal`` raised as ``pd`` falls reaches the logic at the wake-up edge, while
+the controller is still in power-down, so it is ignored and nothing flags it. A ``cal`` raised one clock
+later is accepted one clock after the wake-up.
+
+``benches/logic_reset_tb.sv`` runs four controllers: ``pd`` high or low, each with ``cal`` and
+``cal_load`` low or held high. Every input is driven from time zero, and the test stops with an error
+if an input is ever unknown. The flops see two clock edges while unknown, then ``rst_n`` falls between
+edges. All 101 outputs are sampled 1 ns after the fall and after every clock edge: 6 cycles in reset,
+then 60 cycles after the release. This is done twice, the second reset coming in the middle of a frame,
+which makes 266 samples. ``reset_unknowns`` is the number of output bits, over the four controllers,
+that are X or Z at any sample. In Icarus, a reset that is already low at time zero makes no negedge,
+so ``rst_n`` is driven high at time zero and then asserted.
+
+The figures come from ``signoff sim signoff/hibsar.toml logic --corner tt --samples 0``, run on branch
+wip-logic (commit b806c5f with this bench added) with Icarus Verilog 13. The run gave 1589908 checks,
+0 failures and 0 unknown output bits in 266 samples, and took 32 s on one core. With the planted fault
+``tests/faults/cal_rounding_dropped.patch`` (the rounding term dropped), the bench gives 6 failures,
+one for each calibration whose counts sum to 4 or 5 above a multiple of 8.
+
+28 slips were planted in copies of the controller. They include a swapped N side, a wrong LSB
+order, a decision captured one cycle late, the count without its -1, a rising crossing, the limit and
+the step count off by one, a ``cal`` or ``cal_load`` accepted while busy, a ``cal`` accepted at the
+wake-up edge, a ``cal_load`` refused in power-down, no ``cal_fail`` on power-down, the word lost in power-down, and ``dout`` following ``cal_word`` between
+strobes. The bench caught 27 of them. The other one keeps the sum unchanged after the last repeat,
+which changes no output. Apart from the rounding fault, these runs were not kept as tests. Two missing
+resets (``cal_fail``, and the falling-edge half of the dual-edge register) gave 4 and 280 unknown output
+bits in the reset test.

@@ -24,6 +24,20 @@ Model gain taken at a large swing
 Boundary levels on a code threshold
    With the model corrected, a clean-clone run read a code error of 1 LSB at every corner, each time at one of the two levels across the segment boundary, while the residues of those frames matched the model within 9 uV at tt and slow. The two levels sat half an LSB on either side of the boundary. Because the boundary skips its missing codes, the next raw threshold lies one raw code beyond it, which is where the upper level sat, and a threshold of the output code fell there too. The levels are now the centres of the nearest output codes that lie wholly on either side of the boundary, and a unit test moves each by 0.3 LSB both ways without a change of code. ``convert`` then read 0 LSB at the fast corner (schematic, ``signoff sim signoff/hibsar.toml convert --corner fast``).
 
+Model statistics
+----------------
+
+Each figure here comes from ``signoff sim signoff/hibsar.toml model --corner slow --samples 20`` on the extracted array, with every other block from its schematic.
+
+Offset beyond the comparator's ramp
+   The first mismatch runs of the ``model`` bench failed in one draw of four, because the comparator's trip-point ramp covers only -2 to +2 mV and that draw's offset lay outside it. The ramp serves ``convert`` and ``staircase`` without mismatch, where its 50 uV a cycle matters. The model bench now gives the block run a ramp of -20 to +20 mV (0.5 mV a cycle), because an offset shifts every threshold alike and neither DNL nor SNDR depends on it. The 20 draws read offsets of -3.3 to +4.7 mV.
+
+Sampled capacitance from the input charge
+   The kT/C term first took the sampled capacitance from the charge that the input source delivered in two frames at different levels. That read 4.37 pF a side, because the input also charges the switches' gates through the bootstrap capacitor and the precharge gate's junctions, which hold no sample. The capacitance is now the one from the sampled bottom plates to the top plate of the extracted array, from an AC analysis: 2.75 pF at the slow corner, and 50.4 uV of kT/C noise.
+
+Calibration count lowered by comparator noise
+   Without noise the model's staircase at the slow corner counts 2 missing codes in every repeat, which gives w = 2. With the comparator's noise (235 uV rms, about a third of a code at calibration resolution) a conversion close to the mid-scale boundary can take the wrong segment at its first decision and still land on one of the codes that the gap leaves out, because the LSB array spans more than one MSB unit. The first crossing then counts fewer missing codes. On ideal arrays with the same gap (2.18 codes from the weights) and step (213.5 uV), 400 noisy repeats average 1.45 where each noise-free repeat counts 2. Averaging eight repeats does not remove that bias, so the word is 1 in 10 of the 20 draws (DNL 0.58 to 0.69 LSB) and 2 in the other 10 (0.19 to 0.44 LSB). The row holds with 0.688 LSB. Nothing was changed. A larger gap or a quieter comparator would move the word back to 2.
+
 Controller and d_cosim
 ----------------------
 

@@ -97,9 +97,9 @@ def deck(setting):
     return "\n".join(lines), list(probes)
 
 
-def comparator_deck(setting):
+def comparator_deck(setting, sweep=RAMP):
     """The comparator alone, clocked at 80 MHz, with a slow differential ramp about vcm from 2.5 pF through 1 kOhm."""
-    start, stop, low, high = RAMP
+    start, stop, low, high = sweep
     lines = [setting.preamble("hibsar comparator trip point"), setting.supplies(),
              "vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 6.15n 12.5n)", "rclock clock_source clock 50",
              f"vramp_p ramp_p 0 pwl(0 {{vcm{low / 2:+}}} {start * 1e9}n {{vcm{low / 2:+}}} {stop * 1e9}n {{vcm{high / 2:+}}})",
@@ -127,16 +127,19 @@ class Parameters:
                 "offset_mv": self.converter.offset * 1e3, "step_uv": self.step * 1e6}
 
 
-def ramp(time):
-    start, stop, low, high = RAMP
+def ramp(time, sweep=RAMP):
+    start, stop, low, high = sweep
     return low + (high - low) * min(max((time - start) / (stop - start), 0.0), 1.0)
 
 
-def parameters(setting):
-    """Run the parameter deck at the setting's corner and return the model built from it."""
+def parameters(setting, sweep=RAMP):
+    """Run the parameter deck at the setting's corner and return the model built from it.
+
+    sweep is the comparator's ramp. Its span must hold the offset, and its slope sets the resolution.
+    """
     text, names = deck(setting)
     values = measure.printed(setting.run(text, "blocks"), names)
-    values |= measure.printed(setting.run(comparator_deck(setting), "comparator"), ["first_rise"])
+    values |= measure.printed(setting.run(comparator_deck(setting, sweep), "comparator"), ["first_rise"])
     sides, large_signal = {}, {}
     for side in "pn":
         weights = []
@@ -158,7 +161,7 @@ def parameters(setting):
         sides[side] = model.Side(tuple(weights), pedestal)
         large_signal[side] = -(top - other) / (level - other_level)
     edges = [5e-9 + CLOCK * cycle for cycle in range(int(RAMP_STOP / CLOCK))]
-    offset = measure.trip_point(edges, ramp, values["first_rise"])
+    offset = measure.trip_point(edges, lambda time: ramp(time, sweep), values["first_rise"])
     step = (values["stair_after"] - values["stair_before"]) / len(PULSES)
     converter = model.Converter(sides["p"], sides["n"], offset, setting.vref, setting.vcm)
     return Parameters(converter, step, large_signal)

@@ -1,0 +1,119 @@
+"""The datasheet's curves, drawn from the run folders of 'signoff sim' (make plots)."""
+
+import argparse
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot  # noqa: E402
+import numpy  # noqa: E402
+
+from .measure import MeasurementError, printed  # noqa: E402
+
+SIZE = (7.0, 3.6)
+RESOLUTION = 100
+
+
+def runs(folder, bench, corner):
+    """Run folders of one bench at one corner: the run without mismatch first, then the samples in order."""
+    base = Path(folder) / "spec" / bench
+    found = sorted(base.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    nominal = base / corner
+    if not (nominal / "command.log").is_file():
+        raise MeasurementError(f"{nominal} holds no run; run 'make signoff' first")
+    return nominal, found
+
+
+def worst_draw(samples):
+    """The sample whose dnl_lsb is largest, and that figure."""
+    if not samples:
+        raise MeasurementError("no mismatch sample was run")
+    figures = [(printed((path / "command.log").read_text(), ["dnl_lsb"])["dnl_lsb"], path) for path in samples]
+    return max(figures, key=lambda item: item[0])
+
+
+def linearity_plot(model_folder, target):
+    _, samples = runs(model_folder, "model", "slow")
+    worst, path = worst_draw(samples)
+    figure, axes = pyplot.subplots(2, 2, figsize=(SIZE[0], 1.5 * SIZE[1]), sharex=True)
+    for column, (name, title) in enumerate((("transfer_raw.txt", "word 0"), ("transfer.txt", "after calibration"))):
+        table = numpy.loadtxt(path / name)
+        for row, (index, label) in enumerate(((1, "DNL (LSB)"), (2, "INL (LSB)"))):
+            axis = axes[row][column]
+            axis.plot(table[:, 0], table[:, index], linewidth=0.6)
+            axis.set_ylabel(label)
+            axis.grid(alpha=0.3)
+        axes[0][column].set_title(title)
+        axes[1][column].set_xlabel("output code")
+    figure.suptitle(f"model, slow corner, worst of {len(samples)} draws ({path.name}, |DNL| {worst:.2f} LSB)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=RESOLUTION)
+
+
+def spectrum_plot(model_folder, target):
+    nominal, _ = runs(model_folder, "model", "slow")
+    power = numpy.loadtxt(nominal / "spectrum.txt")
+    figures = printed((nominal / "command.log").read_text(), ["sndr_db", "sfdr_db"])
+    frequency = numpy.arange(power.size) * 5.0 / (2 * (power.size - 1))
+    figure, axis = pyplot.subplots(figsize=SIZE)
+    axis.plot(frequency[1:], power[1:], linewidth=0.6)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dBc)")
+    axis.set_ylim(-140, 5)
+    axis.grid(alpha=0.3)
+    axis.set_title(f"model, slow corner, 2.40 MHz at -0.5 dBFS, 4096 points: SNDR {figures['sndr_db']:.1f} dB, "
+                   f"SFDR {figures['sfdr_db']:.1f} dB", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=RESOLUTION)
+
+
+def staircase_codes(text):
+    """The circuit's and the model's codes that the staircase bench wrote to its log."""
+    found = {}
+    for name in ("circuit", "model"):
+        match = re.search(rf"(?m)^{name} codes: ([\d ]+)$", text)
+        if not match:
+            raise MeasurementError(f"the staircase log holds no {name} codes")
+        found[name] = [int(word) for word in match[1].split()]
+
+    # the circuit's record runs on into the preset of its next repeat
+    crossing = next((index for index, (before, after) in enumerate(zip(found["circuit"], found["circuit"][1:]), 1)
+                     if before >= 1024 > after), None)
+    if crossing is None or len(found["model"]) <= crossing:
+        raise MeasurementError("the circuit's staircase does not cross mid-scale within the model's record")
+    return {name: codes[:crossing + 1] for name, codes in found.items()}
+
+
+def staircase_plot(folder, target):
+    figure, axis = pyplot.subplots(figsize=SIZE)
+    for corner, marker in (("tt", "o"), ("slow", "s"), ("fast", "^")):
+        nominal, _ = runs(folder, "staircase", corner)
+        codes = staircase_codes((nominal / "command.log").read_text())
+        steps = numpy.arange(len(codes["circuit"]))
+        axis.plot(steps, codes["circuit"], marker, markersize=3, fillstyle="none", label=f"transistors, {corner}")
+        axis.plot(steps, codes["model"], "-", linewidth=0.6, color=axis.lines[-1].get_color(), label=f"model, {corner}")
+    axis.axhline(1024, color="grey", linewidth=0.5)
+    axis.set_xlabel("staircase step")
+    axis.set_ylabel("raw code")
+    axis.legend(fontsize=7, ncol=3)
+    axis.grid(alpha=0.3)
+    axis.set_title("staircase across mid-scale, extracted array, against the model", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=RESOLUTION)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", help="the sign-off's folder of one configuration, or a folder given to signoff sim --out")
+    parser.add_argument("target", help="folder for the pictures")
+    arguments = parser.parse_args()
+    target = Path(arguments.target)
+    linearity_plot(arguments.runs, target / "linearity.png")
+    spectrum_plot(arguments.runs, target / "spectrum.png")
+    staircase_plot(arguments.runs, target / "staircase.png")
+
+
+if __name__ == "__main__":
+    main()
