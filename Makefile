@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup rtl layout plots curves gmid sim test unit signoff pending crossings clean
+.PHONY: all setup rtl layout plots curves gmid sim flow test unit signoff pending crossings clean
 
 all: rtl layout
 
@@ -46,6 +46,10 @@ gmid:
 
 sim: rtl layout
 	$(SIGNOFF) sim signoff/hibsar.toml convert --corner tt
+
+# the controller's stock flow outside the sign-off
+flow:
+	flow/run.sh build/flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest==8.3.4 numpy==2.4.6 gdstk==1.0.2

@@ -363,7 +363,7 @@ The testbench also caught each of 19 planted slips in the controller, among them
 a swapped N side, a wrong decision order, the count without its -1, a rising
 crossing, a missing rounding term and a load accepted while busy. These runs were
 not kept as tests. Yosys with read_slang synthesises the controller to about 1170
-generic cells and 218 flops. The OpenROAD flow on sg13g2_stdcell has not been run.
+generic cells and 218 flops.
 
 Bench against the model
 -----------------------
@@ -452,3 +452,105 @@ strobes. The bench caught 27 of them. The other one keeps the sum unchanged afte
 which changes no output. Apart from the rounding fault, these runs were not kept as tests. Two missing
 resets (``cal_fail``, and the falling-edge half of the dual-edge register) gave 4 and 280 unknown output
 bits in the reset test.
+
+Implementation
+--------------
+
+The controller is laid out by the kit's stock OpenROAD-flow-scripts
+(``$FLOW_HOME``, platform ihp-sg13g2, sg13g2_stdcell) from the RTL to the
+finished GDS. ``flow/run.sh`` runs the flow with ``flow/config.mk`` and the
+constraints in ``flow/hibsar_ctrl.sdc``, checks the GDS with the platform's
+KLayout deck, and prints the figures of the three controller rows of the
+specification: ``violations``, ``setup_slack_ns`` and ``hold_slack_ns``. It is
+the ``flow`` bench of ``signoff/hibsar.toml`` and works in ``$SIGNOFF_DIR``.
+``make flow`` runs it in ``build/flow``. Synthesis reads the RTL through the
+slang front end, because the flow's default front end rejects the casts. The
+flow's ``make lvs`` is not run, because it fails as installed.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - Step
+     - Setting
+   * - timing
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of sg13g2_stdcell, timed together at every step, hold repaired with 0.05 ns of margin
+   * - floorplan
+     - core utilisation 40 % before repair, placement density 0.6
+   * - clock tree
+     - at most 8 sinks a cluster, buffers every 100 um, then the comparator clock gate is moved (below) and timing is repaired
+   * - routing
+     - Metal2 to Metal5, tracks at 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, global routing capacity reduced by 30 %
+   * - fill
+     - sg13g2_fill cells only, no decap cells
+   * - DRC
+     - the platform's minimal KLayout deck without its density rules, which apply to the whole chip after its fill
+
+.. list-table:: Constraints
+   :header-rows: 1
+
+   * - Ports or paths
+     - Constraint
+   * - ``clk``
+     - 80 MHz. A path from one clock edge to the opposite edge has 0.625 ns less setup time, which covers 45 % to 55 % duty. Driven by sg13g2_buf_8.
+   * - every path
+     - derate of 0.95 early and 1.05 late on cells and nets
+   * - ``cmp_p``, ``cmp_n``
+     - valid at most 3.0 ns after ``cmp_clk`` rises at its port, and held until ``cmp_clk`` falls. Driven by sg13g2_inv_1.
+   * - ``pd``, ``cal``, ``cal_load``, ``rst_n``, ``cal_word_in``
+     - at most 5 ns to the first register, no hold check. The first three and the reset release enter synchronisers, and ``cal_word_in`` is stable for four cycles around its load at the third rising edge after ``cal_load`` rises. Driven by sg13g2_buf_2.
+   * - ``pre``, ``track``, ``top_rst``, ``sleep``, ``tsg_en``, ``tsg_pulse``, ``up_*``, ``down_bar_*``, ``hold_bar_*``
+     - valid at least 5.0 ns before ``cmp_clk`` rises at its port, because the DAC's settling row is judged 5 ns after the switch edge, and unchanged until it rises. 30 fF of load.
+   * - ``cmp_clk``
+     - 40 fF of load, the comparator's tail and reset gates
+   * - ``dout``, ``dvalid``, ``raw``, ``cal_word``, ``cal_busy``, ``cal_fail``
+     - valid at most 6.25 ns after the rising edge, half a period for the chip's own logic. 20 fF of load.
+
+The clock tree builder places the AND gate that makes ``cmp_clk`` two buffers
+below the clock root, apart from the register tree. ``cmp_clk`` then left the
+macro before the clock reached the falling-edge registers that launch the switch
+drives, and every switch drive missed its 5 ns by up to 0.49 ns at the slow
+corner. ``flow/post_cts.tcl`` therefore moves the gate onto the nearest leaf of
+the register tree that has room for one more load, removes the branch it leaves,
+and repairs timing. ``cmp_clk`` now reaches its port 1.09 ns after the clock
+edge at the slow corner, against 0.72 ns at the switch drives' registers.
+
+OpenSTA infers no gating check on this gate, because its output drives only the
+port. The enable changes at the falling edge in a register clocked from the
+same tree level. In the run below it changes 0.08 ns (fast) and 0.33 ns (slow)
+after the gate's clock input has fallen, as read from the path reports.
+
+``violations`` counts the detailed router's DRC errors, the nets that break the
+antenna rule after routing and the markers of the KLayout deck. The slack
+figures are the worst over every path group (register paths, ports, recovery
+and removal, the bounds on the asynchronous inputs) at either corner, on the
+parasitics that the flow extracts from the routed layout.
+
+.. list-table:: Results, one run of ``signoff sim signoff/hibsar.toml flow --corner tt --samples 0``
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Row
+   * - worst setup slack (ns)
+     - 0.114
+     - 0.425
+     - 0.114, at least 0
+   * - worst hold slack (ns)
+     - 0.167
+     - 0.060
+     - 0.060, at least 0
+   * - routing DRC errors, antenna nets, KLayout markers
+     -
+     -
+     - 0, 0 and 0, at most 0 in all
+
+The worst setup path runs from a falling-edge register of the drive register
+through its XOR to ``down_bar_p[0]``. The worst hold path is ``tsg_en``, whose
+change at a rising edge may not come before ``cmp_clk`` rises. The comparator's
+decision reaches the falling-edge registers with 0.28 ns to spare at the slow
+corner. The layout has 1805 standard cells without fillers (217 flip-flops, 59
+clock buffers, 97 clock inverters and 307 buffers added for timing) on a die of
+274.6 um by 274.6 um, with a core of 56925 um2 at 47.9 % utilisation. The flow
+and the DRC took 253 s on 2 cores, and a second run gave the same routed
+database.

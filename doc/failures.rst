@@ -59,6 +59,20 @@ Zero-width codes in the testbench
 Loads during power-down lost
    cal_load pulses during power-down were dropped. The load is handled outside the power-down branch.
 
+Controller flow
+---------------
+
+Each figure here comes from one run of the stock flow with ``flow/config.mk``, read at both Liberty corners on the parasitics extracted from the routed layout, unless the entry says otherwise.
+
+Switch drives late for the comparator clock (row setup_slack, met)
+   The first run missed the setup row by 0.488 ns at the slow corner, with 69 failing endpoints. Every one was a switch drive launched at the falling edge, which must arrive 5 ns before ``cmp_clk`` rises and so has 0.625 ns plus the latency of ``cmp_clk`` after the falling edge. The fast corner gave 0.17 ns and the hold slack 0.10 ns. Before placement, with ideal clocks, the flow's first repair already left these paths 0.198 ns short, because a flip-flop's clock to output, the XOR of the dual-edge register and the port buffer take 0.75 to 0.9 ns at the slow corner. The tree added the rest: the AND gate that makes ``cmp_clk`` hung two buffers below the root, apart from the register tree, and ``cmp_clk`` reached its port 0.65 ns after the edge, against 0.76 ns at the launching registers. The attempts were:
+
+   1. The tree built with ``-balance_levels``: the option is obsolete in this OpenROAD (CTS-0132), the tree did not change, and the slack after the tree's repair stayed at -0.325 ns (tree only, not routed).
+   2. The gate moved onto the nearest leaf of the register tree after the tree was built, and timing repaired after the move (``flow/post_cts.tcl``): 0.114 ns at slow and 0.425 ns at fast. The hold slack is 0.060 ns at fast, against a repair margin of 0.05 ns.
+
+Density rules on the macro
+   The platform's KLayout deck gave 13 markers on the first layout, all global density rules (Activ, Metal1 to Metal5, TopMetal1 and TopMetal2, and the fill coverage of Metal1 to Metal5). The flow's own metal fill (``USE_FILL = 1``) left 9 of them. These rules apply to the whole chip after its fill, so the flow checks the macro with ``densityRules=false``, which gives no marker.
+
 Sampler and switches
 --------------------
 

@@ -18,7 +18,7 @@ hibsar is a 10-bit, 5 MS/s fully differential SAR ADC hard macro in IHP SG13G2 f
 
 ## Results
 
-Every figure below comes from transistor simulation with the capacitor array extracted from its layout (capacitance only, `extracted` in the source column) and every other block from its SPICE netlist, or from the array alone where the bench says so. Unless a line says otherwise, all of them were made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit 886b975 with an empty HOME, with fixed mismatch seeds where a sample count is given. That run took 27.5 minutes on 8 cores. The model's statistics, the controller's bench and its flow are not built yet, and those rows stand on the pending list.
+Every figure below comes from transistor simulation with the capacitor array extracted from its layout (capacitance only, `extracted` in the source column) and every other block from its SPICE netlist, or from the array alone where the bench says so. Unless a line says otherwise, all of them were made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit 886b975 with an empty HOME, with fixed mismatch seeds where a sample count is given. That run took 27.5 minutes on 8 cores. The model's statistics and the controller's bench are not built yet, and those rows stand on the pending list. The controller's flow rows are met, and the controller reference gives their figures under Implementation, from one `signoff sim` run of the `flow` bench that was not part of that clean-clone run.
 
 | row of the specification | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -73,11 +73,11 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make sim` | builds the controller and runs one whole-circuit conversion at the typical corner (`signoff sim signoff/hibsar.toml convert --corner tt`) |
 | `make test` | what CI runs: installs the pinned Python packages (pytest, NumPy, gdstk), builds the controller, draws the array, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-`make layout` draws the capacitor array into `build/gds/cdac.gds`, and every `make` target that simulates or signs off draws it first. `make plots` writes the layout picture in `doc/` with KLayout's Python module (`$PYTHON_EXE`) and runs outside CI. `make crossings` runs outside CI too. It simulates each block's shortest bench at the four crossings of `signoff/crossings/hibsar.toml` and writes `doc/crossings.rst`.
+`make layout` draws the capacitor array into `build/gds/cdac.gds`, and every `make` target that simulates or signs off draws it first. `make flow` runs the controller's OpenROAD flow in `build/flow`, outside the sign-off. `make plots` writes the layout picture in `doc/` with KLayout's Python module (`$PYTHON_EXE`) and runs outside CI. `make crossings` runs outside CI too. It simulates each block's shortest bench at the four crossings of `signoff/crossings/hibsar.toml` and writes `doc/crossings.rst`.
 
 `.ci/run` checks that the tools are on the path and calls `make test`.
 
-The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with NumPy and gdstk, Magic, Netgen and KLayout (which `signoff` runs for the drawn array's DRC, LVS and extraction), and `signoff`, the sign-off command, which judges every row of the specification at the corners in `signoff/hibsar.limits.toml`. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
+The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with NumPy and gdstk, Magic, Netgen and KLayout (which `signoff` runs for the drawn array's DRC, LVS and extraction), Yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` for the controller's flow, and `signoff`, the sign-off command, which judges every row of the specification at the corners in `signoff/hibsar.limits.toml`. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
 ## Layout of the repository
 
@@ -85,6 +85,7 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, I
 |---|---|
 | `circuits/` | one subcircuit a file, and the top level `hibsar.sp` |
 | `rtl/` | controller and its d_cosim wrapper |
+| `flow/` | the controller's flow settings, constraints and the script that runs the flow |
 | `layout/` | gdstk script of the capacitor array, and the script that draws its picture |
 | `benches/` | ngspice decks |
 | `hibsar/` | Python package: model, measurements, command benches, gm/ID tables |
