@@ -181,8 +181,8 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T13
      - A model bench that lists only four cells cannot instantiate the top level.
      - medium
-     - The model bench lists all six leaf cells.
-     - pending: ``model``
+     - The ``model`` bench lists every leaf cell that the top level instantiates: the six of the plan and the decoupling block.
+     - ``model`` at the slow corner, 20 samples and the run without mismatch
    * - T14
      - The controller leaks about 1 uA by the slow Liberty at 125 C and about ten times that at the fast corner and 85 C.
      - medium
@@ -196,8 +196,8 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T16
      - Once the array has a layout key, a patch to ``circuits/cdac.sp`` no longer reaches ``bridge``, so the array cannot host a circuit fault.
      - low
-     - The circuit faults go in blocks that stay schematic. The first is in the comparator. The array's own fault is a slip in its layout script.
-     - ``[[fault]]`` on the ``offset`` row; ``[[fault]]`` ``unit_on_neighbour_group`` in ``signoff/cdac.toml``, caught by ``lvs``
+     - The circuit faults go in blocks that stay schematic: one in the comparator, and one in the sampler's bootstrap capacitor, which moves the model's SNDR. The array's own fault is a slip in its layout script, and the controller's is a lost rounding term.
+     - ``[[fault]]`` entries ``integration_cap_length`` (``offset``), ``bootstrap_cap_length`` (``sndr``) and ``cal_rounding_dropped`` (``logic_bench``) in ``signoff/hibsar.toml``; ``unit_on_neighbour_group`` in ``signoff/cdac.toml``, caught by ``lvs``
    * - T17
      - At the fast corner ``convert`` read a 1 LSB error at a level across a segment boundary, and raw codes differed from the model by one code at many levels.
      - medium

@@ -4,16 +4,22 @@ import argparse
 import re
 from pathlib import Path
 
-import matplotlib
+import numpy
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as pyplot  # noqa: E402
-import numpy  # noqa: E402
-
-from .measure import MeasurementError, printed  # noqa: E402
+from .measure import MeasurementError, printed
 
 SIZE = (7.0, 3.6)
 RESOLUTION = 100
+
+
+def drawing():
+    """matplotlib without a display. It is imported here, because CI runs the readers below without it."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
 
 
 def runs(folder, bench, corner):
@@ -35,10 +41,11 @@ def worst_draw(samples):
 
 
 def linearity_plot(model_folder, target):
+    pyplot = drawing()
     _, samples = runs(model_folder, "model", "slow")
     worst, path = worst_draw(samples)
     figure, axes = pyplot.subplots(2, 2, figsize=(SIZE[0], 1.5 * SIZE[1]), sharex=True)
-    for column, (name, title) in enumerate((("transfer_raw.txt", "word 0"), ("transfer.txt", "after calibration"))):
+    for column, (name, title) in enumerate((("transfer_raw.txt", "before calibration (w = 0)"), ("transfer.txt", "after calibration"))):
         table = numpy.loadtxt(path / name)
         for row, (index, label) in enumerate(((1, "DNL (LSB)"), (2, "INL (LSB)"))):
             axis = axes[row][column]
@@ -53,6 +60,7 @@ def linearity_plot(model_folder, target):
 
 
 def spectrum_plot(model_folder, target):
+    pyplot = drawing()
     nominal, _ = runs(model_folder, "model", "slow")
     power = numpy.loadtxt(nominal / "spectrum.txt")
     figures = printed((nominal / "command.log").read_text(), ["sndr_db", "sfdr_db"])
@@ -87,6 +95,7 @@ def staircase_codes(text):
 
 
 def staircase_plot(folder, target):
+    pyplot = drawing()
     figure, axis = pyplot.subplots(figsize=SIZE)
     for corner, marker in (("tt", "o"), ("slow", "s"), ("fast", "^")):
         nominal, _ = runs(folder, "staircase", corner)

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,6 @@ from hibsar.benches import logic
 from hibsar.benches.setting import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
-FAULT = ROOT / "tests" / "faults" / "cal_rounding_dropped.patch"
 
 PORTS = """
   input  logic clk, rst_n, pd, cal, cal_load, cmp_p, cmp_n,
@@ -56,16 +54,6 @@ def test_good_rtl_passes_every_check(good):
     assert sum(cases["conversions"].values()) > 1000
     played, queued = map(int, re.search(r"vectors played: (\d+) of (\d+)", text).groups())
     assert played == queued > 2000
-
-
-def test_fault_patch_is_caught(tmp_path):
-    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULT)], check=True, capture_output=True)
-    sources = [tmp_path / "rtl" / source.name for source in logic.RTL]
-    found, failed, _, _ = logic.logic_run(tmp_path, sources)
-    assert found["failures"] > 0
-    assert len(failed) == found["failures"]
-    assert all("calibration end" in line for line in failed)
 
 
 def test_reset_of_the_rtl(tmp_path):
