@@ -5,10 +5,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := $(wildcard rtl/*.sv)
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+# the stock flow's synthesis corner; leakage comes from the cells' SPICE netlists, never from Liberty
+GATE_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all setup rtl layout plots curves gmid sim flow test unit signoff pending crossings clean
+.PHONY: all setup rtl gates layout plots curves gmid sim flow test unit signoff pending crossings clean
 
-all: rtl layout
+all: rtl gates layout
 
 rtl: build/rtl/hibsar_cosim.vvp build/rtl/hibsar_cosim_near.vvp
 
@@ -20,6 +23,17 @@ build/rtl/hibsar_cosim.vvp: $(RTL)
 build/rtl/hibsar_cosim_near.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s hibsar_cosim -Phibsar_cosim.PRESET_N=6\'b000000 $(RTL)
+
+# gate netlist of the controller on sg13g2_stdcell, simulated by the convert bench in power-down
+gates: build/gates/hibsar_ctrl.sp
+
+build/gates/hibsar_ctrl.v: $(filter-out rtl/hibsar_cosim.sv,$(RTL)) flow/gate_synthesis.tcl
+	mkdir -p build/gates
+	LIBERTY=$(GATE_LIBERTY) NETLIST=$@ SOURCES="$(filter-out rtl/hibsar_cosim.sv,$(RTL))" \
+		yosys -q -l build/gates/synthesis.log -c flow/gate_synthesis.tcl
+
+build/gates/hibsar_ctrl.sp: build/gates/hibsar_ctrl.v hibsar/gates.py
+	$(PYTHON) -m hibsar.gates $< --cells $(STDCELL)/spice/sg13g2_stdcell.spice --liberty $(GATE_LIBERTY) --out $@
 
 layout: build/gds/cdac.gds
 
@@ -44,7 +58,7 @@ gmid:
 	$(PYTHON) -m hibsar.gmid --corner slow --temp -20
 	$(PYTHON) -m hibsar.gmid --corner fast --temp 85
 
-sim: rtl layout
+sim: rtl gates layout
 	$(SIGNOFF) sim signoff/hibsar.toml convert --corner tt
 
 # the controller's stock flow outside the sign-off
@@ -54,10 +68,10 @@ flow:
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest==8.3.4 numpy==2.4.6 gdstk==1.0.2
 
-unit: setup rtl layout
+unit: setup rtl gates layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl layout
+signoff: rtl gates layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:

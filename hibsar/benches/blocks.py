@@ -41,15 +41,19 @@ def logic(name, node, edges):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def deck(setting):
-    lines = [setting.preamble("hibsar model parameters"), setting.supplies()]
+def top_level():
+    """The top level with every controller line on a node of the same name."""
     ports = ["vinp", "vinn", "vref", "vcm", "vdd", "0", "pre", "track", "top_rst", "cmp_clk", "sleep", "tsg_en", "tsg_pulse"]
     for side in "pn":
         for kind in ("up", "down_bar", "hold_bar"):
             ports += [f"{kind}_{side}{group}" for group in range(model.GROUPS)]
     ports += ["cmp_p", "cmp_n"]
-    lines += ["xdut " + " ".join(ports) + " hibsar", "",
-              "* inputs through the source impedance: mid-scale, then opposite levels for the two samples"]
+    return "xdut " + " ".join(ports) + " hibsar"
+
+
+def deck(setting):
+    lines = [setting.preamble("hibsar model parameters"), setting.supplies()]
+    lines += [top_level(), "", "* inputs through the source impedance: mid-scale, then opposite levels for the two samples"]
     first, second = SAMPLES
     for name, sign in (("vinp", 1), ("vinn", -1)):
         swing = sign * SAMPLE_SWING

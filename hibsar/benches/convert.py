@@ -1,8 +1,8 @@
 """Whole-circuit conversion against the model: 2 us in power-down, wake-up, 16 DC levels and two across a segment boundary."""
 
-from .. import measure, model
+from .. import measure, model, standby
 from . import blocks, whole
-from .setting import Setting, command
+from .setting import ROOT, Setting, command
 
 LSB = 1.6 / 1024
 POWER_DOWN_END = 2.003e-6
@@ -17,6 +17,7 @@ BOUNDARY_RAW = 1024 + 3 * model.SEGMENT
 FULL_SCALE_LEVELS = (0, 15)
 # the residue is read after the last capacitor has settled and before the eleventh decision
 RESIDUE_BEFORE_STROBE = 13e-9
+GATES = ROOT / "build" / "gates" / "hibsar_ctrl.sp"
 
 
 def differential_input(volts, common_mode=0.4):
@@ -180,7 +181,15 @@ def main():
         raise measure.MeasurementError("no conversion came within 1 LSB of the model")
     print(f"wakeup_ns = {(first_valid - POWER_DOWN_END) * 1e9:.2f}")
     print(f"power_uw = {power * 1e6:.4g}")
-    print(f"pd_current_ua = {values['leakage_current'] * 1e6:.5g}")
+
+    # the controller stays powered to keep the word: its gate netlist, cell by cell in its power-down state
+    if not GATES.is_file():
+        raise FileNotFoundError(f"{GATES} is missing: run 'make gates' first")
+    controller, groups = standby.leakage(setting.run, setting.header, GATES)
+    print(f"pd_controller_groups = {groups}")
+    print(f"pd_analog_ua = {values['leakage_current'] * 1e6:.5g}")
+    print(f"pd_controller_ua = {controller * 1e6:.5g}")
+    print(f"pd_current_ua = {(values['leakage_current'] + controller) * 1e6:.5g}")
 
 
 if __name__ == "__main__":

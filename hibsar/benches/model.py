@@ -88,18 +88,12 @@ def comparator_noise(setting):
 
 
 def sampler_deck(setting):
-    """Both samplers, top switches and arrays through real frames: two DC levels, then a sine near 2.4 MHz."""
+    """Both samplers, top switches and arrays through real frames: one at mid-scale, then a sine near 2.4 MHz."""
     frames = len(DC_LEVELS) + SINE_FRAMES
     sine_start = FRAME * len(DC_LEVELS)
     frequency = SINE_CYCLES / SINE_FRAMES * SAMPLE_RATE
     stop = FRAME * frames + 20e-9
-    lines = [setting.preamble("hibsar sampler at 2.4 MHz"), setting.supplies()]
-    ports = ["vinp", "vinn", "vref", "vcm", "vdd", "0", "pre", "track", "top_rst", "cmp_clk", "sleep", "tsg_en", "tsg_pulse"]
-    for side in "pn":
-        for kind in ("up", "down_bar", "hold_bar"):
-            ports += [f"{kind}_{side}{group}" for group in range(model.GROUPS)]
-    ports += ["cmp_p", "cmp_n"]
-    lines += ["xdut " + " ".join(ports) + " hibsar", ""]
+    lines = [setting.preamble("hibsar sampler at 2.4 MHz"), setting.supplies(), blocks.top_level(), ""]
 
     # input: DC steps in series with a sine that starts on a sampling instant, through 1 kOhm
     for name, sign in (("vinp", 1), ("vinn", -1)):
