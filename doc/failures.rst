@@ -119,6 +119,12 @@ Reference wire rang at 9 GHz
 Power-down state set by the operating point
    When the clock pin of the whole-circuit deck was driven from a digital oscillator in place of a source with its pad, ngspice's failed operating point fell back to a transient one that left the slow corner in another state (top plates at 0.30 V, the comparator tail at 0.53 V), and the power-down current read 5.83 uA for the whole 2 us in place of 0.75 nA. The change was withdrawn. Which device carries that current was not found, so the power-down current still depends on where the operating point lands, and the case stands on the pending list.
 
+Power-down current
+------------------
+
+Controller's gate netlist too slow to simulate whole
+   The controller stays powered in power-down to keep the calibration word, so its leakage belongs in ``pd_current``. Its gate netlist (1,221 cells, 218 flops, 13,548 transistors on the kit's cell netlists) was first simulated whole at the fast corner. Its operating point took 152 s, and a transient with initial conditions had not finished 3 ns after 15 minutes, against about 15 minutes for a whole conversion of the analog core. Leakage adds up cell by cell, and in power-down every node of the controller stands at a rail. The convert bench now takes the power-down state of every node from the gate netlist itself (reset, a word loaded with cal_load, then eight clock cycles with pd high and the clock stopped low, evaluated with the cells' Liberty functions), groups the cells by type, input levels and stored state, and simulates one cell of each group on the kit's cell netlist at its own corner in a short transient, which first loads each flop's state through its clock. Every cell output is checked against its expected level, and the currents are summed with the groups' counts. The 110 groups take about 7 s. At the fast corner the controller draws 9.37 uA and the analog blocks 0.148 uA, so the stretch row reads 9.52 uA against 1 uA (``signoff sim signoff/hibsar.toml convert --corner fast``, extracted array, cells from their schematics).
+
 Capacitor array
 ---------------
 
