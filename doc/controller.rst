@@ -438,9 +438,9 @@ which makes 266 samples. ``reset_unknowns`` is the number of output bits, over t
 that are X or Z at any sample. In Icarus, a reset that is already low at time zero makes no negedge,
 so ``rst_n`` is driven high at time zero and then asserted.
 
-The figures come from ``signoff sim signoff/hibsar.toml logic --corner tt --samples 0``, run on branch
-wip-logic (commit b806c5f with this bench added) with Icarus Verilog 13. The run gave 1589908 checks,
-0 failures and 0 unknown output bits in 266 samples, and took 32 s on one core. With the planted fault
+The figures come from the ``logic`` bench in the clean-clone CI run of commit 81fe795, with Icarus
+Verilog 13. It gave 1589908 checks, 0 failures and 0 unknown output bits in 266 samples, in about
+35 s on one core. With the planted fault
 ``tests/faults/cal_rounding_dropped.patch`` (the rounding term dropped), the bench gives 6 failures,
 one for each calibration whose counts sum to 4 or 5 above a multiple of 8.
 
@@ -525,7 +525,7 @@ figures are the worst over every path group (register paths, ports, recovery
 and removal, the bounds on the asynchronous inputs) at either corner, on the
 parasitics that the flow extracts from the routed layout.
 
-.. list-table:: Results, one run of ``signoff sim signoff/hibsar.toml flow --corner tt --samples 0``
+.. list-table:: Results, ``flow`` bench in the clean-clone CI run of commit 81fe795
    :header-rows: 1
 
    * - Figure
@@ -552,5 +552,6 @@ decision reaches the falling-edge registers with 0.28 ns to spare at the slow
 corner. The layout has 1805 standard cells without fillers (217 flip-flops, 59
 clock buffers, 97 clock inverters and 307 buffers added for timing) on a die of
 274.6 um by 274.6 um, with a core of 56925 um2 at 47.9 % utilisation. The flow
-and the DRC took 253 s on 2 cores, and a second run gave the same routed
+and the DRC took 5.4 minutes on 2 cores in that run, which shared the machine
+with the other benches (253 s alone), and two runs gave the same routed
 database.

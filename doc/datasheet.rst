@@ -1,7 +1,46 @@
 hibsar datasheet
 ================
 
-hibsar converts a differential input of 1.6 V peak to peak into a 10-bit code at 5 MS/s. It samples on the bottom plates of two 6+4 bridge capacitor arrays, resolves 11 decisions a frame with Vcm-based switching, and removes the missing codes of its oversized bridge with a calibration word that it measures itself.
+hibsar is a 10-bit, 5 MS/s fully differential SAR ADC hard macro for the shared column readout of an image sensor. It converts a differential input of 1.6 V peak to peak with an 80 MHz clock, 16 cycles a conversion. Each side samples on the bottom plates of a 6+4 bridge capacitor array and resolves 11 decisions a frame with Vcm-based switching. The bridge's attenuation capacitor is deliberately oversized, so every MSB boundary shows a few missing codes rather than wide ones. The macro measures that gap itself with an on-chip staircase generator and a missing-code count at mid-scale, and removes it from the output code.
+
+Block diagram
+-------------
+
+::
+
+   vinp --[sampler P]--+ bottom plates                      +--[staircase]-- tsg_pulse, tsg_en
+                       |                                    |  (positive top plate only)
+   vref vcm --[dac_switch x11 P]--[cdac P]-- topp ----+-----+-----------+
+                                    |                 |                 |
+                              [top_switch x2 P]       |           [comparator]-- cmp_p, cmp_n
+                                                      |                 |
+   vref vcm --[dac_switch x11 N]--[cdac N]-- topn ----+-----------------+
+   vinn --[sampler N]--+            |
+                              [top_switch x2 N]
+   vref vcm --[decoupling]-- 20 pF each, damped
+   clk, rst_n, pd, cal, cal_word_in, cal_load --[controller]-- dout[9:0], dvalid, raw[10:0], cal_word, cal_busy, cal_fail
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - sampler
+     - bootstrapped nMOS switches onto the sampling plates of one side, with an unboosted precharge gate
+   * - cdac
+     - 63 MSB units, one sampling unit, 15 LSB units and a termination unit, the attenuation capacitor and a dummy ring (drawn)
+   * - dac_switch
+     - bottom-plate switch of one group to vref, vcm or ground, with its drivers
+   * - top_switch
+     - nMOS reset of a top plate or bridge node to vcm
+   * - comparator
+     - pMOS-input StrongARM latch with an SR latch
+   * - staircase
+     - pulsed pMOS current source into the positive top plate, with its bias mirror
+   * - decoupling
+     - 20 pF MIM behind 10 Ohm on vref and vcm
+   * - controller
+     - SAR sequencing, correction and calibration on sg13g2_stdcell (controller reference)
 
 Operating conditions
 --------------------
@@ -18,7 +57,7 @@ Operating conditions
    * - vcm, from outside
      - 0.4 V
    * - clk
-     - 80 MHz, 16 cycles a conversion
+     - 80 MHz, duty cycle 45 to 55 %
    * - temperature
      - -20 to 85 C
    * - vinp, vinn
@@ -29,11 +68,6 @@ Operating conditions
      - 1 kOhm or less
 
 The common-mode range keeps both top plates above -15 mV after sampling, where the open reset switches still hold their charge. A common mode far from vcm moves both top plates toward a rail and is not supported.
-
-References
-----------
-
-vref and vcm are not buffered inside the macro. The bottom-plate switches draw their charge from the reference pins in the low half of every comparison cycle. Inside the macro each pin carries 20 pF of MIM capacitance behind 10 Ohm, which damps the bond wire's ringing and supplies the fast part of each decision's charge. Outside, each pin needs a decoupling capacitor of 100 nF or more, reached through no more than 1 nH and 0.5 Ohm of bond wire and routing. Every bench feeds both pins this way, behind 2 Ohm of source resistance, and the source only has to deliver the average current given with the power in the results.
 
 Ports
 -----
@@ -58,7 +92,7 @@ Ports
      - conversion clock
    * - rst_n
      - in
-     - asynchronous reset, active low
+     - reset, active low, asserted asynchronously and released through a synchroniser
    * - pd
      - in
      - power-down, synchronised inside
@@ -81,24 +115,288 @@ Ports
      - out
      - calibration word and status
 
-Conversion
+Transfer function
+-----------------
+
+Codes rise with vinp - vinn. The raw code has 11 bits, one more than the output, because the correction works at calibration resolution. The corrected output is
+
+::
+
+   dout = (raw - w M) >> 1,   M = raw >> 5
+
+where M is the number of MSB steps below the raw code and w is the calibration word. The output spans (2047 - 63 w) / 2 + 1 levels, 961 at w = 2, over the full input range. An odd w costs nothing.
+
+Timing
+------
+
+A frame is 16 clock cycles (200 ns at 80 MHz). Cycle k is the clock period that starts at the k-th rising edge of the frame, and a frame runs from cycle 15 to cycle 14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Normal frame
+     - Calibration frame
+   * - 15
+     - top plates and bridge nodes close onto vcm, the sampling plates return to the input, first through the precharge gate for half a cycle
+     - bottom plates back to vcm, so the top plate returns to its accumulated charge
+   * - 0 to 2
+     - tracking through the bootstrapped switches
+     - top plates float, the staircase pulse runs from the rising edge of cycle 0 to that of cycle 1
+   * - 3
+     - top plates released at the rising edge (the sampling instant), sampling switches open at the falling edge
+     - bottom plates stay on vcm
+   * - 4 to 14
+     - 11 decisions, the comparator fires at each rising edge and the next capacitor switches at the falling edge
+     - the same
+   * - next 15
+     - code on dout and raw, dvalid high for one cycle
+     - code on raw
+
+The comparator decides in the high half of each cycle and the array settles in the low half, so the clock's duty cycle must stay within 45 to 55 %. The staircase pulse lasts a whole period whatever the duty cycle.
+
+Calibration. A rising cal starts eight repeats while pd is low. Each repeat presets the top plates 24 codes above mid-scale, then adds one staircase step to the positive top plate each frame and converts, until the code falls below 1024. The count of missing codes there, D[n-1] - D[n] - 1, is summed over the repeats and w = (sum + 4) >> 3. cal_busy stays high for at most 8 x 193 frames (309 us). A repeat that does not cross within 192 steps, a count above 8, or a rising pd ends the calibration with cal_fail high and the previous word kept. cal is ignored while cal_busy or pd is high. The word survives power-down and can be loaded from cal_word_in with a rising cal_load, except while cal_busy is high.
+
+Power-down and wake-up. With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running. pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
+
+References
 ----------
 
-A frame is 16 clock cycles. The sampling plates track the input from cycle 15 to the falling edge of cycle 3, first through an unboosted transmission gate for half a cycle and then through bootstrapped switches. The top plates are released at the rising edge of cycle 3, which is the sampling instant. Cycles 4 to 14 make the 11 decisions, and the code appears on dout and raw with dvalid at the start of the next cycle 15. Codes rise with vinp - vinn.
+vref and vcm are not buffered inside the macro. The bottom-plate switches draw their charge from the reference pins in the low half of every comparison cycle. Inside the macro each pin carries 20 pF of MIM capacitance behind 10 Ohm, which damps the bond wire's ringing and supplies the fast part of each decision's charge. Outside, each pin needs a decoupling capacitor of 100 nF or more, reached through no more than 1 nH and 0.5 Ohm of bond wire and routing. Every bench feeds both pins this way, behind 2 Ohm of source resistance. At 5 MS/s the reference draws 4.49 uW from vref at tt (4.74 uW at slow and 4.27 uW at fast), and 0.08 to 0.19 uW flows back into vcm.
 
-The corrected output is dout = (raw - w M) >> 1, where M = raw >> 5 is the number of MSB steps below the raw code and w is the calibration word. The output spans 1024 - 32 w levels.
+Electrical characteristics
+--------------------------
 
-Calibration
------------
+Every figure in this table comes from one run of ``.ci/run`` in a clean clone of commit 81fe795 (``signoff run`` on both configurations), with fixed mismatch seeds. The rows up to hold_slack are the specification's, and those after the line marked own rows are the project's own, from the design reviews. The source says what was simulated: ``extracted`` is a transistor run with the capacitor array extracted from its layout and every other block from its netlist, ``schematic`` a block bench without the array, ``model`` the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw, ``RTL`` the controller in Icarus and ``controller layout`` the stock flow's routed layout timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Where a row is judged at one corner, the figures of the other corners come from the same runs.
 
-A rising cal starts eight repeats. Each repeat presets the top plates 24 codes above mid-scale, then adds one staircase step to the positive top plate each frame and converts, until the code falls below 1024. The count of missing codes there, D[n-1] - D[n] - 1, is summed over the repeats, and w = (sum + 4) >> 3. A repeat that does not cross within 192 steps, a count above 8, or a rising pd fails the calibration. The previous word is then kept and cal_fail is set. Calibration takes at most 309 us. The word survives power-down and can be preloaded.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 14 8 8 8 12
 
-Power-down
-----------
+   * - Row
+     - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - convert_tt, convert
+     - largest code error against the model, 18 levels (LSB)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - wakeup
+     - first valid conversion after pd falls (ns)
+     - at most 1000
+     - 235.8
+     - 235.8
+     - 235.8
+     - extracted
+   * - power
+     - analog power with reference charge, 5 MS/s (uW)
+     - at most 80 at tt
+     - 26.2
+     - 23.7
+     - 33.0
+     - extracted
+   * - pd_current (stretch)
+     - power-down current, clock stopped (uA)
+     - at most 1 at fast
+     - 0.278
+     - 0.088
+     - 9.52, missed
+     - extracted, controller's gate netlist
+   * - missing_codes
+     - missing codes at mid-scale, calibration resolution
+     - 1 to 4
+     - 2
+     - 2
+     - 1
+     - extracted
+   * - agreement
+     - staircase Nmc against the model's (codes)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - step_low
+     - smallest staircase step, 20 samples (uV)
+     - at least 200
+     - 261.0
+     - 211.0
+     - 330.4
+     - extracted
+   * - step_high
+     - largest staircase step, 20 samples (uV)
+     - at most 390
+     - 281.5
+     - 229.0
+     - 353.3
+     - extracted
+   * - span
+     - staircase span over 192 steps, 20 samples (mV)
+     - at least 37.5
+     - 50.2
+     - 40.5
+     - 63.5
+     - extracted
+   * - offset, offset_negative
+     - comparator offset, mean - 3 sigma and mean + 3 sigma of 20 samples (mV)
+     - -12 to 12 at tt
+     - -6.31, 6.50
+     -
+     -
+     - schematic
+   * - dnl
+     - largest \|DNL\| after calibration, no missing code, worst of 20 draws (LSB)
+     - at most 0.9 at slow
+     -
+     - 0.692
+     -
+     - model
+   * - sndr
+     - SNDR at 2.40 MHz, -0.5 dBFS, after calibration (dB)
+     - at least 57 at slow
+     -
+     - 59.7
+     -
+     - model
+   * - sndr_stretch (stretch)
+     - the same
+     - at least 60 at slow
+     -
+     - 59.7, missed
+     -
+     - model
+   * - logic_bench
+     - controller bench against the model, failures
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - logic_reset
+     - controller outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - flow_violations
+     - routing and DRC violations of the controller's layout
+     - 0
+     - 0
+     -
+     -
+     - controller layout
+   * - setup_slack
+     - worst setup slack, slow and fast Liberty, 5 % derate (ns)
+     - at least 0
+     - 0.114
+     -
+     -
+     - controller layout
+   * - hold_slack
+     - worst hold slack, slow and fast Liberty, 5 % derate (ns)
+     - at least 0
+     - 0.060
+     -
+     -
+     - controller layout
+   * - **own rows**
+     -
+     -
+     -
+     -
+     -
+     -
+   * - gap, gap_window
+     - codes missing at mid-scale, array alone
+     - 1 to 4, and 2.0 to 3.0
+     - 2.48
+     - 2.53
+     - 2.43
+     - extracted array
+   * - sampler_error
+     - plate error after 50 ns of track, 0.8 V step (uV)
+     - at most 78 at slow
+     - 3.8
+     - 31.0
+     - 41.1
+     - extracted
+   * - sampler_stress
+     - largest voltage across a terminal pair of a sampler device (V)
+     - at most 1.32
+     - 1.282
+     - 1.265
+     - 1.364, missed
+     - extracted
+   * - top_leak
+     - charge an open reset switch loses in 25 ns (fC)
+     - at most 1 at fast
+     -
+     -
+     - 0.519
+     - extracted
+   * - dac_settle
+     - 32-unit step, residue 5 ns after the edge (codes)
+     - at most 0.05 at slow
+     -
+     - 0.0066
+     -
+     - extracted
 
-With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running. pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
+The controller's rows run once and are listed under tt. Both missed stretch rows and the missed ``sampler_stress`` row stand on the pending list (``signoff/pending``), the last with four recorded attempts in the design failures.
 
-The power-down current given in the results is that of the analog blocks alone. The controller stays powered to keep the calibration word and its leakage is not included yet.
+Typical curves
+--------------
+
+The curves are drawn by ``make plots`` from the runs of the same CI run.
+
+.. image:: linearity.png
+   :width: 600
+
+DNL and INL of the model at the slow corner for the worst of the 20 mismatch draws, before calibration (w = 0) and after it. Before calibration every MSB boundary shows its missing codes. After calibration the boundaries keep the residue of a word that counts whole codes. Half of the draws calibrate to w = 1 instead of 2, because the comparator's noise lowers the count (design failures, Model statistics), and those draws give the larger DNL.
+
+.. image:: spectrum.png
+   :width: 600
+
+Spectrum of 4096 conversions of the model at the slow corner without mismatch, for a 2.40 MHz sine at -0.5 dBFS, with the comparator's noise, kT/C noise and the sampler's harmonics from its transistor run.
+
+.. image:: staircase.png
+   :width: 600
+
+Raw codes of the whole circuit's calibration staircase across mid-scale at each corner, against the model's, up to the first code below 1024. The counts agree at every corner. At the slow corner the circuit crosses one step before the model, because its step is 2.4 % larger than the model's.
+
+Power-down current
+------------------
+
+The power-down current is that of the whole macro with pd high and clk held low: the analog blocks in their power-down state, and the controller, which stays powered to keep the calibration word and its synchronisers. The ``convert`` bench takes the analog part from the whole circuit, averaged over 0.9 us of power-down, and the controller's part from its synthesised gate netlist on the kit's cell netlists, cell by cell in the state that reset, a word load and power-down leave (the design failures give the method). With the clock running in power-down, the controller's clock tree and registers add their switching current, which is not simulated.
+
+.. list-table:: Power-down current (uA), clock stopped, same CI run
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - slow
+     - fast
+   * - analog blocks
+     - 0.0039
+     - 0.0007
+     - 0.148
+   * - controller
+     - 0.274
+     - 0.087
+     - 9.37
+   * - macro
+     - 0.278
+     - 0.088
+     - 9.52
+
+The controller's leakage misses the stretch limit by far at the fast corner and 85 C. To meet it, the controller would sit on a supply that is switched off in power-down, with the calibration word, the power-down synchroniser and the reset synchroniser in a small always-on register of a few flops on the macro's supply, and isolation cells on every output of the switched domain. Eight flops and their isolation cells leak about 0.2 uA at the fast corner by the same method (21 nA a flop), so the macro would draw about 0.35 uA in power-down.
 
 Capacitor array
 ---------------
@@ -109,8 +407,3 @@ Capacitor array
 Each side's array is one drawn cell, 98.3 um by 85.6 um (8,410 um2), placed twice. The 63 MSB units and the sampling unit form an 8 by 8 common-centroid block under one TopMetal1 sheet, which is the top plate. Every group of two or more units has its centroid at the block's centre, and m0 and s take two of the four central places. The LSB array (8, 4, 2 and 1 units and the termination unit) is an 8 by 2 common-centroid block under its own sheet, the bridge node. The attenuation capacitor (5.45 um square) sits in the column between the two, its MIM plate on the bridge node and its Metal5 plate on the top plate, with a vss strip on Metal5 between it and the LSB plates. A ring of dummy units on vss surrounds both blocks and separates the two sheets. Every unit is a 5 um square cap_cmim.
 
 Bottom plates reach Metal2 buses under their own column through stacked vias and Metal3 trunks below the array, which carry the ports (MSB groups on the left edge, LSB groups on the right edge). The extracted array has 0.95 fF between the top plate and the bridge node, about 0.9 fF from the top plate to the wiring of each MSB unit, and 12 to 14 fF of wiring on each one-unit group (m0, s). The layout is drawn by ``layout/cdac.py`` (``make layout``).
-
-Results
--------
-
-The figures of every row, with the run that made each, are in the table of results in the README. They come from the schematic of every block except the capacitor array, which is extracted from its layout (capacitance only).

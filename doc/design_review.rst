@@ -156,8 +156,8 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T8
      - ``pd_current`` leaves out the controller.
      - medium
-     - The figure is labelled as the analog blocks' current in the README and the datasheet. The controller's share comes with T14.
-     - pending: ``pd_current`` with the controller
+     - ``convert`` adds the controller's leakage (T14) and prints both parts, ``pd_analog_ua`` and ``pd_controller_ua``.
+     - ``convert`` at every corner
    * - T9
      - The ``offset`` bench drove the comparator from a resistive source, while in the circuit each input floats on its top plate and takes the kickback.
      - medium
@@ -176,8 +176,8 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T12
      - A model bench that repeats every block run for each of 20 mismatch samples would cost about 26 minutes of CI.
      - high
-     - Mismatch runs simulate only what mismatch moves, and the sampler fit and kT/C run once.
-     - pending: ``dnl``, ``sndr``, CI time
+     - Each mismatch run of the ``model`` bench simulates the array weights, the staircase step, the comparator's offset and its ``.noise`` estimate (about 90 s at the slow corner). The sampler's sine fit and the sampled capacitance for kT/C run once, in the run without mismatch (about 6 minutes). In the clean-clone run of commit 81fe795 the 21 runs took about 41 minutes of one core and 10 minutes from the first to the last, which is about 5 minutes of CI on 8 cores.
+     - ``dnl`` and ``sndr`` at the slow corner; CI time in the README
    * - T13
      - A model bench that lists only four cells cannot instantiate the top level.
      - medium
@@ -186,8 +186,8 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T14
      - The controller leaks about 1 uA by the slow Liberty at 125 C and about ten times that at the fast corner and 85 C.
      - medium
-     - ``make`` synthesises the controller, and ``convert`` simulates its gate netlist in power-down at its own corner and adds it.
-     - pending: ``pd_current`` (stretch)
+     - ``make`` synthesises the controller. The whole gate netlist was too slow to simulate in ngspice (Design failures, Power-down current), so ``convert`` takes the power-down state of every node from the gate netlist and simulates one cell of each group of equal cell, input levels and stored state on the kit's cell netlist at its own corner, in a short transient, and adds the sum. At the fast corner the controller draws 9.37 uA and the stretch row reads 9.52 uA, which stands on the pending list with the supply arrangement that would meet it (datasheet, Power-down current).
+     - ``convert`` at every corner; ``tests/test_standby.py``
    * - T15
      - A duty-cycle figure in ``tsg`` cannot fail, because that deck drives its own pulse.
      - medium

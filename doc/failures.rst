@@ -27,7 +27,7 @@ Boundary levels on a code threshold
 Model statistics
 ----------------
 
-Each figure here comes from ``signoff sim signoff/hibsar.toml model --corner slow --samples 20`` on the extracted array, with every other block from its schematic.
+Each figure here comes from ``signoff sim signoff/hibsar.toml model --corner slow --samples 20`` on the extracted array, with every other block from its schematic, except where the entry names the CI run of commit 81fe795.
 
 Offset beyond the comparator's ramp
    The first mismatch runs of the ``model`` bench failed in one draw of four, because the comparator's trip-point ramp covers only -2 to +2 mV and that draw's offset lay outside it. The ramp serves ``convert`` and ``staircase`` without mismatch, where its 50 uV a cycle matters. The model bench now gives the block run a ramp of -20 to +20 mV (0.5 mV a cycle), because an offset shifts every threshold alike and neither DNL nor SNDR depends on it. The 20 draws read offsets of -3.3 to +4.7 mV.
@@ -36,7 +36,7 @@ Sampled capacitance from the input charge
    The kT/C term first took the sampled capacitance from the charge that the input source delivered in two frames at different levels. That read 4.37 pF a side, because the input also charges the switches' gates through the bootstrap capacitor and the precharge gate's junctions, which hold no sample. The capacitance is now the one from the sampled bottom plates to the top plate of the extracted array, from an AC analysis: 2.75 pF at the slow corner, and 50.4 uV of kT/C noise.
 
 Calibration count lowered by comparator noise
-   Without noise the model's staircase at the slow corner counts 2 missing codes in every repeat, which gives w = 2. With the comparator's noise (235 uV rms, about a third of a code at calibration resolution) a conversion close to the mid-scale boundary can take the wrong segment at its first decision and still land on one of the codes that the gap leaves out, because the LSB array spans more than one MSB unit. The first crossing then counts fewer missing codes. On ideal arrays with the same gap (2.18 codes from the weights) and step (213.5 uV), 400 noisy repeats average 1.45 where each noise-free repeat counts 2. Averaging eight repeats does not remove that bias, so the word is 1 in 10 of the 20 draws (DNL 0.58 to 0.69 LSB) and 2 in the other 10 (0.19 to 0.44 LSB). The row holds with 0.688 LSB. Nothing was changed. A larger gap or a quieter comparator would move the word back to 2.
+   Without noise the model's staircase at the slow corner counts 2 missing codes in every repeat, which gives w = 2. With the comparator's noise (235 uV rms, about a third of a code at calibration resolution) a conversion close to the mid-scale boundary can take the wrong segment at its first decision and still land on one of the codes that the gap leaves out, because the LSB array spans more than one MSB unit. The first crossing then counts fewer missing codes. On ideal arrays with the same gap (2.18 codes from the weights) and step (213.5 uV), 400 noisy repeats average 1.45 where each noise-free repeat counts 2. Averaging eight repeats does not remove that bias. In the CI run of commit 81fe795 the word is 1 in 10 of the 20 draws (DNL 0.571 to 0.692 LSB) and 2 in the other 10 (0.181 to 0.450 LSB), and the row holds with 0.692 LSB. Nothing was changed. A larger gap or a quieter comparator would move the word back to 2.
 
 Controller and d_cosim
 ----------------------
@@ -146,6 +146,7 @@ CI time
 CI run above its aim
    The CI run took 47 minutes on 8 cores against an aim of 30. The six whole-circuit runs (conversion and staircase at three corners) take 25 to 36 minutes each and set the length, and the 60 staircase-generator runs of about 2 minutes fill the remaining cores.
    With the decoupling block and the single-stage drivers a clean-clone run took 25.1 minutes. With the extracted array it took 27.5 minutes (commit 886b975), still set by the whole-circuit staircase at the slow corner (23.5 minutes).
+   With the model bench, the controller's bench and flow, and the controller's power-down current, the clean-clone run of commit 81fe795 took 41.9 minutes, of which the ``spec`` check took 36 minutes and the four fault entries 5 minutes. The machine also ran other simulations on one to two cores during that run. Counted from the times of their run folders, the benches added in that commit took about 41 minutes of one core for the 21 ``model`` runs (10.0 minutes from the first to the last), 5.4 minutes on two cores for ``flow`` and 0.6 minutes for ``logic``, against about 215 minutes of one core for the benches that were there before. Packed on 8 cores, the model bench adds about 5 minutes. The whole-circuit runs still set the length (the staircase at the slow corner took 25.4 minutes), and the run is above its aim.
 
 Where a whole-circuit frame spends its time
    ngspice's ``rusage`` on a four-frame deck of the whole circuit at tt gave 90 % of the time to evaluating devices, about 4,700 accepted and 2,000 rejected time points a frame, and 112 controller output edges a frame at 26 distinct times, none of them needless. ngspice lowers trtol to 1 when XSPICE devices are present, and that setting was kept. KLU was slower than the default solver on this deck. The 1 nH reference wire then doubled the time of a frame, and the damped decoupling and the single-stage drivers described above took it back. The four-frame deck was run side by side at tt in one sitting, each on one thread (schematic):
