@@ -29,13 +29,7 @@ module logic_reset_tb;
   logic [UNITS * 101 - 1:0] unknown_seen = '0;
 
   for (genvar g = 0; g < UNITS; g++) begin : units
-    logic pre, track, top_rst, cmp_clk, sleep, tsg_en, tsg_pulse;
-    logic [10:0] up_p, down_bar_p, hold_bar_p, up_n, down_bar_n, hold_bar_n;
-    logic [9:0] dout;
-    logic dvalid;
-    logic [10:0] raw;
-    logic [3:0] cal_word;
-    logic cal_busy, cal_fail;
+    `include "hibsar_ctrl_outputs.svh"
 
     hibsar_ctrl dut (
       .clk, .rst_n, .pd(pd[g]), .cal(cal[g]), .cal_word_in, .cal_load(cal[g]),

@@ -13,22 +13,9 @@ module logic_tb;
   localparam int PRESET = 1;
   localparam int STEP = 2;
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b1;
-  logic pd = 1'b0;
-  logic cal = 1'b0;
-  logic cal_load = 1'b0;
-  logic [3:0] cal_word_in = '0;
-  logic cmp_p = 1'b0;
-  logic cmp_n = 1'b1;
+  `include "hibsar_ctrl_inputs.svh"
 
-  logic pre, track, top_rst, cmp_clk, sleep, tsg_en, tsg_pulse;
-  logic [10:0] up_p, down_bar_p, hold_bar_p, up_n, down_bar_n, hold_bar_n;
-  logic [9:0] dout;
-  logic dvalid;
-  logic [10:0] raw;
-  logic [3:0] cal_word;
-  logic cal_busy, cal_fail;
+  `include "hibsar_ctrl_outputs.svh"
 
   hibsar_ctrl dut (.*);
 
@@ -42,7 +29,7 @@ module logic_tb;
     end
   end
 
-  // ---------------------------------------------------------------- checks, by group
+  // checks, by group
   int failures = 0;
   int checks = 0;
   string group_name[0:15];
@@ -68,7 +55,7 @@ module logic_tb;
   // the message is formatted only when the check fails
   `define CHECK(ok, what) begin checks++; group_checks[group]++; if (!(ok)) fail(what); end
 
-  // ---------------------------------------------------------------- the model's tables
+  // the model's tables
   logic [9:0] correct_table[0:16 * 2048 - 1];
   int order_group[0:9];
   int order_state[0:9][0:3];  // P for 0, N for 0, P for 1, N for 1
@@ -98,17 +85,8 @@ module logic_tb;
                      value[65:55], value[54:44], value[43:33], value[32:22], value[21:11], value[10:0]);
   endfunction
 
-  // ---------------------------------------------------------------- invariants at every clock edge
-  function automatic int unknown_outputs();
-    logic [100:0] outputs = {pre, track, top_rst, cmp_clk, sleep, tsg_en, tsg_pulse,
-                             up_p, down_bar_p, hold_bar_p, up_n, down_bar_n, hold_bar_n,
-                             dout, dvalid, raw, cal_word, cal_busy, cal_fail};
-    int count = 0;
-    if ($isunknown(outputs))
-      for (int i = 0; i < 101; i++)
-        if ($isunknown(outputs[i])) count++;
-    return count;
-  endfunction
+  // invariants at every clock edge
+  `include "hibsar_ctrl_unknowns.svh"
 
   function automatic bit asleep_ok();
     return top_rst && hold_bar_p == '0 && hold_bar_n == '0 && up_p == '0 && down_bar_p == '1
@@ -124,7 +102,7 @@ module logic_tb;
     `CHECK(tsg_en == cal_busy, "tsg_en differs from cal_busy");
   endtask
 
-  // ---------------------------------------------------------------- frame engine
+  // frame engine
   int edges = 0;
   logic [3:0] word_before;
   bit sleep_before = 1'b1;
@@ -316,7 +294,7 @@ module logic_tb;
     end
   end
 
-  // ---------------------------------------------------------------- stimulus helpers
+  // stimulus helpers
   task automatic cycles(input int count);
     repeat (count) @(posedge clk);
     #3.1;
@@ -401,7 +379,7 @@ module logic_tb;
     `CHECK(ok, "no wake-up");
   endtask
 
-  // ---------------------------------------------------------------- calibration
+  // calibration
   task automatic calibrate(input string event_kind, input int frame, input int argument);
     logic [3:0] held = cal_word;
     real raised;
@@ -526,7 +504,7 @@ module logic_tb;
     cycles(3);
   endtask
 
-  // ---------------------------------------------------------------- awkward pd and cal edges
+  // awkward pd and cal edges
   task automatic push(input int expected_raw, input int expected_dout);
     vector_raw.push_back(expected_raw);
     vector_dout.push_back(expected_dout);
@@ -659,7 +637,7 @@ module logic_tb;
     flush();
   endtask
 
-  // ---------------------------------------------------------------- command interpreter
+  // command interpreter
   initial begin
     string path, table_path, command, event_kind, comment;
     int fd, count, value, a, b, c, groups;

@@ -22,7 +22,7 @@ def figures(text):
 
 
 def compile_rtl(image, top, *sources, parameters=()):
-    command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(image)]
+    command = [tool("iverilog"), "-g2012", "-I", str(ROOT / "benches"), "-s", top, "-o", str(image)]
     command += [f"-P{top}.{name}={value}" for name, value in parameters]
     subprocess.run(command + RTL + [str(source) for source in sources], check=True)
 

@@ -339,7 +339,7 @@ def icarus(folder, name, top, sources, arguments=(), minutes=MINUTES):
     """Compile sources with top as the root and run them in vvp in folder. Returns what vvp printed."""
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-o", str(image)] + [str(source) for source in sources],
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "benches"), "-s", top, "-o", str(image)] + [str(source) for source in sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         log.write_text(compiled.stdout + compiled.stderr)

@@ -10,22 +10,9 @@ module controller_smoke_tb #(
   localparam real PERIOD = 12.5;
   localparam real OFFSET = 0.1;
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b1;
-  logic pd = 1'b0;
-  logic cal = 1'b0;
-  logic cal_load = 1'b0;
-  logic [3:0] cal_word_in = '0;
-  logic cmp_p = 1'b0;
-  logic cmp_n = 1'b1;
+  `include "hibsar_ctrl_inputs.svh"
 
-  logic pre, track, top_rst, cmp_clk, sleep, tsg_en, tsg_pulse;
-  logic [10:0] up_p, down_bar_p, hold_bar_p, up_n, down_bar_n, hold_bar_n;
-  logic [9:0] dout;
-  logic dvalid;
-  logic [10:0] raw;
-  logic [3:0] cal_word;
-  logic cal_busy, cal_fail;
+  `include "hibsar_ctrl_outputs.svh"
 
   hibsar_ctrl #(.PRESET_P(PRESET_P), .PRESET_N(PRESET_N)) dut (.*);
 
@@ -115,16 +102,7 @@ module controller_smoke_tb #(
   // output checks at every clock edge
   bit running = 1'b0;
 
-  function automatic int unknown_outputs();
-    logic [100:0] outputs = {pre, track, top_rst, cmp_clk, sleep, tsg_en, tsg_pulse,
-                             up_p, down_bar_p, hold_bar_p, up_n, down_bar_n, hold_bar_n,
-                             dout, dvalid, raw, cal_word, cal_busy, cal_fail};
-    int count = 0;
-    if ($isunknown(outputs))
-      for (int i = 0; i < 101; i++)
-        if ($isunknown(outputs[i])) count++;
-    return count;
-  endfunction
+  `include "hibsar_ctrl_unknowns.svh"
 
   function automatic bit plates_legal();
     return ((up_p & dn_p) | (up_p & hold_p) | (dn_p & hold_p)) == '0
