@@ -146,7 +146,7 @@ CI time
 CI run above its aim
    The CI run took 47 minutes on 8 cores against an aim of 30. The six whole-circuit runs (conversion and staircase at three corners) take 25 to 36 minutes each and set the length, and the 60 staircase-generator runs of about 2 minutes fill the remaining cores.
    With the decoupling block and the single-stage drivers a clean-clone run took 25.1 minutes. With the extracted array it took 27.5 minutes (commit 886b975), still set by the whole-circuit staircase at the slow corner (23.5 minutes).
-   With the model bench, the controller's bench and flow, and the controller's power-down current, the clean-clone run of commit 81fe795 took 41.9 minutes, of which the ``spec`` check took 36 minutes and the four fault entries 5 minutes. The machine also ran other simulations on one to two cores during that run. Counted from the times of their run folders, the benches added in that commit took about 41 minutes of one core for the 21 ``model`` runs (10.0 minutes from the first to the last), 5.4 minutes on two cores for ``flow`` and 0.6 minutes for ``logic``, against about 215 minutes of one core for the benches that were there before. Packed on 8 cores, the model bench adds about 5 minutes. The whole-circuit runs still set the length (the staircase at the slow corner took 25.4 minutes), and the run is above its aim.
+   With the model bench, the controller's bench and flow, and the controller's power-down current, the clean-clone run of commit 81fe795 took 41.9 minutes, of which the ``spec`` check took 36 minutes and the four fault entries 5 minutes. The machine also ran other simulations on one to two cores during that run. Counted from the times of their run folders, the benches added in that commit took about 41 minutes of one core for the 21 ``model`` runs (10.0 minutes from the first to the last), 5.4 minutes on two cores for ``flow`` and 0.6 minutes for ``logic``, against about 215 minutes of one core for the benches that were there before. Packed on 8 cores, the model bench adds about 5 minutes. The whole-circuit runs still set the length (the staircase at the slow corner took 25.4 minutes), and the run is above its aim. A second clean-clone run of commit 6fa7f10, with nothing else running on the machine, took 39.0 minutes.
 
 Where a whole-circuit frame spends its time
    ngspice's ``rusage`` on a four-frame deck of the whole circuit at tt gave 90 % of the time to evaluating devices, about 4,700 accepted and 2,000 rejected time points a frame, and 112 controller output edges a frame at 26 distinct times, none of them needless. ngspice lowers trtol to 1 when XSPICE devices are present, and that setting was kept. KLU was slower than the default solver on this deck. The 1 nH reference wire then doubled the time of a frame, and the damped decoupling and the single-stage drivers described above took it back. The four-frame deck was run side by side at tt in one sitting, each on one thread (schematic):

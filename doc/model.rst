@@ -35,7 +35,7 @@ Every run of the ``model`` bench simulates the parts that mismatch moves, at its
    * - Parameter
      - Transistor run
    * - weights and pedestals of both arrays
-     - the top level with the extracted arrays, every group stepped by 1 V up to vref and, after a fresh reset, down to ground. The weight is the mean of the two, which cancels the first-order voltage dependence of the top plate's junctions.
+     - the top level with the extracted arrays, every group stepped from vcm up to vref and, after a fresh reset, from vcm down to ground. The weight is the mean of the two, which cancels the first-order voltage dependence of the top plate's junctions.
    * - staircase step
      - three pulses of the generator into the positive top plate in the same run
    * - comparator offset
@@ -58,7 +58,7 @@ The run without mismatch adds the sampler and the sampled noise:
 Comparator noise
 ----------------
 
-ngspice has no periodic noise analysis, so the comparator's noise is an estimate. A transient of the comparator on 2.5 pF plates gives the integration window T, from the clock's rising edge to the moment the latch nodes leave ground (0.1 V), and the level that the input pair's drains reach by then. A ``.noise`` analysis then holds the comparator with its clock high, its drains at half that level and its latch nodes at ground, each through 1 MH, which sets the operating point and is open at every frequency of the analysis. The input-referred density of the drain difference is weighted by the integrate-and-dump response sinc\ :sup:`2`\ (pi f T) and integrated from 1 kHz to 1 THz. The noise of the regenerative latch and of the reset is not counted.
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate. A transient of the comparator on 2.5 pF plates gives the integration window T, from the clock's rising edge to the moment the latch nodes leave ground (0.1 V), and the level that the input pair's drains reach by then. A ``.noise`` analysis then holds the comparator with its clock high, its drains at half that level and its latch nodes at ground, each through 1 MH, which sets the operating point. The inductors load the drains at the lowest frequencies, but the noise and the gain see the same load, so the input-referred density does not depend on them. The input-referred density of the drain difference is weighted by the integrate-and-dump response sinc\ :sup:`2`\ (pi f T) and integrated from 1 kHz to 1 THz. The noise of the regenerative latch and of the reset is not counted.
 
 Measurements
 ------------

@@ -59,8 +59,8 @@ def comparator_timing_deck(setting):
 def comparator_noise_deck(setting, drain):
     """The comparator with its clock high and its internal nodes held, through 1 MH, where they stand mid-way through integration.
 
-    The inductors hold the operating point and are open at every frequency of the analysis. The output is the
-    difference of the input pair's drains, and ngspice refers its noise to the positive input.
+    The inductors hold the operating point. Noise and gain see the same load, so the input-referred density
+    does not depend on them. The output is the difference of the input pair's drains, referred to the positive input.
     """
     lines = [setting.preamble("hibsar comparator input noise"), "vsupply vdd 0 {vdd}", "vclock clock 0 {vdd}",
              "vinput inp 0 dc {vcm} ac 1", "vother inn 0 {vcm}",

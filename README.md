@@ -18,7 +18,7 @@ hibsar is a 10-bit, 5 MS/s fully differential SAR ADC hard macro in IHP SG13G2 f
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit 81fe795 with an empty HOME, with fixed mismatch seeds where a sample count is given. The source column says what was simulated: `extracted` is transistor simulation with the capacitor array extracted from its layout (capacitance only) and every other block from its SPICE netlist, `schematic` is a block bench without the array, `model` is the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw (doc/model.rst), and the controller's rows come from its RTL in Icarus and from the stock OpenROAD flow on its layout at the slow and fast Liberty corners. That run took 41.9 minutes on 8 cores, above the 30-minute aim (Design failures, CI time).
+Every figure below was made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit 81fe795 with an empty HOME, with fixed mismatch seeds where a sample count is given. The source column says what was simulated: `extracted` is transistor simulation with the capacitor array extracted from its layout (capacitance only) and every other block from its SPICE netlist, `schematic` is a block bench without the array, `model` is the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw (doc/model.rst), and the controller's rows come from its RTL in Icarus and from the stock OpenROAD flow on its layout at the slow and fast Liberty corners. That run took 41.9 minutes on 8 cores, above the 30-minute aim (Design failures, CI time). A second clean-clone run of commit 6fa7f10, which changed only the controller's testbenches and documents, gave every figure the same in 39.0 minutes. Later commits change only documents and one docstring.
 
 | row of the specification | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below was made by one run of `.ci/run` (which runs `make test`, and
 
 The power figures at slow and fast and the power-down current at tt and slow were printed by the same `convert` runs, whose rows are judged at one corner. The controller's rows run once and are listed under tt. The power-down current is taken with the clock stopped. The controller's leakage makes 9.37 uA of it at the fast corner, and both missed stretch rows stand on the pending list.
 
-`signoff run signoff/cdac.toml` ends SIGNOFF PASS in that run: the drawn array passes the kit's DRC deck, matches its schematic in LVS, and its extraction gives the gap below. `signoff run signoff/hibsar.toml` ends SIGNOFF OPEN, with the row `sampler_stress` failed and on the pending list, and its four planted faults caught. The project's own rows, from the design reviews:
+`signoff run signoff/cdac.toml` ends SIGNOFF PASS in that run: the drawn array passes the kit's DRC deck, matches its schematic in LVS, and its extraction gives the gap below. `signoff run signoff/hibsar.toml` ends SIGNOFF OPEN, with the row `sampler_stress` failed and on the pending list, and its three planted faults caught (the fourth, in the array's layout script, is caught by the LVS of `signoff/cdac.toml`). The project's own rows, from the design reviews:
 
 | row | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
