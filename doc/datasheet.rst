@@ -157,7 +157,7 @@ The comparator decides in the high half of each cycle and the array settles in t
 
 Calibration. A rising cal starts eight repeats while pd is low. Each repeat presets the top plates 24 codes above mid-scale, then adds one staircase step to the positive top plate each frame and converts, until the code falls below 1024. The count of missing codes there, D[n-1] - D[n] - 1, is summed over the repeats and w = (sum + 4) >> 3. cal_busy stays high for at most 8 x 193 frames (309 us). A repeat that does not cross within 192 steps, a count above 8, or a rising pd ends the calibration with cal_fail high and the previous word kept. cal is ignored while cal_busy or pd is high. The word survives power-down and can be loaded from cal_word_in with a rising cal_load, except while cal_busy is high.
 
-Power-down and wake-up. With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running. pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
+Power-down and wake-up. With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running, but the controller then draws about 0.8 mA (Power-down current below). pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
 
 References
 ----------
@@ -374,7 +374,7 @@ Raw codes of the whole circuit's calibration staircase across mid-scale at each 
 Power-down current
 ------------------
 
-The power-down current is that of the whole macro with pd high and clk held low: the analog blocks in their power-down state, and the controller, which stays powered to keep the calibration word and its synchronisers. The ``convert`` bench takes the analog part from the whole circuit, averaged over 0.9 us of power-down, and the controller's part from its synthesised gate netlist on the kit's cell netlists, cell by cell in the state that reset, a word load and power-down leave (the design failures give the method). With the clock running in power-down, the controller's clock tree and registers add their switching current, which is not simulated.
+The power-down current is that of the whole macro with pd high and clk held low: the analog blocks in their power-down state, and the controller, which stays powered to keep the calibration word and its synchronisers. The ``convert`` bench takes the analog part from the whole circuit, averaged over 0.9 us of power-down, and the controller's part from its synthesised gate netlist on the kit's cell netlists, cell by cell in the state that reset, a word load and power-down leave (the design failures give the method). The clock should be stopped in power-down. With the clock running at 80 MHz, the controller's registers and clock inverters draw about 0.8 mA at the fast corner (801 uA from one transient of the whole gate netlist outside CI, without the clock tree and wiring of the layout).
 
 .. list-table:: Power-down current (uA), clock stopped, same CI run
    :header-rows: 1

@@ -186,7 +186,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T14
      - The controller leaks about 1 uA by the slow Liberty at 125 C and about ten times that at the fast corner and 85 C.
      - medium
-     - ``make`` synthesises the controller. The whole gate netlist was too slow to simulate in ngspice (Design failures, Power-down current), so ``convert`` takes the power-down state of every node from the gate netlist and simulates one cell of each group of equal cell, input levels and stored state on the kit's cell netlist at its own corner, in a short transient, and adds the sum. At the fast corner the controller draws 9.37 uA and the stretch row reads 9.52 uA, which stands on the pending list with the supply arrangement that would meet it (datasheet, Power-down current).
+     - ``make`` synthesises the controller. A transient of the whole gate netlist took 501 s at the fast corner (Design failures, Power-down current), too long for every corner, so ``convert`` takes the power-down state of every node from the gate netlist and simulates one cell of each group of equal cell, input levels and stored state on the kit's cell netlist at its own corner, in a short transient, and adds the sum. At the fast corner the controller draws 9.37 uA (9.349 uA from one whole-netlist transient) and the stretch row reads 9.52 uA, which stands on the pending list with the supply arrangement that would meet it (datasheet, Power-down current).
      - ``convert`` at every corner; ``tests/test_standby.py``
    * - T15
      - A duty-cycle figure in ``tsg`` cannot fail, because that deck drives its own pulse.

@@ -123,7 +123,10 @@ Power-down current
 ------------------
 
 Controller's gate netlist too slow to simulate whole
-   The controller stays powered in power-down to keep the calibration word, so its leakage belongs in ``pd_current``. Its gate netlist (1,221 cells, 218 flops, 13,548 transistors on the kit's cell netlists) was first simulated whole at the fast corner. Its operating point took 152 s, and a transient with initial conditions had not finished 3 ns after 15 minutes, against about 15 minutes for a whole conversion of the analog core. Leakage adds up cell by cell, and in power-down every node of the controller stands at a rail. The convert bench now takes the power-down state of every node from the gate netlist itself (reset, a word loaded with cal_load, then eight clock cycles with pd high and the clock stopped low, evaluated with the cells' Liberty functions), groups the cells by type, input levels and stored state, and simulates one cell of each group on the kit's cell netlist at its own corner in a short transient, which first loads each flop's state through its clock. Every cell output is checked against its expected level, and the currents are summed with the groups' counts. The 110 groups take about 7 s. At the fast corner the controller draws 9.37 uA and the analog blocks 0.148 uA, so the stretch row reads 9.52 uA against 1 uA (``signoff sim signoff/hibsar.toml convert --corner fast``, extracted array, cells from their schematics).
+   The controller stays powered in power-down to keep the calibration word, so its leakage belongs in ``pd_current``. Its gate netlist (1,221 cells, 218 flops, 13,548 transistors on the kit's cell netlists) was first simulated whole at the fast corner with KLU. Its operating point took 152 s, and a transient with initial conditions had not finished 3 ns after 15 minutes, because with the cells powered KLU needed about 14 Newton iterations a time point at sub-picosecond steps, against about 2 for the default solver. With the default solver a 9-cycle transient of the whole netlist finished in 501 s on a loaded machine, still too long to repeat at every corner inside ``convert``. Leakage adds up cell by cell, and in power-down every node of the controller stands at a rail. The convert bench therefore takes the power-down state of every node from the gate netlist itself (reset, a word loaded with cal_load, then eight clock cycles with pd high and the clock stopped low, evaluated with the cells' Liberty functions), groups the cells by type, input levels and stored state, and simulates one cell of each group on the kit's cell netlist at its own corner in a short transient, which first loads each flop's state through its clock. Every cell output is checked against its expected level, and the currents are summed with the groups' counts. The 110 groups take about 7 s. At the fast corner the controller draws 9.37 uA and the analog blocks 0.148 uA, so the stretch row reads 9.52 uA against 1 uA (``signoff sim signoff/hibsar.toml convert --corner fast``, extracted array, cells from their schematics). The whole-netlist transient above, run once outside CI with the same gate netlist, read 9.349 uA with the clock stopped, 0.2 % below the cell-by-cell figure, and 801 uA with the clock running at 80 MHz in power-down, without the clock tree and wiring that the layout adds.
+
+Supply node read as a parameter on long instance lines
+   In the first whole-netlist deck every cell read unpowered (43 nA in all, every output near 0 V). On an instance line with about 100 nodes or more, ngspice took the node name ``vdd`` for the parameter of the same name. The deck's supply node was renamed. The cell-by-cell deck keeps its instance lines short and names each supply node apart.
 
 Capacitor array
 ---------------

@@ -41,7 +41,7 @@ Every figure below was made by one run of `.ci/run` (which runs `make test`, and
 | worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.114 | | | controller layout | flow |
 | worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.060 | | | controller layout | flow |
 
-The power figures at slow and fast and the power-down current at tt and slow were printed by the same `convert` runs, whose rows are judged at one corner. The controller's rows run once and are listed under tt. The power-down current is taken with the clock stopped. The controller's leakage makes 9.37 uA of it at the fast corner, and both missed stretch rows stand on the pending list.
+The power figures at slow and fast and the power-down current at tt and slow were printed by the same `convert` runs, whose rows are judged at one corner. The controller's rows run once and are listed under tt. The power-down current is taken with the clock stopped. With the clock running in power-down the controller draws about 0.8 mA at the fast corner (one transient of its whole gate netlist, outside CI), so the datasheet asks for the clock to stop. The controller's leakage makes 9.37 uA of it at the fast corner, and both missed stretch rows stand on the pending list.
 
 `signoff run signoff/cdac.toml` ends SIGNOFF PASS in that run: the drawn array passes the kit's DRC deck, matches its schematic in LVS, and its extraction gives the gap below. `signoff run signoff/hibsar.toml` ends SIGNOFF OPEN, with the row `sampler_stress` failed and on the pending list, and its three planted faults caught (the fourth, in the array's layout script, is caught by the LVS of `signoff/cdac.toml`). The project's own rows, from the design reviews:
 
