@@ -69,6 +69,10 @@ Operating conditions
 
 The common-mode range keeps both top plates above -15 mV after sampling, where the open reset switches still hold their charge. A common mode far from vcm moves both top plates toward a rail and is not supported.
 
+Each input pin carries a 0.26 pF MIM reservoir inside its sampler at all times. In cycle 15 and cycles 0 to 2 (62.5 ns) it also charges the sampling plates of its side from the levels that the previous conversion left on them (vref, vcm or ground) to the input, which is a charge of up to 2.2 pC a frame. The sampled capacitance is SAMPLED_PF pF a side from the sampled bottom plates to the top plate (AC run of the extracted array at the slow corner in the ``model`` bench). Through 1 kOhm the plates come within SAMPLER_ERROR uV of the source after 50 ns of track at the slow corner (``sampler_error``).
+
+vdd feeds the analog blocks and the controller alike. Every bench holds vdd stiff at the pin, so the supply must be decoupled close to the macro. The analog blocks draw POWER_TT uW at 5 MS/s and tt. The controller's power in operation is not given yet (Open items), and it is far larger than the analog power, because the controller clocks about 220 flip-flops at 80 MHz.
+
 Ports
 -----
 
@@ -158,6 +162,10 @@ The comparator decides in the high half of each cycle and the array settles in t
 Calibration. A rising cal starts eight repeats while pd is low. Each repeat presets the top plates 24 codes above mid-scale, then adds one staircase step to the positive top plate each frame and converts, until the code falls below 1024. The count of missing codes there, D[n-1] - D[n] - 1, is summed over the repeats and w = (sum + 4) >> 3. cal_busy stays high for at most 8 x 193 frames (309 us). A repeat that does not cross within 192 steps, a count above 8, or a rising pd ends the calibration with cal_fail high and the previous word kept. cal is ignored while cal_busy or pd is high. The word survives power-down and can be loaded from cal_word_in with a rising cal_load, except while cal_busy is high.
 
 Power-down and wake-up. With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running, but the controller then draws about 0.8 mA (Power-down current below). pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
+
+Outputs. dout, raw, cal_word, cal_busy and cal_fail change only at a rising clock edge. dout and raw are loaded at the rising edge that starts cycle 15 and hold until the next frame's cycle 15, and dvalid is high for cycle 15, so the chip's logic takes the code at the next rising edge while dvalid is high. The controller's flow times every output to be valid at most 6.25 ns after the rising edge into 20 fF at its slow Liberty corner, and to change no earlier than that edge at its fast corner (controller reference, Constraints).
+
+Calibration word after reset. rst_n clears the calibration word to 0, so every reset must be followed by a calibration or a preload before the codes are used, because with w = 0 the output keeps every MSB boundary's missing codes. A preload takes cal_word_in at the third rising clock edge after cal_load rises, so cal_word_in must be stable from the rising cal_load for four clock cycles. pd, cal, cal_load and the release of rst_n are synchronised inside and need no timing to the clock.
 
 References
 ----------
@@ -407,3 +415,44 @@ Capacitor array
 Each side's array is one drawn cell, 98.3 um by 85.6 um (8,410 um2), placed twice. The 63 MSB units and the sampling unit form an 8 by 8 common-centroid block under one TopMetal1 sheet, which is the top plate. Every group of two or more units has its centroid at the block's centre, and m0 and s take two of the four central places. The LSB array (8, 4, 2 and 1 units and the termination unit) is an 8 by 2 common-centroid block under its own sheet, the bridge node. The attenuation capacitor (5.45 um square) sits in the column between the two, its MIM plate on the bridge node and its Metal5 plate on the top plate, with a vss strip on Metal5 between it and the LSB plates. A ring of dummy units on vss surrounds both blocks and separates the two sheets. Every unit is a 5 um square cap_cmim.
 
 Bottom plates reach Metal2 buses under their own column through stacked vias and Metal3 trunks below the array, which carry the ports (MSB groups on the left edge, LSB groups on the right edge). The extracted array has 0.95 fF between the top plate and the bridge node, about 0.9 fF from the top plate to the wiring of each MSB unit, and 12 to 14 fF of wiring on each one-unit group (m0, s). The layout is drawn by ``layout/cdac.py`` (``make layout``).
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Delivered
+     - Where
+   * - SPICE netlists of every analog block and of the top level
+     - yes
+     - ``circuits/``
+   * - layout of the capacitor array, clean in the kit's DRC and matched in LVS
+     - yes
+     - ``layout/cdac.py`` (``make layout``)
+   * - controller RTL and its gate netlist on sg13g2_stdcell
+     - yes
+     - ``rtl/``, ``make gates``
+   * - the controller's routed block layout from the stock flow
+     - yes
+     - ``flow/`` (``make flow``)
+   * - behavioural model of the converter and its calibration
+     - yes
+     - ``hibsar/model.py`` (model reference)
+   * - layout of the whole macro with both arrays, the analog blocks and the controller
+     - no
+     -
+   * - LEF of the macro
+     - no
+     -
+   * - Liberty of the macro's digital pins
+     - no
+     -
+   * - behavioural Verilog model of the macro
+     - no
+     -
+   * - extracted netlists of the blocks other than the array
+     - no
+     -
+

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and again later by a second reading of the plan and the specification. Each fault below was shown by a worked case. The table keeps the case, its severity, the fix taken and the test or run that covers it. Where the covering part is not built yet, the case stands on the pending list (``signoff/pending``).
+The plan was reviewed before design work began, again by a second reading of the plan and the specification, and twice more once circuits had landed. Each fault below was shown by a worked case. The tables keep the case, its severity, the fix taken and the test or run that covers it. A case whose covering row is still missed stands on the pending list (``signoff/pending``) with its figure.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - With 10-bit raw codes an odd calibration word offsets alternate segments by half an LSB (56.8 dB at w = 1).
      - high
      - Every conversion makes 11 decisions, and dout = (raw - w M) >> 1 at calibration resolution.
-     - ``tests/test_model.py`` (correction for w = 1 to 4); controller smoke test for odd and even words; model bench (pending)
+     - ``tests/test_model.py`` (correction for w = 1 to 4); ``logic`` bench for every word; ``model`` bench (``dnl``, ``sndr``)
    * - R4
      - An LSB array that samples the input drives the bridge node to -0.3 V at full scale.
      - medium
@@ -59,7 +59,7 @@ First review
      - A pd pulse during calibration erased the staircase while the controller kept D[n-1], so one repeat counted 10 and the word became 3.
      - medium
      - pd aborts calibration, keeps the previous word and sets cal_fail. cal is ignored while pd is high. A count above 8 fails the calibration.
-     - controller smoke test (pd during calibration); logic bench (pending)
+     - controller smoke test (pd during calibration); ``logic`` bench sequences (pd during calibration, cal during pd, a repeat with a large count)
    * - R10
      - The staircase bench needed the 11-bit code of every frame, and only dout and the final word were outputs.
      - medium
@@ -87,7 +87,7 @@ Second review
      - The SNDR row takes only array weights, offset and comparator noise, so a sampler whose resistance moves with the input (a third harmonic near -48 dB at 2.4 MHz) still reads about 59.5 dB.
      - high
      - The model bench must simulate the transistor sampler, top switches and array with a 2.4 MHz sine at the slow corner and apply the fitted sampling error before the SNDR is computed.
-     - model bench (pending)
+     - ``model`` bench: the sampler's sine fit at the slow corner (``sampler_h2_dbc`` to ``sampler_h5_dbc``) enters ``sndr``; the planted fault ``bootstrap_cap_length`` fails ``sndr``
    * - S2
      - Inputs that the port table allowed (both near 0.8 V) put both top plates near 12 mV, and the first decision drives one to -0.18 V, where the open reset switch conducts.
      - medium
