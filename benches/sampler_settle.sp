@@ -366,6 +366,70 @@ set stress_pairs_labels = ( xpdbarp.drain-gate,xpdbarn.drain-gate
 + xprep6.drain-gate
 + xprep6.drain-bulk
 + )
+let boost_pairs = vector(31) * 0 - 1e30
+let boost_pairs[0] = vecmax(abs(v(xdut.boost) - v(xdut.gate)))
+let boost_pairs[1] = vecmax(abs(v(xdut.boost) - v(xdut.refill)))
+let boost_pairs[2] = vecmax(abs(v(xdut.gate) - v(xdut.refill)))
+let boost_pairs[3] = vecmax(abs(v(xdut.gate) - v(xdut.lock)))
+let boost_pairs[4] = vecmax(abs(v(xdut.boost) - v(xdut.lock)))
+let boost_pairs[5] = vecmax(abs(v(xdut.cb) - v(xdut.lock)))
+let boost_pairs[6] = vecmax(abs(v(xdut.cb) - v(xdut.track_on)))
+let boost_pairs[7] = vecmax(abs(v(xdut.cb) - v(xdut.gate)))
+let boost_pairs[8] = vecmax(abs(v(xdut.cb) - v(vin)))
+let boost_pairs[9] = vecmax(abs(v(xdut.gate) - v(vin)))
+let boost_pairs[10] = vecmax(abs(v(xdut.cb) - v(xdut.ground_gate)))
+let boost_pairs[11] = vecmax(abs(v(xdut.cb)))
+let boost_pairs[12] = vecmax(abs(v(xdut.gate) - v(vdd)))
+let boost_pairs[13] = vecmax(abs(v(xdut.gate) - v(xdut.release)))
+let boost_pairs[14] = vecmax(abs(v(xdut.cb) - v(vdd)))
+let boost_pairs[15] = vecmax(abs(v(xdut.cb) - v(xdut.release)))
+let boost_pairs[16] = vecmax(abs(v(xdut.cb) - v(xdut.track_bar)))
+let boost_pairs[17] = vecmax(abs(v(xdut.gate) - v(m5)))
+let boost_pairs[18] = vecmax(abs(v(xdut.cb) - v(m5)))
+let boost_pairs[19] = vecmax(abs(v(xdut.gate) - v(m4)))
+let boost_pairs[20] = vecmax(abs(v(xdut.cb) - v(m4)))
+let boost_pairs[21] = vecmax(abs(v(xdut.gate) - v(m3)))
+let boost_pairs[22] = vecmax(abs(v(xdut.cb) - v(m3)))
+let boost_pairs[23] = vecmax(abs(v(xdut.gate) - v(m2)))
+let boost_pairs[24] = vecmax(abs(v(xdut.cb) - v(m2)))
+let boost_pairs[25] = vecmax(abs(v(xdut.gate) - v(m1)))
+let boost_pairs[26] = vecmax(abs(v(xdut.cb) - v(m1)))
+let boost_pairs[27] = vecmax(abs(v(xdut.gate) - v(m0)))
+let boost_pairs[28] = vecmax(abs(v(xdut.cb) - v(m0)))
+let boost_pairs[29] = vecmax(abs(v(xdut.gate) - v(s)))
+let boost_pairs[30] = vecmax(abs(v(xdut.cb) - v(s)))
+set boost_pairs_labels = ( xcharge.drain-gate,xcharge.gate-bulk,xpass.drain-source,xpass.drain-bulk,xblock.gate-source,xblock.gate-bulk
++ xcharge.drain-source,xcharge.source-bulk
++ xcharge.gate-source
++ xpass.drain-gate,xblock.drain-gate,xfollow.drain-gate
++ xpass.gate-source,xpass.gate-bulk,xblock.drain-source,xblock.drain-bulk
++ xstart.drain-source,xstart.drain-bulk,xfollow.drain-source,xfollow.drain-bulk
++ xstart.gate-source,xstart.gate-bulk
++ xfollow.gate-source,xfollow.gate-bulk,xinput.drain-gate,xinput.gate-bulk,xcascode.drain-bulk,xswitch5.gate-bulk,xswitch4.gate-bulk,xswitch3.gate-bulk,xswitch2.gate-bulk,xswitch1.gate-bulk,xswitch0.gate-bulk,xswitch6.gate-bulk
++ xinput.drain-source,xinput.source-bulk,xswitch5.source-bulk,xswitch4.source-bulk,xswitch3.source-bulk,xswitch2.source-bulk,xswitch1.source-bulk,xswitch0.source-bulk,xswitch6.source-bulk
++ xinput.gate-source,xswitch5.gate-source,xswitch4.gate-source,xswitch3.gate-source,xswitch2.gate-source,xswitch1.gate-source,xswitch0.gate-source,xswitch6.gate-source
++ xground.drain-gate
++ xground.drain-source,xground.drain-bulk,xoff.source-bulk
++ xcascode.drain-gate
++ xcascode.drain-source
++ xcascode.gate-bulk
++ xcascode.source-bulk,xoff.drain-source
++ xoff.gate-source
++ xswitch5.drain-gate
++ xswitch5.drain-bulk
++ xswitch4.drain-gate
++ xswitch4.drain-bulk
++ xswitch3.drain-gate
++ xswitch3.drain-bulk
++ xswitch2.drain-gate
++ xswitch2.drain-bulk
++ xswitch1.drain-gate
++ xswitch1.drain-bulk
++ xswitch0.drain-gate
++ xswitch0.drain-bulk
++ xswitch6.drain-gate
++ xswitch6.drain-bulk
++ )
 let junction_pairs = vector(62) * 0 - 1e30
 let junction_pairs[0] = vecmax(v(vdd) - v(xdut.pd_bar))
 let junction_pairs[1] = vecmax(v(vdd))
@@ -494,10 +558,11 @@ set junction_pairs_labels = ( xpdbarp.bulk-drain
 + )
 * end of written lines
 
-* worst of each, with the device terminals that share it
+* worst of each, with the device terminals that share it, and every pair above the row's limit
+let stress_limit = 1.32
 * a pair that could not be read keeps its unset value and fails the bench, and so does a list of the wrong length
 let stress_failed = 0
-if vecmin(stress_pairs) < -1e29 | vecmin(junction_pairs) < -1e29
+if vecmin(stress_pairs) < -1e29 | vecmin(boost_pairs) < -1e29 | vecmin(junction_pairs) < -1e29
   let stress_failed = 1
 end
 let stress = stress_pairs[0]
@@ -511,6 +576,19 @@ foreach label $stress_pairs_labels
   let index = index + 1
 end
 if index <> length(stress_pairs)
+  let stress_failed = 1
+end
+let boost_stress = boost_pairs[0]
+set boost_pair = none
+let index = 0
+foreach label $boost_pairs_labels
+  if boost_pairs[index] >= boost_stress
+    let boost_stress = boost_pairs[index]
+    set boost_pair = $label
+  end
+  let index = index + 1
+end
+if index <> length(boost_pairs)
   let stress_failed = 1
 end
 let junction = junction_pairs[0]
@@ -538,8 +616,19 @@ end
 if stress_failed = 0
   echo "stress_v = $&stress"
   echo "worst stress pair: $stress_pair"
+  echo "boost_stress_v = $&boost_stress"
+  echo "worst boosted pair: $boost_pair"
   echo "junction_v = $&junction"
   echo "worst junction: $junction_pair"
+  let index = 0
+  foreach label $stress_pairs_labels
+    if stress_pairs[index] > stress_limit
+      let over = stress_pairs[index]
+      let excess_mv = 1000 * (over - stress_limit)
+      echo "above 1.32 V: $&over V, $&excess_mv mV over, on $label"
+    end
+    let index = index + 1
+  end
 else
   echo "sampler_settle: a stress pair could not be read"
 end

@@ -90,10 +90,35 @@ xprep6 s6 pre_bar vin vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xreservoir vin vss cap_cmim w=13u l=13u $ 260 ff: slows the source's edges so that driven nodes are not kicked past the rails
 
 * estimated wire loads
-xwgate gate vss cparasitic c=3f
+xwpd pd vss cparasitic c=1f $ pin to one inverter
+xwpdbar pd_bar vss cparasitic c=2f $ both input nands
+xwtrack track vss cparasitic c=1f $ pin to one gate
+xwtrackbar track_bar vss cparasitic c=4f $ nine gates, out to xoff in the well
+xwtrackstack track_stack vss cparasitic c=0.5f $ shared diffusion
+xwtrackon track_on vss cparasitic c=3f $ runs to the bootstrap devices
+xwprein pre vss cparasitic c=1f $ pin to one gate
+xwpre pre_bar vss cparasitic c=4f $ spans the precharge row
+xwprestack pre_stack vss cparasitic c=0.5f $ shared diffusion
+xwpreon pre_on vss cparasitic c=4f $ spans the precharge row
+xwdelaybar delay_bar vss cparasitic c=1f $ beside the delay capacitor
+xwdelayed delayed vss cparasitic c=2f $ the nor and the nand
+xwgroundstack ground_stack vss cparasitic c=0.5f $ shared diffusion
+xwgroundbar ground_bar vss cparasitic c=1f $ one inverter
+xwgroundgate ground_gate vss cparasitic c=2f $ runs to xground in the well
+xwidlebar idle_bar vss cparasitic c=2f $ runs to xlockup
+xwidlestack idle_stack vss cparasitic c=0.5f $ shared diffusion
+xwlock lock vss cparasitic c=2f $ four drains and one gate
+xwrefill refill vss cparasitic c=1f $ between two small pmos
+xwrelease release vss cparasitic c=3f $ keeps the cascode's kick under vdd at fast without drawing much charge from the boosted gate
+xwgate gate vss cparasitic c=5f $ spans the switch row
 xwboost boost vss cparasitic c=2f
 xwcb cb vss cparasitic c=15f $ the capacitor's bottom plate and the well's wiring
 xwvin vin vss cparasitic c=5f
-xwpre pre_bar vss cparasitic c=2f
-xwpreon pre_on vss cparasitic c=2f
+xws5 s5 vss cparasitic c=2f $ wider line to the array's pin
+xws4 s4 vss cparasitic c=1f $ switch to the array's pin
+xws3 s3 vss cparasitic c=1f $ same
+xws2 s2 vss cparasitic c=1f $ same
+xws1 s1 vss cparasitic c=1f $ same
+xws0 s0 vss cparasitic c=1f $ same
+xws6 s6 vss cparasitic c=1f $ same
 .ends sampler

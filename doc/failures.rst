@@ -101,14 +101,18 @@ Single-stage hold and down drivers
    The controller now drives hold and down active low (``hold_bar``, ``down_bar``), so each takes one inverter in ``dac_switch`` instead of two, 9 devices a switch instead of 13 and 402 MOS devices in the macro instead of 490. Removing the input inverter also removed the delay that made the hold turn-on late, and with the old widths the hold gate reached the switch threshold up to 40 ps early at tt. The hold pull-up now has L = 0.5 um and a width that grows as size^0.35, because wire and drain make most of the small gates' load, and the down pull-up has L = 0.3 um. Both switches close within about 10 % of their earlier times at the threshold, and the off edges come 20 to 90 ps earlier, so break-before-make holds with more margin. On the schematic ``dac_settle`` reads 0.0205 code at slow (0.0203 before), the plate error of ``sampler_settle`` is unchanged at every corner, and the ``tsg`` step at tt is unchanged to 0.01 uV. A four-frame whole-circuit deck at tt gave the same raw codes 15 % faster, with the same number of time points.
 
 Sampler device stress (row sampler_stress, at most 1.32 V, still missed)
-   Each attempt was run on the ``sampler_settle`` bench at the fast corner (1.32 V supply) on the schematic.
+   Each attempt was run on the ``sampler_settle`` bench at the fast corner (1.32 V supply). Attempts 1 to 4 were run with the schematic array, attempt 5 with the extracted array.
 
    1. cb floated while the capacitor charged the gate and dipped to -0.25 V, which put 1.45 V across one device. cb is now held on ground until the gate is up, with a delay set by a 100 fF capacitor.
    2. The cascode then saw 1.45 V, and later cb fell faster than the gate (1.51 V). The gate is now pulled down to cb rather than to ground, cb falls slowly, and the pMOS that keeps the pass device off acts after the delay.
    3. The input step through 1 kOhm kicked held nodes 50 to 90 mV past the rails. A 260 fF reservoir on vin, stiffer holders and a half-size dummy beside the release device cut this to 30 to 45 mV for under 0.1 ns, on logic-level nodes only. The bench then gave 1.361 V at the fast corner, but its hand-picked list of node pairs left out every bulk terminal and some gate pairs.
-   4. The bench now writes every terminal pair of every sampler device from the netlist (``hibsar/stress.py``), bulk included. On the design of attempt 3 it read 1.813 V at the fast corner, from the cascode's drain (the boosted gate) to its bulk on ground, and 1.757 V at tt. ``xstart`` and ``xcascode`` were moved into the isolated well on cb, so that their drains stand at most the capacitor voltage above their bulk. This gave 1.283 V at tt and 1.271 V at slow (met), and 1.373 V at the fast corner (missed), from ``xoff``'s drain to bulk, because the cascode now kicks release 53 mV above vdd, followed by track_on to vss at 1.366 V. The plate error was unchanged (37.9 uV at fast, 22.6 uV at slow). Best figure: 1.373 V at the fast corner with every pair counted.
+   4. The bench now writes every terminal pair of every sampler device from the netlist (``hibsar/stress.py``), bulk included. On the design of attempt 3 it read 1.813 V at the fast corner, from the cascode's drain (the boosted gate) to its bulk on ground, and 1.757 V at tt. ``xstart`` and ``xcascode`` were moved into the isolated well on cb, so that their drains stand at most the capacitor voltage above their bulk. With the schematic array this gave 1.283 V at tt and 1.271 V at slow (met), and 1.373 V at the fast corner (missed), from ``xoff``'s drain to bulk, because the cascode now kicks release 53 mV above vdd, followed by track_on to vss at 1.366 V. The plate error was unchanged (37.9 uV at fast, 22.6 uV at slow). With the extracted array the same design read 1.364 V at the fast corner, from ``xtrackonn``'s drain to its source and bulk (clean-clone run of commit 886b975).
+   5. Every node of the sampler now carries an estimated wire load: 0.5 fF on shared diffusions, 1 to 3 fF on short local nets, 4 fF on track_bar, pre_bar and pre_on, and 5 fF on the gate line, which spans the switch row. release carries 3 fF, which keeps the cascode's kick below vdd (release reached 1.363 V without it). 5 fF on release did the same, but with it the plate error at slow was 47.8 uV, against 43.9 uV with 3 fF and 31.0 uV before the loads, because the cascode charges release from the boosted gate. The other kicks hardly moved. Each is the Miller current of a 100 ps edge through the on-resistance of the device that holds the node, and it lasts as long as the edge, so a few femtofarads cannot absorb it. The bench now echoes every pair above 1.32 V. At the fast corner it reads 1.356 V, from ``xprenb``'s drain to gate (pd_bar 33 mV above vdd), with 83 pairs above 1.32 V. Among them every plate stands 28 to 30 mV below ground against the precharge pMOS bulk, and even the bench's own track, pre and grounded pd lines, each driven from an ideal source through 50 Ohm, pass the rail by up to 0.06 mV. tt reads 1.248 V and slow 1.200 V. The plate error is 6.7 uV at tt, 43.9 uV at slow and 42.0 uV at fast, against 3.8, 31.0 and 41.1 uV before the loads.
 
-   With the extracted array the fast corner reads 1.364 V, from ``xtrackonn``'s drain to its source and bulk (clean-clone run of commit 886b975).
+   The best figure is that of attempt 5: 1.356 V at the fast corner with the extracted array (``signoff sim signoff/hibsar.toml sampler_settle --corner fast``). At the fast corner the limit equals the supply, so any node that rests on a rail and is kicked past it fails the row, and the row keeps its limit as out of reach with these five attempts.
+
+Boosted-pair stress (row sampler_boost_stress, at most 1.32 V, missed at the fast corner)
+   The MOS terminal pairs with one end on the boosted gate, the capacitor's top plate (boost) or the isolated well (cb) are judged apart, written from the netlist like the other groups. With the design of attempt 5 above and the extracted array they read 1.242 V at tt and 1.194 V at slow, and 1.347 V at the fast corner, from track_on to cb at ``xstart``. Nine of these pairs pass 1.32 V at the fast corner, all by kicks of 6 to 27 mV. In the off time several of them rest at exactly the supply (the cascode's gate on vdd against the gate line on ground, the pass device's lock against the gate, the off and ground devices' gates against cb), and track_on reaches vdd while cb is still held on ground, so the same kicks as above cross the limit there. The gate line dips 27 mV below ground when the input falls by 0.8 V, through the overlap capacitance of the switches, which are off.
 
 Stress list left out the bulk
    The first stress bench listed node pairs by hand and missed the bulk terminals, so it reported 1.36 V where the cascode's drain stood 1.81 V above its bulk. The pairs are now written from the netlist by ``python3 -m hibsar.stress``, and a unit test fails when the bench is out of date. The largest junction reverse bias is printed apart (``junction_v``, 1.814 V at the fast corner, the n-well of the pMOS devices on the boosted node to the substrate), because a junction stands far more than the 1.32 V limit on gate oxide.

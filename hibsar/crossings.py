@@ -10,7 +10,7 @@ from .measure import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATION = ROOT / "signoff" / "crossings" / "hibsar.toml"
 FIGURES = {
-    "sampler_settle": ["error_uv", "sampled_error_uv", "stress_v", "junction_v"],
+    "sampler_settle": ["error_uv", "sampled_error_uv", "stress_v", "boost_stress_v", "junction_v"],
     "top_leak": ["charge_fc", "settle_ns"],
     "dac_settle": ["residue_codes", "step_mv"],
     "bridge": ["gap_codes", "ratio"],

@@ -1,7 +1,8 @@
 """Device-stress lines of the sampler_settle bench, written from the sampler's netlist.
 
-Every terminal pair of every sampler device goes into stress_v, and every junction's
-reverse bias into junction_v. The deck holds two written groups, the saved nodes ahead of
+Every terminal pair of every sampler device goes into stress_v, the MOS pairs that touch a
+boosted node or the isolated well also into boost_stress_v, and every junction's reverse bias
+into junction_v. The deck holds two written groups, the saved nodes ahead of
 the transient and the pairs after it, each from its marker comment to the next end marker.
 --check only says whether they are current.
 """
@@ -30,6 +31,9 @@ TERMINALS = {
 }
 # wire load estimates are not devices
 SKIPPED = {"cparasitic"}
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+# nodes that stand boosted, or on the input, for the whole track time
+BOOSTED = ("gate", "boost", "cb")
 
 
 def subcircuit(text, name):
@@ -97,6 +101,23 @@ def pairs(devices):
     return stress, reverse
 
 
+def boosted(devices, nodes=BOOSTED):
+    """MOS terminal pairs with one end on a boosted node or the isolated well, keyed like pairs()."""
+    present = {node for _, model, terminals in devices if model in MOS for node in terminals}
+    missing = [node for node in nodes if node not in present]
+    if missing:
+        raise SystemExit(f"no MOS terminal on {', '.join(missing)}")
+    found = {}
+    for instance, model, terminals in devices:
+        if model not in MOS:
+            continue
+        named = list(zip(TERMINALS[model], terminals))
+        for (first_name, first), (second_name, second) in itertools.combinations(named, 2):
+            if first != second and (first in nodes or second in nodes):
+                found.setdefault(frozenset((first, second)), []).append(f"{instance}.{first_name}-{second_name}")
+    return found
+
+
 def probe(node, mapping):
     node = mapping.get(node, f"{INSTANCE}.{node}")
     return "0" if node == "0" else f"v({node})"
@@ -128,10 +149,12 @@ def written_lines(circuit_text, bench_text):
     mapping = bench_nodes(bench_text, ports)
     stress, reverse = pairs(devices)
     stress_entries = [(tuple(sorted(nodes, key=str)), sharing) for nodes, sharing in stress.items()]
+    boost_entries = [(tuple(sorted(nodes, key=str)), sharing) for nodes, sharing in boosted(devices).items()]
     reverse_entries = list(reverse.items())
     nodes = sorted({mapping.get(node, f"{INSTANCE}.{node}") for entry in stress_entries for node in entry[0]} - {"0"})
     saved = ["save " + " ".join(nodes)]
     written = block("stress_pairs", stress_entries, difference, mapping)
+    written += block("boost_pairs", boost_entries, difference, mapping)
     written += block("junction_pairs", reverse_entries, lambda anode, cathode: difference(cathode, anode, signed=True), mapping)
     return {SAVED: saved, PAIRS: written}
 
