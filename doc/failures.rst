@@ -114,6 +114,8 @@ Sampler device stress (row sampler_stress, at most 1.32 V, still missed)
 Boosted-pair stress (row sampler_boost_stress, at most 1.32 V, missed at the fast corner)
    The MOS terminal pairs with one end on the boosted gate, the capacitor's top plate (boost) or the isolated well (cb) are judged apart, written from the netlist like the other groups. With the design of attempt 5 above and the extracted array they read 1.242 V at tt and 1.194 V at slow, and 1.347 V at the fast corner, from track_on to cb at ``xstart``. Nine of these pairs pass 1.32 V at the fast corner, all by kicks of 6 to 27 mV. In the off time several of them rest at exactly the supply (the cascode's gate on vdd against the gate line on ground, the pass device's lock against the gate, the off and ground devices' gates against cb), and track_on reaches vdd while cb is still held on ground, so the same kicks as above cross the limit there. The gate line dips 27 mV below ground when the input falls by 0.8 V, through the overlap capacitance of the switches, which are off.
 
+   Kicks are not the whole of it. The deck of that run was simulated once more with the voltages of the boosted nodes and their partners written out (10 ps steps), and the largest voltage that each pair holds for 1 ns or longer was taken from them. The worst is 1.324 V, from track_on to cb at 135 ns, late in the second track with the input at ground: the top-plate switch opens 6.25 ns before the end of track, its charge kicks the plates and vin about 4 mV below ground through the array, and the source takes several nanoseconds to pull them back, while ``xstart`` and ``xcascode`` hold their gates at vdd over the well. The gate line to vdd reads 1.323 V held after the input falls. At the fast corner the limit equals the supply, so an input at ground leaves no margin on these pairs, and the row stays missed with this figure.
+
 Stress list left out the bulk
    The first stress bench listed node pairs by hand and missed the bulk terminals, so it reported 1.36 V where the cascode's drain stood 1.81 V above its bulk. The pairs are now written from the netlist by ``python3 -m hibsar.stress``, and a unit test fails when the bench is out of date. The largest junction reverse bias is printed apart (``junction_v``, 1.814 V at the fast corner, the n-well of the pMOS devices on the boosted node to the substrate), because a junction stands far more than the 1.32 V limit on gate oxide.
 
