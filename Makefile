@@ -5,9 +5,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := $(wildcard rtl/*.sv)
-STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+# the kit, expanded only by the recipes that read it: an unset or wrong PDK_ROOT stops them
+KIT = $(if $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.ref),$(PDK_ROOT)/ihp-sg13g2,$(error PDK_ROOT is '$(PDK_ROOT)', which holds no ihp-sg13g2: set it to the folder that holds the kit))
+STDCELL = $(KIT)/libs.ref/sg13g2_stdcell
 # the stock flow's synthesis corner; leakage comes from the cells' SPICE netlists, never from Liberty
-GATE_LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+GATE_LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: all setup rtl gates layout plots curves gmid sim flow test unit signoff pending crossings clean
 
@@ -58,7 +60,7 @@ gmid:
 	$(PYTHON) -m hibsar.gmid --corner slow --temp -20
 	$(PYTHON) -m hibsar.gmid --corner fast --temp 85
 
-sim: rtl gates layout
+sim: setup rtl gates layout
 	$(SIGNOFF) sim signoff/hibsar.toml convert --corner tt
 
 # the controller's stock flow outside the sign-off
@@ -90,7 +92,7 @@ CROSSING_BENCHES := sampler_settle top_leak dac_settle bridge offset tsg
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
 crossings: $(CROSSING_LOGS)
-	$(PYTHON) -m hibsar.crossings $(shell git rev-parse --short HEAD) build/crossings $(CROSSINGS) > doc/crossings.rst
+	$(PYTHON) -m hibsar.crossings --out doc/crossings.rst $(shell git rev-parse --short HEAD) build/crossings $(CROSSINGS)
 
 # a failed run is recorded in its log and in the table, so the other runs go on
 build/crossings/%.log: $(wildcard circuits/*.sp benches/*.sp) signoff/crossings/hibsar.toml build/gds/cdac.gds

@@ -2,6 +2,11 @@
 # usage: flow/run.sh [FOLDER], by default $SIGNOFF_DIR or build/flow
 set -euo pipefail
 
+if [ ! -d "${PDK_ROOT:-}/ihp-sg13g2" ]; then
+    echo "PDK_ROOT is '${PDK_ROOT:-}', which holds no ihp-sg13g2: set it to the folder that holds the kit" >&2
+    exit 1
+fi
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-${SIGNOFF_DIR:-$root/build/flow}}
 mkdir -p "$work"

@@ -5,6 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import files
 from .measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -100,9 +101,9 @@ def section(folder, name, corner):
 
 
 def main(arguments):
-    if len(arguments) < 3:
-        raise SystemExit("usage: python3 -m hibsar.crossings COMMIT FOLDER CORNER ...")
-    commit, folder, names = arguments[0], Path(arguments[1]), arguments[2:]
+    if len(arguments) < 5 or arguments[0] != "--out":
+        raise SystemExit("usage: python3 -m hibsar.crossings --out FILE COMMIT FOLDER CORNER ...")
+    out, commit, folder, names = Path(arguments[1]), arguments[2], Path(arguments[3]), arguments[4:]
     known = corners()
     unknown = [name for name in names if name not in known]
     if unknown:
@@ -110,11 +111,12 @@ def main(arguments):
     lines = [INTRODUCTION.format(commit=commit)]
     for name in names:
         lines += section(folder, name, known[name])
-    print("\n".join(lines).rstrip())
+    with files.replacing(out) as (part,):
+        part.write_text("\n".join(lines).rstrip() + "\n")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except MeasurementError as error:
+    except (MeasurementError, OSError) as error:
         raise SystemExit(f"crossings: {error}") from None

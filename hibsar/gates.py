@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from . import files
+
 # supply pins of the cells: in the SPICE netlist and absent from Liberty
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 CONSTANTS = {"0": "vss", "1": "vdd"}
@@ -372,12 +374,20 @@ def main():
     parser.add_argument("--liberty", type=Path, required=True, help="Liberty of the same cells, read for pin directions")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
+    texts = {}
+    for path in (args.verilog, args.cells, args.liberty):
+        try:
+            texts[path] = path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            sys.exit(f"{path}: cannot be read ({error.strerror if isinstance(error, OSError) else 'not text'})")
     try:
-        text = subcircuit(args.verilog.read_text(), cell_pins(args.cells.read_text()),
-                          pin_directions(args.liberty.read_text()), source=args.verilog.name)
+        text = subcircuit(texts[args.verilog], cell_pins(texts[args.cells]), pin_directions(texts[args.liberty]), source=args.verilog.name)
+        with files.replacing(args.out) as (part,):
+            part.write_text(text)
     except NetlistError as error:
         sys.exit(f"{args.verilog}: {error}")
-    args.out.write_text(text)
+    except OSError as error:
+        sys.exit(f"{args.out}: cannot be written ({error.strerror})")
 
 
 if __name__ == "__main__":

@@ -64,6 +64,10 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(kit.SECTIONS))
     parser.add_argument("--temp", type=float, default=27)
     args = parser.parse_args()
+    try:
+        kit.root()
+    except kit.KitError as error:
+        raise SystemExit(f"gmid: {error}") from None
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for device in ("nmos", "pmos"):

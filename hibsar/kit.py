@@ -4,7 +4,7 @@ import os
 import subprocess
 from pathlib import Path
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+KIT = "ihp-sg13g2"
 
 SECTIONS = {
     "tt": {"MOSlv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ"},
@@ -13,14 +13,37 @@ SECTIONS = {
 }
 
 
+class KitError(Exception):
+    """PDK_ROOT is unset, or names a folder without the kit."""
+
+
+def root():
+    """The kit's install folder, $PDK_ROOT/ihp-sg13g2."""
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise KitError(f"PDK_ROOT is unset: set it to the folder that holds {KIT}")
+    path = Path(value) / KIT
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT is {value}, which holds no {KIT}")
+    return path
+
+
+def models():
+    return root() / "libs.tech" / "ngspice"
+
+
+def stdcell():
+    return root() / "libs.ref" / "sg13g2_stdcell"
+
+
 def model_lines(corner="tt"):
-    return [f".lib {MODELS}/models/corner{part}.lib {section}" for part, section in SECTIONS[corner].items()]
+    return [f".lib {models()}/models/corner{part}.lib {section}" for part, section in SECTIONS[corner].items()]
 
 
 def init_file(folder):
     """ngspice reads this in place of the user's own start-up file."""
     lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {path}" for path in sorted((MODELS / "osdi").glob("*.osdi"))]
+    lines += [f"osdi {path}" for path in sorted((models() / "osdi").glob("*.osdi"))]
     path = Path(folder) / ".spiceinit"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -6,10 +6,12 @@ from pathlib import Path
 
 import numpy
 
+from . import files
 from .measure import MeasurementError, printed
 
 SIZE = (7.0, 3.6)
 RESOLUTION = 100
+PICTURES = ("linearity.png", "spectrum.png", "staircase.png")
 
 
 def drawing():
@@ -40,13 +42,26 @@ def worst_draw(samples):
     return max(figures, key=lambda item: item[0])
 
 
+def numbers(path, columns=1):
+    """A table of numbers that a run wrote, with this many columns."""
+    if not any(line.strip() and not line.startswith("#") for line in Path(path).read_text().splitlines()):
+        raise MeasurementError(f"{path} holds no rows")
+    try:
+        found = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} is garbled ({error})") from None
+    if found.shape[1] != columns:
+        raise MeasurementError(f"{path} holds {found.shape[1]} columns, not {columns}")
+    return found if columns > 1 else found[:, 0]
+
+
 def linearity_plot(model_folder, target):
-    pyplot = drawing()
     _, samples = runs(model_folder, "model", "slow")
     worst, path = worst_draw(samples)
+    tables = [numbers(path / name, 3) for name in ("transfer_raw.txt", "transfer.txt")]
+    pyplot = drawing()
     figure, axes = pyplot.subplots(2, 2, figsize=(SIZE[0], 1.5 * SIZE[1]), sharex=True)
-    for column, (name, title) in enumerate((("transfer_raw.txt", "before calibration (w = 0)"), ("transfer.txt", "after calibration"))):
-        table = numpy.loadtxt(path / name)
+    for column, (table, title) in enumerate(zip(tables, ("before calibration (w = 0)", "after calibration"))):
         for row, (index, label) in enumerate(((1, "DNL (LSB)"), (2, "INL (LSB)"))):
             axis = axes[row][column]
             axis.plot(table[:, 0], table[:, index], linewidth=0.6)
@@ -60,10 +75,10 @@ def linearity_plot(model_folder, target):
 
 
 def spectrum_plot(model_folder, target):
-    pyplot = drawing()
     nominal, _ = runs(model_folder, "model", "slow")
-    power = numpy.loadtxt(nominal / "spectrum.txt")
+    power = numbers(nominal / "spectrum.txt")
     figures = printed((nominal / "command.log").read_text(), ["sndr_db", "sfdr_db"])
+    pyplot = drawing()
     frequency = numpy.arange(power.size) * 5.0 / (2 * (power.size - 1))
     figure, axis = pyplot.subplots(figsize=SIZE)
     axis.plot(frequency[1:], power[1:], linewidth=0.6)
@@ -95,11 +110,13 @@ def staircase_codes(text):
 
 
 def staircase_plot(folder, target):
+    found = {}
+    for corner in ("tt", "slow", "fast"):
+        nominal, _ = runs(folder, "staircase", corner)
+        found[corner] = staircase_codes((nominal / "command.log").read_text())
     pyplot = drawing()
     figure, axis = pyplot.subplots(figsize=SIZE)
-    for corner, marker in (("tt", "o"), ("slow", "s"), ("fast", "^")):
-        nominal, _ = runs(folder, "staircase", corner)
-        codes = staircase_codes((nominal / "command.log").read_text())
+    for (corner, codes), marker in zip(found.items(), ("o", "s", "^")):
         steps = numpy.arange(len(codes["circuit"]))
         axis.plot(steps, codes["circuit"], marker, markersize=3, fillstyle="none", label=f"transistors, {corner}")
         axis.plot(steps, codes["model"], "-", linewidth=0.6, color=axis.lines[-1].get_color(), label=f"model, {corner}")
@@ -119,10 +136,16 @@ def main():
     parser.add_argument("target", help="folder for the pictures")
     arguments = parser.parse_args()
     target = Path(arguments.target)
-    linearity_plot(arguments.runs, target / "linearity.png")
-    spectrum_plot(arguments.runs, target / "spectrum.png")
-    staircase_plot(arguments.runs, target / "staircase.png")
+    if not Path(arguments.runs).is_dir():
+        raise MeasurementError(f"{arguments.runs} is no run folder; run 'make signoff' first")
+    with files.replacing(*(target / name for name in PICTURES)) as (linearity, spectrum, staircase):
+        linearity_plot(arguments.runs, linearity)
+        spectrum_plot(arguments.runs, spectrum)
+        staircase_plot(arguments.runs, staircase)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (MeasurementError, OSError, ValueError, ImportError) as error:
+        raise SystemExit(f"plots: {error}") from None

@@ -2,16 +2,14 @@
 
 import collections
 import dataclasses
-import os
 import re
 from pathlib import Path
 
-from . import gates
+from . import gates, kit
 from .measure import MeasurementError, printed
 
-STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-CELLS = STDCELL / "spice" / "sg13g2_stdcell.spice"
-LIBERTY = STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELLS = Path("spice") / "sg13g2_stdcell.spice"
+LIBERTY = Path("lib") / "sg13g2_stdcell_typ_1p20V_25C.lib"
 SUPPLIES = ("VDD", "VSS")
 
 # inputs in power-down, as the bench holds them; cal_word_in carries a loaded word
@@ -190,7 +188,7 @@ def cell_deck(header, groups, cell_pins, cells):
 
     Returns the deck, the current measurements (name, vector, count) and the output checks (name, expected level).
     """
-    lines = ["* controller cells in their power-down states", f'.include "{header}"', f'.include "{CELLS}"', ""]
+    lines = ["* controller cells in their power-down states", f'.include "{header}"', f'.include "{kit.stdcell() / CELLS}"', ""]
     names, outputs = [], []
     for index, ((cell, levels, state), count) in enumerate(sorted(groups.items())):
         levels = dict(levels)
@@ -251,10 +249,10 @@ def leakage(run, header, netlist_path):
 
     run(deck, name) runs a deck and returns ngspice's output.
     """
-    cell_pins = gates.cell_pins(CELLS.read_text())
+    cell_pins = gates.cell_pins((kit.stdcell() / CELLS).read_text())
     text = Path(netlist_path).read_text()
     used = set(re.findall(r"(?m)^x\S*\s.*\s(sg13g2_\w+)\s*$", text.replace("\n+", " ")))
-    cells = liberty_cells(LIBERTY.read_text(), sorted(used))
+    cells = liberty_cells((kit.stdcell() / LIBERTY).read_text(), sorted(used))
     groups = Netlist(text, cell_pins, cells).groups()
     deck, names, outputs = cell_deck(header, groups, cell_pins, cells)
     values = printed(run(deck, "controller_standby"), [name for name, _, _ in names] + [name for name, _, _ in outputs])

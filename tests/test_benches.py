@@ -1,7 +1,7 @@
 import pytest
 
 from hibsar import measure, model
-from hibsar.benches import blocks, convert, staircase, whole
+from hibsar.benches import blocks, convert, setting, staircase, whole
 
 
 def converter(gap=2.5):
@@ -118,3 +118,113 @@ def test_mean_step_reads_cycle_three_of_each_frame():
         staircase.mean_step(strobes, times, difference, 1)
     with pytest.raises(measure.MeasurementError):
         staircase.mean_step(strobes, times, difference, 7)
+
+
+def printed_levels(**changed):
+    values = {"vdd_level": 1.2, "vdd_current": 20e-6, "vref_level": 0.8, "vref_current": 3e-6,
+              "vcm_level": 0.4, "vcm_current": -0.5e-6}
+    return {name: value for name, value in (values | changed).items() if value is not None}
+
+
+def test_supply_power_of_known_currents():
+    # 1.2 * 20 + 0.8 * 3 - 0.4 * 0.5 uW: a pin that returns current gives its power back
+    assert convert.supply_power(printed_levels()) == pytest.approx(26.2e-6)
+    assert convert.supply_power(printed_levels(vref_current=-3e-6)) == pytest.approx(21.4e-6)
+    with pytest.raises(measure.MeasurementError):
+        convert.supply_power(printed_levels(vcm_current=None))
+    with pytest.raises(measure.MeasurementError):
+        convert.supply_power(printed_levels(vdd_level=None))
+
+
+def test_standby_currents_count_each_pin_by_its_size():
+    found = convert.standby_currents({"vdd_leakage": 0.2e-9, "vref_leakage": -0.03e-9, "vcm_leakage": 22.6e-9})
+    assert found == pytest.approx({"vdd": 0.2e-9, "vref": 0.03e-9, "vcm": 22.6e-9})
+    assert sum(found.values()) == pytest.approx(22.83e-9)
+    with pytest.raises(measure.MeasurementError):
+        convert.standby_currents({"vdd_leakage": 0.2e-9, "vref_leakage": 0.03e-9})
+
+
+def test_latch_split_is_the_smallest_distance_from_balance():
+    assert convert.latch_split(1.05, 1.2, 1.14) == pytest.approx(1.05)
+    assert convert.latch_split(-1.2, -0.9, 1.14) == pytest.approx(0.9)
+    with pytest.raises(measure.MeasurementError, match="only 0.3 V"):
+        convert.latch_split(0.3, 1.2, 1.14)
+    with pytest.raises(measure.MeasurementError, match="only 0.3 V"):
+        convert.latch_split(-1.2, -0.3, 1.14)
+    # a latch that crosses over in the window was balanced at some instant
+    with pytest.raises(measure.MeasurementError, match="only 0 V"):
+        convert.latch_split(-1.1, 1.1, 1.14)
+    # the balanced latch that ngspice's operating point left at the slow corner
+    with pytest.raises(measure.MeasurementError):
+        convert.latch_split(0.0, 0.0, 1.14)
+    with pytest.raises(measure.MeasurementError):
+        convert.latch_split(1.2, 1.05, 1.14)
+
+
+def test_wakeup_is_the_first_strobe_within_one_lsb():
+    end = convert.POWER_DOWN_END
+    conversions = [(end - 20e-9, 0), (end + 150e-9, 3), (end + 350e-9, 1), (end + 550e-9, 0)]
+    assert convert.wakeup(conversions, end) == pytest.approx(350e-9)
+    assert convert.wakeup(list(reversed(conversions)), end) == pytest.approx(350e-9)
+    assert convert.wakeup([(end + 150e-9, 0), (end + 350e-9, 2)], end) == pytest.approx(150e-9)
+    with pytest.raises(measure.MeasurementError):
+        convert.wakeup([(end - 20e-9, 0), (end + 150e-9, 2)], end)
+    with pytest.raises(measure.MeasurementError):
+        convert.wakeup([], end)
+
+
+@pytest.fixture
+def environment(tmp_path, monkeypatch):
+    """The variables that the sign-off gives a command bench, with its header and netlist present."""
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    values = {"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "1.14", "SIGNOFF_DIR": str(tmp_path),
+              "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def refuse(*arguments, **keywords):
+    raise AssertionError("the bench simulated before checking its inputs")
+
+
+@pytest.mark.parametrize("missing, target", [("gates", "make gates"), ("vvp", "make rtl")])
+def test_convert_checks_its_inputs_before_simulating(environment, monkeypatch, missing, target):
+    monkeypatch.setattr(setting.Setting, "run", refuse)
+    if missing == "gates":
+        monkeypatch.setattr(convert, "GATES", environment / "hibsar_ctrl.sp")
+    else:
+        monkeypatch.setattr(whole, "ROOT", environment)
+    with pytest.raises(FileNotFoundError, match=target):
+        convert.main()
+
+
+def test_staircase_checks_its_controller_before_simulating(environment, monkeypatch):
+    monkeypatch.setattr(setting.Setting, "run", refuse)
+    monkeypatch.setattr(whole, "ROOT", environment)
+    with pytest.raises(FileNotFoundError, match="hibsar_cosim_near.vvp is missing: run 'make rtl'"):
+        staircase.main()
+
+
+def test_a_missing_netlist_from_the_sign_off_ends_the_bench(environment, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(environment / "gone.spice"))
+    with pytest.raises(SystemExit, match="SIGNOFF_NETLIST"):
+        setting.Setting.from_environment()
+
+
+def test_a_failed_check_ends_the_bench_with_one_line(capsys):
+    def missing():
+        setting.require("build/nothing.vvp", "rtl")
+
+    with pytest.raises(SystemExit) as ended:
+        setting.command(missing, "convert")
+    assert ended.value.code == 1
+    assert capsys.readouterr().err == "convert bench failed: build/nothing.vvp is missing: run 'make rtl' first\n"
+
+
+def test_progress_goes_to_standard_error_without_a_figure(capsys):
+    setting.progress("whole circuit, 4.51 us simulated")
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.endswith(": whole circuit, 4.51 us simulated\n") and "=" not in printed.err

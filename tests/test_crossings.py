@@ -35,3 +35,14 @@ def test_rows_of_one_corner():
 
 def test_every_crossing_is_configured():
     assert set(crossings.corners()) == {"fast_hot_low", "slow_hot_low", "slow_best_passives", "fast_worst_passives"}
+
+
+def test_a_failed_table_leaves_the_document(tmp_path):
+    out = tmp_path / "crossings.rst"
+    out.write_text("the last good table\n")
+    with pytest.raises(MeasurementError, match="run 'make crossings'"):
+        crossings.main(["--out", str(out), "0eb3aa6", str(tmp_path / "runs"), "fast_hot_low"])
+    assert out.read_text() == "the last good table\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["crossings.rst"]
+    with pytest.raises(SystemExit):
+        crossings.main(["0eb3aa6", str(tmp_path / "runs"), "fast_hot_low"])

@@ -1,12 +1,14 @@
-import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from hibsar import gates
+from hibsar import gates, standby
+from hibsar import kit as pdk
 
-CASES = Path(__file__).parent / "cases"
-STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 SMALL = (CASES / "gates_small.v").read_text()
 
 # pins in the order of the kit's .subckt lines, written out here to check the converter's reading of them
@@ -25,8 +27,8 @@ vjoin0 zero vss 0
 
 @pytest.fixture(scope="module")
 def kit():
-    return (gates.cell_pins((STDCELL / "spice/sg13g2_stdcell.spice").read_text()),
-            gates.pin_directions((STDCELL / "lib/sg13g2_stdcell_typ_1p20V_25C.lib").read_text()))
+    return (gates.cell_pins((pdk.stdcell() / standby.CELLS).read_text()),
+            gates.pin_directions((pdk.stdcell() / standby.LIBERTY).read_text()))
 
 
 def test_small_netlist(kit):
@@ -85,3 +87,26 @@ def test_garbled_cell_views_fail():
         gates.pin_directions("library (x) { }")
     with pytest.raises(gates.NetlistError):
         gates.pin_directions("library (x) { cell (a) { pin (A) { capacitance : 1; } } }")
+
+
+def convert_netlist(tmp_path, verilog):
+    out = tmp_path / "hibsar_ctrl.sp"
+    out.write_text("* the last good netlist\n")
+    done = subprocess.run([sys.executable, "-m", "hibsar.gates", str(verilog), "--cells", str(pdk.stdcell() / standby.CELLS),
+                           "--liberty", str(pdk.stdcell() / standby.LIBERTY), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    return done, out.read_text()
+
+
+@pytest.mark.parametrize("text", [None, "module small(;\n", b"\xff\xfe\x00garbage"])
+def test_command_ends_a_bad_input_with_one_line(tmp_path, text):
+    verilog = tmp_path / "hibsar_ctrl.v"
+    if isinstance(text, bytes):
+        verilog.write_bytes(text)
+    elif text is not None:
+        verilog.write_text(text)
+    done, kept = convert_netlist(tmp_path, verilog)
+    assert done.returncode == 1
+    assert len(done.stderr.strip().splitlines()) == 1 and "Traceback" not in done.stderr
+    assert "hibsar_ctrl.v" in done.stderr
+    assert kept == "* the last good netlist\n"

@@ -1,8 +1,12 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
 import gdstk
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("cdac_layout", ROOT / "layout" / "cdac.py")
@@ -46,3 +50,28 @@ def test_every_port_is_labelled(tmp_path):
     library.write_gds(out)
     cell = gdstk.read_gds(out).top_level()[0]
     assert {label.text for label in cell.labels} == PORTS
+
+
+def picture(tmp_path, gds, **environment):
+    png = tmp_path / "cdac_layout.png"
+    png.write_bytes(b"the last good picture")
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "picture.py"), str(gds), str(png)], capture_output=True, text=True,
+                          env=os.environ | environment)
+    return done, png.read_bytes()
+
+
+@pytest.mark.parametrize("case, message", [("missing", "make layout"), ("garbled", "cannot be read"), ("unset", "PDK_ROOT is unset"),
+                                           ("wrong", "PDK_ROOT is /nowhere")])
+def test_picture_ends_a_bad_input_with_one_line(tmp_path, case, message):
+    gds = tmp_path / "cdac.gds"
+    if case == "garbled":
+        gds.write_text("not a layout\n")
+    elif case != "missing":
+        library = gdstk.Library("hibsar", unit=1e-6, precision=1e-9)
+        library.add(cdac.Array(cdac.CA_SIDE).draw())
+        library.write_gds(gds)
+    done, kept = picture(tmp_path, gds, PDK_ROOT={"unset": "", "wrong": "/nowhere"}.get(case, os.environ.get("PDK_ROOT", "")))
+    assert done.returncode == 1
+    assert done.stderr.startswith("picture: ") and message in done.stderr and len(done.stderr.strip().splitlines()) == 1
+    assert kept == b"the last good picture"
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(["cdac_layout.png"] + ([] if case == "missing" else ["cdac.gds"]))

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from hibsar import gates, standby
+from hibsar import kit as pdk
 from hibsar.measure import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -12,9 +13,10 @@ USED = ["sg13g2_dfrbpq_1", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_tiehi"]
 
 @pytest.fixture(scope="module")
 def kit():
-    if not standby.CELLS.is_file() or not standby.LIBERTY.is_file():
-        pytest.fail(f"the kit's cell views are missing under {standby.STDCELL}")
-    return gates.cell_pins(standby.CELLS.read_text()), standby.liberty_cells(standby.LIBERTY.read_text(), USED)
+    cells, liberty = pdk.stdcell() / standby.CELLS, pdk.stdcell() / standby.LIBERTY
+    if not cells.is_file() or not liberty.is_file():
+        pytest.fail(f"the kit's cell views are missing under {pdk.stdcell()}")
+    return gates.cell_pins(cells.read_text()), standby.liberty_cells(liberty.read_text(), USED)
 
 
 def netlist(kit, name):

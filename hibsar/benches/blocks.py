@@ -3,7 +3,7 @@
 import dataclasses
 
 from .. import measure, model
-from .setting import Setting
+from .setting import HELD_LATCH, Setting, command, progress
 
 RESET_END = 40e-9
 FIRST_GROUP = 80e-9
@@ -42,13 +42,16 @@ def logic(name, node, edges):
 
 
 def top_level():
-    """The top level with every controller line on a node of the same name."""
+    """The top level with every controller line on a node of the same name, and its comparator's output latch set.
+
+    The benches that use it hold cmp_clk low, so the latch never resolves of itself.
+    """
     ports = ["vinp", "vinn", "vref", "vcm", "vdd", "0", "pre", "track", "top_rst", "cmp_clk", "sleep", "tsg_en", "tsg_pulse"]
     for side in "pn":
         for kind in ("up", "down_bar", "hold_bar"):
             ports += [f"{kind}_{side}{group}" for group in range(model.GROUPS)]
     ports += ["cmp_p", "cmp_n"]
-    return "xdut " + " ".join(ports) + " hibsar"
+    return "\n".join(["xdut " + " ".join(ports) + " hibsar", HELD_LATCH])
 
 
 def deck(setting):
@@ -142,7 +145,9 @@ def parameters(setting, sweep=RAMP):
     sweep is the comparator's ramp. Its span must hold the offset, and its slope sets the resolution.
     """
     text, names = deck(setting)
+    progress("array, sampler and staircase run")
     values = measure.printed(setting.run(text, "blocks"), names)
+    progress("comparator trip point")
     values |= measure.printed(setting.run(comparator_deck(setting, sweep), "comparator"), ["first_rise"])
     sides, large_signal = {}, {}
     for side in "pn":
@@ -179,4 +184,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    command(main, "blocks")

@@ -1,8 +1,8 @@
 """Whole-circuit conversion against the model: 2 us in power-down, wake-up, 16 DC levels and two across a segment boundary."""
 
-from .. import measure, model, standby
+from .. import kit, measure, model, standby
 from . import blocks, whole
-from .setting import ROOT, Setting, command
+from .setting import ROOT, Setting, command, progress, require
 
 LSB = 1.6 / 1024
 POWER_DOWN_END = 2.003e-6
@@ -18,6 +18,8 @@ FULL_SCALE_LEVELS = (0, 15)
 # the residue is read after the last capacitor has settled and before the eleventh decision
 RESIDUE_BEFORE_STROBE = 13e-9
 GATES = ROOT / "build" / "gates" / "hibsar_ctrl.sp"
+PINS = ("vdd", "vref", "vcm")
+METERS = {"vdd": "vsupply_meter", "vref": "vref_meter", "vcm": "vcm_meter"}
 
 
 def differential_input(volts, common_mode=0.4):
@@ -89,8 +91,54 @@ def stimulus(word):
                    "cal_load": [(0, False), (CAL_LOAD[0], True), (CAL_LOAD[1], False)], "cal": [(0, False)]}
 
 
+def supply_power(values):
+    """Power into the macro: each pin's mean level times its mean current, over the conversions."""
+    missing = [name for pin in PINS for name in (f"{pin}_level", f"{pin}_current") if name not in values]
+    if missing:
+        raise measure.MeasurementError(f"no {', '.join(missing)} for the power")
+    return sum(values[f"{pin}_level"] * values[f"{pin}_current"] for pin in PINS)
+
+
+def standby_currents(values):
+    """{pin: current} in power-down. A pin that takes current back still carries it, so each counts by its size."""
+    missing = [f"{pin}_leakage" for pin in PINS if f"{pin}_leakage" not in values]
+    if missing:
+        raise measure.MeasurementError(f"no {', '.join(missing)} for the power-down current")
+    return {pin: abs(values[f"{pin}_leakage"]) for pin in PINS}
+
+
+def latch_split(lowest, highest, vdd):
+    """Smallest |cmp_p - cmp_n| over the power-down window, from the least and greatest cmp_p - cmp_n in it.
+
+    A latch closer to balance than vdd/2 fails: it draws microamperes that silicon's noise would never leave it in.
+    """
+    if lowest > highest:
+        raise measure.MeasurementError(f"the latch split's least value {lowest:.4g} V exceeds its greatest {highest:.4g} V")
+    split = lowest if lowest > 0 else -highest if highest < 0 else 0.0
+    if split < vdd / 2:
+        raise measure.MeasurementError(f"the comparator's output latch was split by only {split:.3g} V in power-down, under vdd/2")
+    return split
+
+
+def wakeup(conversions, power_down_end):
+    """Time from the fall of pd to the first strobe whose code lies within 1 LSB of the model.
+
+    conversions holds (strobe time, code error in LSB) of every conversion.
+    """
+    valid = [strobe for strobe, error in conversions if strobe > power_down_end and error <= 1]
+    if not valid:
+        raise measure.MeasurementError("no conversion came within 1 LSB of the model after power-down")
+    return min(valid) - power_down_end
+
+
 def main():
     setting = Setting.from_environment()
+    vvp = whole.build()
+    require(GATES, "gates")
+    # the controller's cells are read from the kit after the whole-circuit run
+    kit.root()
+
+    progress(f"block runs for the model at {setting.corner}")
     parameters = blocks.parameters(setting)
     converter = parameters.converter
     word = model.calibrate(converter, parameters.step)
@@ -104,21 +152,22 @@ def main():
     vinp, vinn, first_change = frames(chosen)
     stop = first_change + FRAME * (len(chosen) - 1) + 0.5 * FRAME
     window = (FIRST_SAMPLE_BOUNDS[1] + FRAME, stop - 20e-9)
-    measures = [f"meas tran supply_current avg i(vsupply_meter) from={window[0] * 1e9:.3f}n to={window[1] * 1e9:.3f}n",
-                f"meas tran reference_current avg i(vref_meter) from={window[0] * 1e9:.3f}n to={window[1] * 1e9:.3f}n",
-                f"meas tran common_mode_current avg i(vcm_meter) from={window[0] * 1e9:.3f}n to={window[1] * 1e9:.3f}n",
-                f"meas tran leakage_current avg i(vsupply_meter) from={LEAKAGE_WINDOW[0] * 1e9:.1f}n to={LEAKAGE_WINDOW[1] * 1e9:.1f}n",
-                f"meas tran vdd_level avg v(vdd) from={window[0] * 1e9:.3f}n to={window[1] * 1e9:.3f}n",
-                f"meas tran vref_level avg v(vref) from={window[0] * 1e9:.3f}n to={window[1] * 1e9:.3f}n",
-                f"meas tran vcm_level avg v(vcm) from={window[0] * 1e9:.3f}n to={window[1] * 1e9:.3f}n"]
+    during = f"from={window[0] * 1e9:.3f}n to={window[1] * 1e9:.3f}n"
+    leaking = f"from={LEAKAGE_WINDOW[0] * 1e9:.1f}n to={LEAKAGE_WINDOW[1] * 1e9:.1f}n"
+    measures = ["let latch_split = v(cmp_p) - v(cmp_n)"]
+    for pin in PINS:
+        measures += [f"meas tran {pin}_current avg i({METERS[pin]}) {during}", f"meas tran {pin}_level avg v({pin}) {during}",
+                     f"meas tran {pin}_leakage avg i({METERS[pin]}) {leaking}"]
+    measures += [f"meas tran latch_split_{kind} {kind} latch_split {leaking}" for kind in ("min", "max")]
     for probe in whole.PROBES:
         node = probe.split(".")[-1]
         for kind in ("min", "max"):
             measures.append(f"meas tran {node}_{kind} {kind} v({probe}) from={POWER_DOWN_END * 1e9 + 40:.1f}n to={stop * 1e9:.1f}n")
-    names = [line.split()[2] for line in measures]
+    names = [line.split()[2] for line in measures if line.startswith("meas ")]
     measures += ["let top_difference = v(xdut.topp) - v(xdut.topn)", "wrdata top_difference.txt top_difference"]
-    deck = whole.deck(setting, setting.link(whole.build(), "controller.vvp"), stimulus(word), vinp, vinn, stop, measures,
+    deck = whole.deck(setting, setting.link(vvp, "controller.vvp"), stimulus(word), vinp, vinn, stop, measures,
                       whole.USER_OUTPUTS + ["track"])
+    progress(f"whole circuit, {stop * 1e6:.2f} us simulated")
     values = measure.printed(setting.run(deck, "whole", minutes=55), names)
     changes = measure.value_changes((setting.folder / "whole.vcd").read_text())
     top = measure.table(setting.folder / "top_difference.txt", ["difference"])
@@ -136,8 +185,8 @@ def main():
         raise measure.MeasurementError(f"the calibration register holds {held} after power-down, not the loaded {word}")
     print(f"cal_word = {held}")
 
-    worst, worst_raw, full_scale, first_valid = 0, 0, 0, None
-    residue_errors = []
+    worst, worst_raw, full_scale = 0, 0, 0
+    residue_errors, conversions = [], []
     for index, (positive, negative) in enumerate(chosen):
         if index >= len(samples):
             raise measure.MeasurementError(f"only {len(samples)} samples were taken for {len(chosen)} levels")
@@ -160,14 +209,10 @@ def main():
         print(f"residue_error{index}_uv = {residue_errors[-1] * 1e6:.4g}")
         if index in FULL_SCALE_LEVELS:
             full_scale = max(full_scale, error)
-        if first_valid is None and error <= 1:
-            first_valid = later[0]
+        conversions.append((later[0], error))
 
-    supply, reference, common = values["supply_current"], values["reference_current"], values["common_mode_current"]
-    power = values["vdd_level"] * supply + values["vref_level"] * reference + values["vcm_level"] * common
-    print(f"supply_uw = {values['vdd_level'] * supply * 1e6:.4g}")
-    print(f"reference_uw = {values['vref_level'] * reference * 1e6:.4g}")
-    print(f"common_mode_uw = {values['vcm_level'] * common * 1e6:.4g}")
+    for pin, name in (("vdd", "supply"), ("vref", "reference"), ("vcm", "common_mode")):
+        print(f"{name}_uw = {values[pin + '_level'] * values[pin + '_current'] * 1e6:.4g}")
     for probe in whole.PROBES:
         node = probe.split(".")[-1]
         print(f"{node}_min_v = {values[node + '_min']:.5g}")
@@ -177,19 +222,21 @@ def main():
     print(f"residue_error_uv = {max(map(abs, residue_errors)) * 1e6:.4g}")
     print(f"residue_shift_uv = {sum(residue_errors) / len(residue_errors) * 1e6:.4g}")
     print(f"full_scale_error_lsb = {full_scale}")
-    if first_valid is None:
-        raise measure.MeasurementError("no conversion came within 1 LSB of the model")
-    print(f"wakeup_ns = {(first_valid - POWER_DOWN_END) * 1e9:.2f}")
-    print(f"power_uw = {power * 1e6:.4g}")
+    print(f"wakeup_ns = {wakeup(conversions, POWER_DOWN_END) * 1e9:.2f}")
+    print(f"power_uw = {supply_power(values) * 1e6:.4g}")
+
+    print(f"pd_latch_split_v = {latch_split(values['latch_split_min'], values['latch_split_max'], setting.vdd):.4g}")
 
     # the controller stays powered to keep the word: its gate netlist, cell by cell in its power-down state
-    if not GATES.is_file():
-        raise FileNotFoundError(f"{GATES} is missing: run 'make gates' first")
+    progress("the controller's power-down current on its gate netlist")
     controller, groups = standby.leakage(setting.run, setting.header, GATES)
+    analog = standby_currents(values)
     print(f"pd_controller_groups = {groups}")
-    print(f"pd_analog_ua = {values['leakage_current'] * 1e6:.5g}")
+    for pin, current in analog.items():
+        print(f"pd_{pin}_ua = {current * 1e6:.5g}")
+    print(f"pd_analog_ua = {sum(analog.values()) * 1e6:.5g}")
     print(f"pd_controller_ua = {controller * 1e6:.5g}")
-    print(f"pd_current_ua = {(values['leakage_current'] + controller) * 1e6:.5g}")
+    print(f"pd_current_ua = {(sum(analog.values()) + controller) * 1e6:.5g}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from .. import measure, model
-from .setting import ROOT, SimulationError, command
+from .setting import ROOT, SimulationError, command, progress
 
 RTL = [ROOT / "rtl" / name for name in ("synchronizer.sv", "dual_edge_reg.sv", "hibsar_ctrl.sv")]
 BENCH = ROOT / "benches" / "logic_tb.sv"
@@ -394,12 +394,14 @@ def main():
     if not os.environ.get("SIGNOFF_DIR"):
         raise SystemExit("this bench runs under the sign-off ('signoff sim signoff/hibsar.toml logic'); SIGNOFF_DIR unset")
     folder = Path(os.environ["SIGNOFF_DIR"])
+    progress("the model's vectors through the controller in Icarus")
     found, failed, cases, text = logic_run(folder)
     for line in text.splitlines():
         if line.startswith("group "):
             print(line, file=sys.stderr)
     for group, kinds in cases.items():
         print(f"cases in {group}: " + ", ".join(f"{count} {kind}" for kind, count in kinds.items()), file=sys.stderr)
+    progress("the controller's reset test")
     reset = reset_run(folder)
     for line in failed:
         print(line)

@@ -7,7 +7,7 @@ import numpy
 
 from .. import linearity, measure, model
 from . import blocks
-from .setting import Setting, command
+from .setting import Setting, command, progress
 
 BOLTZMANN = 1.380649e-23
 FULL_SCALE = 1.6
@@ -134,6 +134,7 @@ def sampler_deck(setting):
 def sampler(setting):
     """Gain and harmonics of the sampled top-plate difference against the input sine."""
     text, names, frequency, sine_start = sampler_deck(setting)
+    progress("sampler at 2.4 MHz for the model's sine fit")
     values = measure.printed(setting.run(text, "sampler", minutes=20), names)
     first = len(DC_LEVELS)
     # sampling inverts the input
@@ -154,6 +155,7 @@ def capacitance_deck(setting):
 
 def sampled_capacitance(setting):
     """Capacitance from the sampled bottom plates to the top plate: it holds the input, and its kT/C is sampled."""
+    progress("sampled capacitance")
     return measure.printed(setting.run(capacitance_deck(setting), "capacitance"), ["sampled_capacitance"])["sampled_capacitance"]
 
 

@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+# ngspice's failed operating point can leave the comparator's output latch balanced while cmp_clk is low and the
+# latch only holds, and it then draws microamperes for as long as it holds. Decks that hold it start it set.
+HELD_LATCH = ".ic v(cmp_p)={vdd} v(cmp_n)=0"
 FAILURES = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                       r"Unable to open|could not find|Too (few|many) parameters")
 
@@ -35,6 +38,9 @@ class Setting:
         if missing:
             raise SystemExit(f"this bench runs under the sign-off ('signoff sim signoff/hibsar.toml BENCH'); {', '.join(missing)} unset")
         environ = os.environ
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(environ[name]).is_file():
+                raise SystemExit(f"{name} names {environ[name]}, which is missing: run the bench under 'signoff sim'")
         return cls(environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]), float(environ.get("SIGNOFF_VREF", 0.8)),
                    float(environ.get("SIGNOFF_VCM", 0.4)), float(environ.get("SIGNOFF_TEMP", 27)), Path(environ["SIGNOFF_DIR"]),
                    Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), environ.get("SIGNOFF_SEED", ""))
@@ -75,12 +81,25 @@ class Setting:
         return f"./{name}"
 
 
+def require(path, target):
+    """A build product that a bench needs, checked before its first simulation."""
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} is missing: run 'make {target}' first")
+    return path
+
+
+def progress(stage):
+    """A stage of a long bench, on standard error so that the sign-off never reads it as a figure."""
+    print(f"{Path(sys.argv[0]).stem}: {stage}", file=sys.stderr, flush=True)
+
+
 def command(main, name):
     """Run a command bench. A failed simulation or measurement ends it with an error, never with figures."""
+    from ..kit import KitError
     from ..measure import MeasurementError
 
     try:
         main()
-    except (SimulationError, MeasurementError, FileNotFoundError, ValueError) as error:
+    except (SimulationError, MeasurementError, KitError, FileNotFoundError, ValueError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

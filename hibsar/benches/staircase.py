@@ -4,7 +4,7 @@ import sys
 
 from .. import measure, model
 from . import blocks, whole
-from .setting import Setting, command
+from .setting import Setting, command, progress
 
 STEPS = 32
 PRESET_P = (0,)
@@ -51,6 +51,8 @@ def mean_step(strobes, times, difference, frames):
 
 def main():
     setting = Setting.from_environment()
+    vvp = whole.build("hibsar_cosim_near")
+    progress(f"block runs for the model at {setting.corner}")
     parameters = blocks.parameters(setting)
     for name, value in parameters.describe().items():
         print(f"{name} = {value:.6g}")
@@ -67,8 +69,9 @@ def main():
                 "cal": [(0, False), (CAL_START, True)], "cal_load": [(0, False)]}
     held = [(0, setting.vcm)]
     written = ["let top_difference = v(xdut.topp) - v(xdut.topn)", "wrdata top_difference.txt top_difference"]
-    deck = whole.deck(setting, setting.link(whole.build("hibsar_cosim_near"), "controller.vvp"), stimulus, held, held, stop, written,
+    deck = whole.deck(setting, setting.link(vvp, "controller.vvp"), stimulus, held, held, stop, written,
                       whole.USER_OUTPUTS + ["top_rst", "track"])
+    progress(f"whole circuit, {stop * 1e6:.2f} us simulated")
     setting.run(deck, "whole", minutes=55)
     changes = measure.value_changes((setting.folder / "whole.vcd").read_text())
 

@@ -1,7 +1,7 @@
 """The whole circuit in ngspice: every analog block as transistors, the controller in d_cosim under Icarus."""
 
 from .. import model
-from .setting import ROOT
+from .setting import HELD_LATCH, ROOT, require
 
 CLOCK = 12.5e-9
 FIRST_EDGE = 1e-9
@@ -84,16 +84,13 @@ def top():
 def deck(setting, vvp, stimulus, vinp, vinn, stop, measures=(), dumped=USER_OUTPUTS):
     """A whole-circuit deck. It writes the listed digital outputs to whole.vcd and prints the measures."""
     # reltol 1e-3 halves the run time of the whole circuit; a three-frame run gave the same codes as with 1e-4
-    lines = [setting.preamble("hibsar whole circuit"), ".options reltol=1e-3", setting.supplies(), *top(),
+    lines = [setting.preamble("hibsar whole circuit"), ".options reltol=1e-3", setting.supplies(), *top(), HELD_LATCH, "",
              *inputs(vinp, vinn), *pins(stimulus, stop), *controller(vvp)]
-    lines += [".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in PROBES) + " v(vdd) v(vref) v(vcm) i(vsupply_meter) i(vref_meter) i(vcm_meter)",
+    lines += [".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in PROBES) + " v(cmp_p) v(cmp_n) v(vdd) v(vref) v(vcm) i(vsupply_meter) i(vref_meter) i(vcm_meter)",
               f"tran 1n {stop * 1e9:.1f}n", *measures,
               "eprvcd " + " ".join("d_" + name for name in dumped) + " > whole.vcd", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def build(name="hibsar_cosim"):
-    path = ROOT / "build" / "rtl" / f"{name}.vvp"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: run 'make rtl' first")
-    return path
+    return require(ROOT / "build" / "rtl" / f"{name}.vvp", "rtl")
