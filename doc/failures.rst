@@ -123,7 +123,7 @@ Reference wire rang at 9 GHz
    With 1 nH and 0.5 Ohm between the decoupling and each reference pin, the wire rang with the pins' few hundred femtofarads at about 9 GHz, with a quality factor near 100, after every switching event. A frame of the whole circuit then took 2.6 times as many solver iterations as with a stiff reference (schematic, tt, a four-frame deck), and a staircase run at the slow corner took 50 minutes. Decoupling without damping only moved the ringing lower. The macro now has a decoupling block with 20 pF on each pin behind 10 Ohm of rsil, a damping factor of about 0.7, and ``dac_settle``, ``tsg`` and ``sampler_settle`` carry it too. ``dac_settle`` reads 0.0203 code at the slow corner with it.
 
 Power-down state set by the operating point
-   When the clock pin of the whole-circuit deck was driven from a digital oscillator in place of a source with its pad, ngspice's failed operating point fell back to a transient one that left the slow corner in another state (top plates at 0.30 V, the comparator tail at 0.53 V), and the power-down current read 5.83 uA for the whole 2 us in place of 0.75 nA. The change was withdrawn. Which device carries that current was not found, so the power-down current still depends on where the operating point lands, and the case stands on the pending list.
+   When the clock pin of the whole-circuit deck was driven from a digital oscillator in place of a source with its pad, ngspice's failed operating point fell back to a transient one that left the slow corner in another state (top plates at 0.30 V, the comparator tail at 0.53 V), and the power-down current read 5.83 uA for the whole 2 us in place of 0.75 nA. The change was withdrawn. The current was later traced to the comparator's output latch, which that fallback left balanced, and every deck that holds the latch now starts it set (Power-down current, Comparator's output latch left balanced).
 
 Power-down current
 ------------------

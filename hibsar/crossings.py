@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATION = ROOT / "signoff" / "crossings" / "hibsar.toml"
 FIGURES = {
     "sampler_settle": ["error_uv", "sampled_error_uv", "stress_v", "boost_stress_v", "junction_v"],
-    "top_leak": ["charge_fc", "settle_ns"],
+    "top_leak": ["charge_fc", "settle_ns", "float_charge_fc"],
     "dac_settle": ["residue_codes", "step_mv"],
     "bridge": ["gap_codes", "ratio"],
     "offset": ["offset_mv", "offset_resistive_mv"],
@@ -28,7 +28,8 @@ Crossings
 
 The sign-off corners pair slow devices with cold and low supply and fast devices with hot and high supply. The
 crossings below are the other combinations that the specification's ranges allow, and each block's shortest bench
-was run once at each of them on the schematic, without mismatch. Rows that take mismatch samples (the staircase
+was run once at each of them without mismatch, with the capacitor array extracted from its layout and every other
+block from its schematic. Rows that take mismatch samples (the staircase
 steps and the comparator offset) are not judged in a run without mismatch, so their figures are given for
 comparison with the limits. A run that failed is listed with its reason.
 

@@ -3,7 +3,7 @@ import pytest
 from hibsar import crossings
 from hibsar.measure import MeasurementError
 
-LOG = """top_leak fast_hot_low: low_charge=-4.8178e-16, charge_fc=0.48178, settled=1.5598e-07, settle_ns=3.9788
+LOG = """top_leak fast_hot_low: low_charge=-4.8178e-16, charge_fc=0.48178, settled=1.5598e-07, settle_ns=3.9788, float_charge_fc=0.16959
 row top_leak, met on the schematic: 0.481778 fC (at most 1) at fast_hot_low
 exit status 0
 """
@@ -15,7 +15,8 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 
 
 def test_figures_of_a_run():
-    assert crossings.figures(LOG, "top_leak", "fast_hot_low") == {"charge_fc": pytest.approx(0.48178), "settle_ns": pytest.approx(3.9788)}
+    assert crossings.figures(LOG, "top_leak", "fast_hot_low") == {"charge_fc": pytest.approx(0.48178), "settle_ns": pytest.approx(3.9788),
+                                                                      "float_charge_fc": pytest.approx(0.16959)}
 
 
 def test_failed_and_garbled_runs():
