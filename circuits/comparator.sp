@@ -8,8 +8,8 @@ xmckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xmtail tail clkb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3u: 2.3 ns decision at slow, 4u costs offset
 
 * input pair
-xmip sp inp tail vdd sg13_lv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 4 um2: 1.6 mv sigma of the pair
-xmin sn inn tail vdd sg13_lv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ same as xmip
+xmip sp inp tail vdd sg13_lv_pmos w=20u l=0.4u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 8 um2, more gm at the same tail current: less input noise
+xmin sn inn tail vdd sg13_lv_pmos w=20u l=0.4u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ same as xmip
 
 * latch
 xmlpp lp ln sp vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1.2 um2, seen through about 2.5x of pair gain
@@ -18,9 +18,9 @@ xmlnp lp ln vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmlnn ln lp vss vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as xmlnp
 
 * reset to ground
-xmrsp sp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears 45 ff within 1 ns
-xmrsn sn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as xmrsp
-xmrlp lp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as xmrsp, matched pair with xmrln
+xmrsp sp clkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears 90 ff within 1 ns
+xmrsn sn clkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xmrsp
+xmrlp lp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears the latch node within 1 ns, matched pair with xmrln
 xmrln ln clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as xmrlp
 
 * input inverters give the latch halves a load that does not depend on the held state
@@ -40,8 +40,8 @@ xmnn1 outn lpb on1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xmnn2 on1 outp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xmon1
 
 * integration capacitors
-xcsp sp vss cap_cmim w=4.6u l=4.6u $ 32 ff: 250 uv input noise at tt
-xcsn sn vss cap_cmim w=4.6u l=4.6u $ same as xcsp
+xcsp sp vss cap_cmim w=6.5u l=6.5u $ 64 ff: integrates longer, for less input noise
+xcsn sn vss cap_cmim w=6.5u l=6.5u $ same as xcsp
 
 * estimated wire loads
 xwtail tail vss cparasitic c=2f

@@ -7,6 +7,8 @@ import numpy
 
 from .measure import MeasurementError
 
+BOLTZMANN = 1.380649e-23
+
 
 @dataclasses.dataclass
 class Transfer:
@@ -119,3 +121,33 @@ def integrated_noise(frequencies, density, window):
     weight = numpy.sinc(frequencies * window) ** 2
     power = density ** 2 * weight
     return math.sqrt(float(numpy.sum((power[1:] + power[:-1]) / 2 * numpy.diff(frequencies))))
+
+
+def integration_gain(split_high, split_low, input_high, input_low):
+    """Differential integration-node voltage per volt of differential input, from two runs at different inputs."""
+    values = (split_high, split_low, input_high, input_low)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasurementError("the integration gain needs four finite values")
+    if input_high <= input_low:
+        raise MeasurementError("the two inputs must differ, the first the higher")
+    gain = (split_high - split_low) / (input_high - input_low)
+    if gain == 0:
+        raise MeasurementError("the integration nodes did not move with the input")
+    return gain
+
+
+def reset_noise(capacitance_p, capacitance_n, kelvin, gain):
+    """Input-referred rms of the kT/C that the opening reset switches leave on both integration nodes."""
+    values = (capacitance_p, capacitance_n, kelvin, gain)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasurementError("the reset noise needs finite capacitances, temperature and gain")
+    if capacitance_p <= 0 or capacitance_n <= 0 or kelvin <= 0 or gain == 0:
+        raise MeasurementError("the reset noise needs positive capacitances and temperature and a nonzero gain")
+    return math.sqrt(BOLTZMANN * kelvin * (1 / capacitance_p + 1 / capacitance_n)) / abs(gain)
+
+
+def combined_noise(*parts):
+    """rms sum of independent noise parts."""
+    if not parts or not all(isinstance(part, (int, float)) and math.isfinite(part) and part >= 0 for part in parts):
+        raise MeasurementError("every noise part must be a finite rms value of at least zero")
+    return math.sqrt(sum(part ** 2 for part in parts))

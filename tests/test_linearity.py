@@ -135,6 +135,51 @@ def test_noise_spectrum_must_be_whole():
         linearity.integrated_noise(frequencies[:100], numpy.full(100, 1e-9), 1e-9)
 
 
+def test_integration_gain_keeps_its_sign():
+    # 2.4 mV either way for 0.5 mV either way: the nodes split opposite to the input
+    assert linearity.integration_gain(-2.4e-3, 2.4e-3, 0.5e-3, -0.5e-3) == pytest.approx(-4.8)
+    assert linearity.integration_gain(2.4e-3, -2.4e-3, 0.5e-3, -0.5e-3) == pytest.approx(4.8)
+    assert linearity.integration_gain(1.0e-3, -1.4e-3, 0.5e-3, -0.5e-3) == pytest.approx(2.4)
+
+
+def test_integration_gain_needs_two_inputs():
+    with pytest.raises(MeasurementError):
+        linearity.integration_gain(-2.4e-3, 2.4e-3, -0.5e-3, 0.5e-3)
+    with pytest.raises(MeasurementError):
+        linearity.integration_gain(-2.4e-3, 2.4e-3, 0.5e-3, 0.5e-3)
+    with pytest.raises(MeasurementError):
+        linearity.integration_gain(1e-3, 1e-3, 0.5e-3, -0.5e-3)
+    with pytest.raises(MeasurementError):
+        linearity.integration_gain(float("nan"), 2.4e-3, 0.5e-3, -0.5e-3)
+    with pytest.raises(MeasurementError):
+        linearity.integration_gain(None, 2.4e-3, 0.5e-3, -0.5e-3)
+
+
+def test_reset_noise_of_both_nodes():
+    # kT/C of 50 fF at 300 K is 288 uV on each node, 407 uV across both, 102 uV through a gain of 4
+    assert linearity.reset_noise(50e-15, 50e-15, 300, 4) == pytest.approx(101.7e-6, rel=1e-3)
+    assert linearity.reset_noise(50e-15, 50e-15, 300, -4) == pytest.approx(101.7e-6, rel=1e-3)
+    assert linearity.reset_noise(100e-15, 100e-15, 300, 4) == pytest.approx(71.9e-6, rel=1e-3)
+    assert linearity.reset_noise(50e-15, 100e-15, 300, 2) == pytest.approx(176.1e-6, rel=1e-3)
+    assert linearity.reset_noise(100e-15, 50e-15, 300, 2) == pytest.approx(176.1e-6, rel=1e-3)
+
+
+def test_reset_noise_rejects_what_it_cannot_refer():
+    for values in ((-50e-15, 50e-15, 300, 4), (50e-15, 0, 300, 4), (50e-15, 50e-15, 0, 4), (50e-15, 50e-15, 300, 0),
+                   (50e-15, 50e-15, float("inf"), 4), (50e-15, None, 300, 4), ("50f", 50e-15, 300, 4)):
+        with pytest.raises(MeasurementError):
+            linearity.reset_noise(*values)
+
+
+def test_noise_parts_add_in_power():
+    assert linearity.combined_noise(235e-6, 78e-6) == pytest.approx(247.6e-6, rel=1e-3)
+    assert linearity.combined_noise(3e-6, 4e-6) == pytest.approx(5e-6)
+    assert linearity.combined_noise(4e-6, 0.0) == pytest.approx(4e-6)
+    for parts in ((), (235e-6, -78e-6), (235e-6, float("nan")), (235e-6, None)):
+        with pytest.raises(MeasurementError):
+            linearity.combined_noise(*parts)
+
+
 def ideal_converter(gap):
     return model.Converter(model.ideal_side(gap), model.ideal_side(gap))
 

@@ -112,7 +112,8 @@ def comparator_deck(setting, sweep=RAMP):
              "xplate_p inp 0 cap_cmim w=40u l=40u", "xplate_n inn 0 cap_cmim w=40u l=40u",
              "xalone inp inn clock outp outn vdd 0 comparator",
              "xload_p outp 0 cparasitic c=5f", "xload_n outn 0 cparasitic c=5f",
-             ".control", "set num_threads=1", "save v(outp)", f"tran 1n {RAMP_STOP * 1e9:.0f}n",
+             # a step of at most 0.5 ns: one mismatch draw at the slow corner stopped on a time step too small at a clock edge
+             ".control", "set num_threads=1", "save v(outp)", f"tran 1n {RAMP_STOP * 1e9:.0f}n 0 0.5n",
              f"meas tran first_rise when v(outp)={setting.vdd / 2:.4f} rise=1 td=60n", ".endc", ".end", ""]
     return "\n".join(lines)
 

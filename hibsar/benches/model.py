@@ -1,5 +1,6 @@
 """The model at one corner and mismatch draw: DNL after calibration from every draw, SNDR at 2.4 MHz from the draw without one."""
 
+import dataclasses
 import math
 import random
 
@@ -27,6 +28,7 @@ OFFSET_SWEEP = (50e-9, 1.05e-6, -20e-3, 20e-3)
 CLOCK_EDGE = 10e-9
 LATCH_START = 0.1
 NOISE_BAND = (1e3, 1e12)
+TIMING_INPUT = 0.5e-3
 
 # sampler: one frame at mid-scale, then the sine
 DC_LEVELS = (0.0,)
@@ -39,21 +41,59 @@ READ_AT = 90e-9
 
 
 def comparator_timing_deck(setting):
-    """One decision on 2.5 pF plates, 0.5 mV apart, to find how long the input pair integrates."""
-    lines = [setting.preamble("hibsar comparator integration time"), "vsupply vdd 0 {vdd}", "vcm_level vcm 0 {vcm}",
-             f"vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_EDGE * 1e9}n 100p 100p 6.15n 12.5n)", "rclock clock_source clock 50",
-             "vplate_p plate_p 0 {vcm + 0.25m}", "vplate_n plate_n 0 {vcm - 0.25m}",
+    """Two decisions on 2.5 pF plates, 0.5 mV apart either way, for how long the input pair integrates and how far
+    the integration nodes split by then."""
+    start = CLOCK_EDGE * 1e9
+    lines = [setting.preamble("hibsar comparator integration time"), f".param split={TIMING_INPUT / 2}",
+             "vsupply vdd 0 {vdd}", "vcm_level vcm 0 {vcm}",
+             f"vclock clock_source 0 pulse(0 {{vdd}} {start}n 100p 100p 6.15n 12.5n)", "rclock clock_source clock 50",
+             "vplate_p plate_p 0 {vcm + split}", "vplate_n plate_n 0 {vcm - split}",
              "rplate_p plate_p inp 1k", "rplate_n plate_n inn 1k",
              "xplate_p inp 0 cap_cmim w=40u l=40u", "xplate_n inn 0 cap_cmim w=40u l=40u",
              "xalone inp inn clock outp outn vdd 0 comparator",
              "xload_p outp 0 cparasitic c=5f", "xload_n outn 0 cparasitic c=5f",
-             ".control", "set num_threads=1", "save v(clock) v(xalone.sp) v(xalone.sn) v(xalone.lp)",
-             f"tran 5p {CLOCK_EDGE * 1e9 + 6}n",
-             f"meas tran clock_edge when v(clock)={setting.vdd / 2:.4f} rise=1",
-             f"meas tran latch_start when v(xalone.lp)={LATCH_START} rise=1 td={CLOCK_EDGE * 1e9}n",
-             f"meas tran drain_end find v(xalone.sp) when v(xalone.lp)={LATCH_START} rise=1 td={CLOCK_EDGE * 1e9}n",
+             ".control", "set num_threads=1", "save v(clock) v(xalone.sp) v(xalone.sn) v(xalone.lp)"]
+    for suffix, sign in (("", 1), ("_low", -1)):
+        lines += [f"alterparam split={sign * TIMING_INPUT / 2}", "reset", f"tran 5p {start + 6}n",
+                  "let node_split = v(xalone.sp) - v(xalone.sn)",
+                  f"meas tran clock_edge{suffix} when v(clock)={setting.vdd / 2:.4f} rise=1",
+                  f"meas tran latch_start{suffix} when v(xalone.lp)={LATCH_START} rise=1 td={start}n",
+                  f"meas tran drain_end{suffix} find v(xalone.sp) when v(xalone.lp)={LATCH_START} rise=1 td={start}n",
+                  f"meas tran node_split{suffix} find node_split when v(xalone.lp)={LATCH_START} rise=1 td={start}n"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def node_capacitance_deck(setting):
+    """The comparator with its reset just open: clock high, integration and latch nodes on ground. Each integration
+    node in turn is driven at 1 MHz, with the other held."""
+    lines = [setting.preamble("hibsar comparator integration node capacitance"), "vsupply vdd 0 {vdd}", "vclock clock 0 {vdd}",
+             "vinput inp 0 {vcm}", "vother inn 0 {vcm}",
+             "xalone inp inn clock outp outn vdd 0 comparator",
+             "xload_p outp 0 cparasitic c=5f", "xload_n outn 0 cparasitic c=5f",
+             "vprobe_p xalone.sp 0 dc 0 ac 1", "vprobe_n xalone.sn 0 dc 0 ac 0",
+             "vhold_lp xalone.lp 0 0", "vhold_ln xalone.ln 0 0",
+             ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+             # a probe's current flows out of the node, so its sign is turned
+             "let node_capacitance_p = -imag(i(vprobe_p)) / (2 * pi * 1e6)", "print node_capacitance_p",
+             "alter vprobe_p acmag=0", "alter vprobe_n acmag=1", "ac lin 1 1meg 1meg",
+             "let node_capacitance_n = -imag(i(vprobe_n)) / (2 * pi * 1e6)", "print node_capacitance_n",
              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+@dataclasses.dataclass
+class Noise:
+    thermal: float
+    reset: float
+    gain: float
+    capacitance_p: float
+    capacitance_n: float
+    window: float
+
+    @property
+    def total(self):
+        return linearity.combined_noise(self.thermal, self.reset)
 
 
 def comparator_noise_deck(setting, drain):
@@ -75,16 +115,21 @@ def comparator_noise_deck(setting, drain):
 
 
 def comparator_noise(setting):
-    """Input-referred rms noise of one decision: the .noise density weighted by the integration window."""
-    timing = measure.printed(setting.run(comparator_timing_deck(setting), "comparator_timing"),
-                             ["clock_edge", "latch_start", "drain_end"])
+    """Input-referred rms noise of one decision: the .noise density weighted by the integration window, and the kT/C
+    that the reset switches leave on the integration nodes, referred through the integration gain."""
+    names = ["clock_edge", "latch_start", "drain_end", "node_split", "latch_start_low", "node_split_low"]
+    timing = measure.printed(setting.run(comparator_timing_deck(setting), "comparator_timing"), names)
     window = timing["latch_start"] - timing["clock_edge"]
     if not 0 < window < 5e-9:
         raise measure.MeasurementError(f"the comparator integrated for {window * 1e9:.3g} ns")
     setting.run(comparator_noise_deck(setting, timing["drain_end"] / 2), "comparator_noise")
     spectrum = measure.table(setting.folder / "comparator_noise.txt", ["density"])
-    noise = linearity.integrated_noise(spectrum["time"], spectrum["density"], window)
-    return noise, window
+    thermal = linearity.integrated_noise(spectrum["time"], spectrum["density"], window)
+
+    gain = linearity.integration_gain(timing["node_split"], timing["node_split_low"], TIMING_INPUT, -TIMING_INPUT)
+    nodes = measure.printed(setting.run(node_capacitance_deck(setting), "comparator_nodes"), ["node_capacitance_p", "node_capacitance_n"])
+    reset = linearity.reset_noise(nodes["node_capacitance_p"], nodes["node_capacitance_n"], setting.temp + 273.15, gain)
+    return Noise(thermal, reset, gain, nodes["node_capacitance_p"], nodes["node_capacitance_n"], window)
 
 
 def sampler_deck(setting):
@@ -187,8 +232,14 @@ def main():
     converter = parameters.converter
     for name, value in parameters.describe().items():
         print(f"{name} = {value:.6g}")
-    noise, window = comparator_noise(setting)
-    print(f"comparator_window_ns = {window * 1e9:.4g}")
+    parts = comparator_noise(setting)
+    print(f"comparator_window_ns = {parts.window * 1e9:.4g}")
+    print(f"comparator_gain = {parts.gain:.4g}")
+    print(f"comparator_node_p_ff = {parts.capacitance_p * 1e15:.4g}")
+    print(f"comparator_node_n_ff = {parts.capacitance_n * 1e15:.4g}")
+    print(f"comparator_thermal_uv = {parts.thermal * 1e6:.4g}")
+    print(f"comparator_reset_uv = {parts.reset * 1e6:.4g}")
+    noise = parts.total
     print(f"comparator_noise_uv = {noise * 1e6:.4g}")
 
     draw = setting.seed or "none"
