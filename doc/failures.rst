@@ -36,7 +36,9 @@ Sampled capacitance from the input charge
    The kT/C term first took the sampled capacitance from the charge that the input source delivered in two frames at different levels. That read 4.37 pF a side, because the input also charges the switches' gates through the bootstrap capacitor and the precharge gate's junctions, which hold no sample. The capacitance is now the one from the sampled bottom plates to the top plate of the extracted array, from an AC analysis: 2.75 pF at the slow corner, and 50.4 uV of kT/C noise.
 
 Calibration count lowered by comparator noise
-   Without noise the model's staircase at the slow corner counts 2 missing codes in every repeat, which gives w = 2. With the comparator's noise (235 uV rms, about a third of a code at calibration resolution) a conversion close to the mid-scale boundary can take the wrong segment at its first decision and still land on one of the codes that the gap leaves out, because the LSB array spans more than one MSB unit. The first crossing then counts fewer missing codes. On ideal arrays with the same gap (2.18 codes from the weights) and step (213.5 uV), 400 noisy repeats average 1.45 where each noise-free repeat counts 2. Averaging eight repeats does not remove that bias. In the CI run of commit 81fe795 the word is 1 in 10 of the 20 draws (DNL 0.571 to 0.692 LSB) and 2 in the other 10 (0.181 to 0.450 LSB), and the row holds with 0.692 LSB. Nothing was changed. A larger gap or a quieter comparator would move the word back to 2.
+   Without noise the model's staircase at the slow corner counts 2 missing codes in every repeat, which gives w = 2. With the comparator's noise (235 uV rms, about a third of a code at calibration resolution) a conversion close to the mid-scale boundary can take the wrong segment at its first decision and still land on one of the codes that the gap leaves out, because the LSB array spans more than one MSB unit. The first crossing then counts fewer missing codes. On ideal arrays with the same gap (2.18 codes from the weights) and step (213.5 uV), 400 noisy repeats average 1.45 where each noise-free repeat counts 2. Averaging eight repeats does not remove that bias. In the CI run of commit 81fe795 the word is 1 in 10 of the 20 draws (DNL 0.571 to 0.692 LSB) and 2 in the other 10 (0.181 to 0.450 LSB), and the row holds with 0.692 LSB. Nothing was changed then.
+
+   With the reset noise counted (248 uV without mismatch, 245.9 to 249.8 uV over the draws) ``signoff sim signoff/hibsar.toml model --corner slow --samples 20 -j 2`` gave the same words and DNL as that CI run: w = 1 in draws 3, 4, 6, 8, 11, 13 and 17 to 20, and w = 2 in the other 10. With the quieter comparator of the entry Comparator noise above the stretch SNDR (163.6 uV without mismatch, 162.4 to 165.3 uV over the draws), the same command moved draws 13 and 18 to w = 2, and their DNL fell from 0.626 to 0.274 LSB and from 0.602 to 0.231 LSB. Every other draw kept its word and its DNL, because the ramp that gives the DNL carries no noise, so a draw's DNL follows from its word. Eight draws keep w = 1 (0.571 to 0.692 LSB) and twelve have w = 2 (0.181 to 0.450 LSB), and the row still reads 0.692 LSB (draw 6).
 
 Time step at a clock edge
    With the quieter comparator, draw 14 of the model run at the slow corner stopped in the comparator's trip-point ramp, 1.7 ns after a clock edge at 794 ns and after the trip point had already been found, on a time step too small at the clock node. The same deck ran through with a largest step of 0.5 ns, which moved the trip point by 16 ps of ramp time (0.6 uV), and its run time grew from 12 s to 15 s. The ramp's transient now gives that largest step.
@@ -195,7 +197,7 @@ Reset noise left out of the noise estimate
    The estimate took only the ``.noise`` density during integration. The reset devices leave kT/C noise on sp and sn when they open at the clock edge, and the pair then integrates on top of it. The ``model`` bench now takes each node's capacitance from an AC run with the clock high and the nodes on ground, takes the integration gain from two decisions on 2.5 pF plates with 0.5 mV of input either way (the split of sp and sn when lp reaches 0.1 V, per volt of input), and refers the kT/C of both nodes to the input through that gain. It adds the result to the ``.noise`` part in rms. With the 32 fF capacitors, ``signoff sim signoff/hibsar.toml model --corner slow --samples 20 -j 2`` (schematic comparator, extracted array) read 47.6 fF on each node, a gain of -4.89, 235.3 uV from ``.noise`` and 78.3 uV of reset noise, 248.0 uV in all without mismatch (245.9 to 249.8 uV over the 20 draws). The SNDR read 59.63 dB, against 59.7 dB in the last CI run, which left the reset noise out.
 
 Slow decision at high common mode
-   A 75 uV input at the slow corner resolved in 2.29 ns at 0.4 V common mode and 1.96 ns at 0.3 V, but in 3.11 ns at 0.5 V, over the plan's 3 ns. The comparator never sees 0.5 V. The input common mode is 0.4 V +/- 25 mV, the top plates keep the sampled common mode through Vcm-based switching, so the comparator decides between about 0.374 and 0.423 V, and the staircase adds at most about 10 mV. A run on floating 2.49 pF plates at the slow process and 1.14 V resolved 74 uV in 2.38 ns at 0.423 V (-20 C) and 2.36 ns (85 C), and in 3.06 ns at 0.497 V. The controller allows about 6.0 ns between the comparator's clock edge and the capture at the falling edge (5.4 ns at 45 % duty), so no change was made.
+   A 75 uV input at the slow corner resolved in 2.29 ns at 0.4 V common mode and 1.96 ns at 0.3 V, but in 3.11 ns at 0.5 V, over the plan's 3 ns. The comparator never sees 0.5 V. The input common mode is 0.4 V +/- 25 mV, the top plates keep the sampled common mode through Vcm-based switching, so the comparator decides between about 0.374 and 0.423 V, and the staircase adds at most about 10 mV. A run on floating 2.49 pF plates at the slow process and 1.14 V resolved 74 uV in 2.38 ns at 0.423 V (-20 C) and 2.36 ns (85 C), and in 3.06 ns at 0.497 V. The controller allows about 6.0 ns between the comparator's clock edge and the capture at the falling edge (5.4 ns at 45 % duty), so no change was made. The quieter comparator of a later entry (Comparator noise above the stretch SNDR) lengthened the decision to 3.08 ns at 0.423 V and 4.14 ns at 0.497 V.
 
 Comparator noise above the stretch SNDR (row sndr_stretch, at least 60 dB)
    With 960 output levels the quantisation leaves 481 uV, the sampled kT/C 50 uV and the calibration residue about 117 uV, so 60 dB needs the comparator at or below about 195 uV referred to the input. With 32 fF on the integration nodes the estimate read 248 uV at the slow corner and the SNDR 59.63 dB (previous entry). Candidates were first compared with the bench's own noise decks and a decision-time deck, run at the slow corner outside the model bench on the corner's header and netlist from a ``signoff sim`` run (schematic comparator). The decision time is taken from the comparator's clock edge to the output's mid-rail crossing, for 74 uV on floating 2.49 pF plates reset to the common mode through the top-plate switch, with the output first set the other way, at the slow process, 1.14 V and -20 C:
@@ -228,13 +230,13 @@ Comparator noise above the stretch SNDR (row sndr_stretch, at least 60 dB)
         - 2.80 ns
         - 4.07 ns
 
-   Larger capacitors alone lower the noise slowly, and the decision at 0.5 V passes 4.8 ns before the estimate falls below 190 uV. A wider pair gives more gm at the same tail current, which lowers the noise and shortens the decision again. The comparator now has 64 fF capacitors (6.5 x 6.5 um, twice the area), a 20/0.4 um input pair, and 1 um reset devices on sp and sn, which bring the 90 fF nodes to within 3 mV of ground 1 ns after the falling clock edge in the decision-time deck (5.4 mV before). This first attempt met the row. In ``signoff sim signoff/hibsar.toml model --corner slow --samples 20 -j 2`` the estimate read 90.5 fF on each node, a gain of -6.24 over a 1.39 ns integration, 157.4 uV from ``.noise`` and 44.5 uV of reset noise, 163.6 uV in all, and the SNDR read 60.16 dB (model, extracted array). Draw 14 of that run stopped on a time step too small (Model statistics, Time step at a clock edge), and the rerun is the one quoted there.
+   Larger capacitors alone lower the noise slowly, and the decision at 0.5 V passes 4.8 ns before the estimate falls below 190 uV. A wider pair gives more gm at the same tail current, which lowers the noise and shortens the decision again. The comparator now has 64 fF capacitors (6.5 x 6.5 um, twice the area), a 20/0.4 um input pair, and 1 um reset devices on sp and sn, which bring the 90 fF nodes to within 3 mV of ground 1 ns after the falling clock edge in the decision-time deck (5.4 mV before). This first attempt met the row. In ``signoff sim signoff/hibsar.toml model --corner slow --samples 20 -j 2`` the estimate read 90.5 fF on each node, a gain of -6.24 over a 1.39 ns integration, 157.4 uV from ``.noise`` and 44.5 uV of reset noise, 163.6 uV in all, and the SNDR read 60.16 dB (model, extracted array). Draw 14 of that run stopped on a time step too small (Model statistics, Time step at a clock edge). The rerun with the fix read the same estimate and 60.16 dB, and its 20 draws all ran.
 
    With the same decision-time deck the 74 uV input resolved in 2.89 ns at 0.4 V, 3.08 ns at 0.423 V, 4.14 ns at 0.497 V and 4.21 ns at 0.5 V, and at 85 C in 2.93 ns at 0.423 V and 3.59 ns at 0.497 V. The controller allows 6.0 ns (5.4 ns at 45 % duty).
 
    ``signoff sim signoff/hibsar.toml offset --corner tt --samples 20 -j 1`` (schematic) read a mean of +0.09 mV and a sigma of 1.41 mV on the top plates, so the offset row read 4.32 mV and ``offset_negative`` -4.14 mV. The resistive source beside it read a mean of +0.21 mV and a sigma of 1.41 mV (-4.03 to +4.45 mV), so the kickback on the floating plates moves the offset by about 0.1 mV. The offset row had read 7.6 mV before (entry Offset row at 12.9 mV).
 
-   The whole circuit at the slow corner (``signoff sim signoff/hibsar.toml convert --corner slow``, extracted array) read a code error of 0 LSB, a wake-up of 235.77 ns, at most 3 raw codes from the model and a residue difference of at most 14.7 uV, against 0 LSB, 235.8 ns, 3 codes and 15.3 uV in the clean-clone run of commit 81fe795. The analog power at that corner rose from 23.7 to 31.3 uW, because the larger integration nodes are charged at every decision. The lowest top plate fell from +7.6 to -1.0 mV.
+   The whole circuit at the slow corner (``signoff sim signoff/hibsar.toml convert --corner slow``, extracted array) read a code error of 0 LSB, a wake-up of 235.77 ns, at most 3 raw codes from the model and a residue difference of at most 14.7 uV, against 0 LSB, 235.8 ns, 3 codes and 15.3 uV in the clean-clone run of commit 81fe795. The analog power at that corner rose from 23.7 to 31.3 uW, because the larger integration nodes are charged at every decision. The lowest top plate fell from +7.6 to -1.0 mV. At tt (``signoff sim signoff/hibsar.toml convert --corner tt``) the power row reads 34.8 uW against 26.2 uW before and a limit of 80 uW, with a code error of 0 LSB, 3 raw codes and 11.7 uV of residue difference (9.3 uV before).
 
 Top plates reset onto the ramp
    The first top-plate case of the ``offset`` bench reset the plates while their bottom plates already stood at the ramp's start, so the plates began at zero difference and the ramp only rose from there, and outp never rose. The bottom plates now sit on vcm during the reset and step to the ramp's start afterwards, as the sampling plates do in conversion.
