@@ -117,6 +117,7 @@ def comparator_noise_deck(setting, drain):
 def comparator_noise(setting):
     """Input-referred rms noise of one decision: the .noise density weighted by the integration window, and the kT/C
     that the reset switches leave on the integration nodes, referred through the integration gain."""
+    progress("comparator noise: integration time, node capacitance and .noise")
     names = ["clock_edge", "latch_start", "drain_end", "node_split", "latch_start_low", "node_split_low"]
     timing = measure.printed(setting.run(comparator_timing_deck(setting), "comparator_timing"), names)
     window = timing["latch_start"] - timing["clock_edge"]
