@@ -416,6 +416,36 @@ Each side's array is one drawn cell, 98.3 um by 85.6 um (8,410 um2), placed twic
 
 Bottom plates reach Metal2 buses under their own column through stacked vias and Metal3 trunks below the array, which carry the ports (MSB groups on the left edge, LSB groups on the right edge). The extracted array has 0.95 fF between the top plate and the bridge node, about 0.9 fF from the top plate to the wiring of each MSB unit, and 12 to 14 fF of wiring on each one-unit group (m0, s). The layout is drawn by ``layout/cdac.py`` (``make layout``).
 
+Open items
+----------
+
+The items below stand on the pending list (``signoff/pending``) with their figures from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - State
+   * - ``sampler_stress``, every terminal pair of a sampler device at most 1.32 V
+     - 1.356 V at the fast corner, where the limit equals the supply, from kicks of fast edges on logic nodes. Met at tt and slow.
+     - out of reach after five recorded attempts
+   * - ``sampler_boost_stress``, every MOS pair on the boosted gate, the capacitor's top plate or the isolated well at most 1.32 V
+     - 1.347 V at the fast corner, and 1.324 V held for 1 ns with the input at ground. Met at tt and slow.
+     - missed at the fast corner
+   * - ``pd_current`` (stretch), power-down current at most 1 uA at the fast corner
+     - 9.548 uA, of which the controller leaks 9.370 uA
+     - missed, and the switched controller supply is the next work
+   * - the macro's power with its controller in operation
+     - not measured
+     - next work
+   * - the controller's lines driven through the output resistance of its cells, and vdd through a bond wire
+     - ideal bridges with 50 ps edges and a stiff vdd in every bench
+     - next work
+   * - ``sampler_stress`` at the crossings
+     - 1.355 V (sampler_stress) and 1.346 V (sampler_boost_stress) with fast devices, 1.32 V, 85 C and worst-case passives (Crossings)
+     - missed, as at the fast corner
+
 Views
 -----
 

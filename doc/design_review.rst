@@ -97,7 +97,7 @@ Second review
      - When tracking starts with a plate on ground and vin at 0.8 V, the boosted gate reaches 2.1 V above the plate.
      - medium
      - Each plate is precharged to vin through an unboosted transmission gate (``pre``, the first half of cycle 15) before the bootstrap turns the switch on.
-     - ``sampler_settle`` bench, row ``sampler_stress`` (at most 1.32 V at every corner)
+     - ``sampler_settle`` bench: ``sampler_stress``, out of reach at the fast corner from kicks on logic nodes, and ``sampler_boost_stress`` on the boosted pairs, missed at the fast corner (Fourth review, U2)
    * - S4
      - pd falling within the setup window of a clock edge can start the first frame with a short track while its code is strobed as valid.
      - medium
@@ -107,7 +107,7 @@ Second review
 Third review
 ------------
 
-The landed netlists, benches and waveforms were read at the three corners, and the work planned next was read against them. Parts that belong to later work (the drawn array, the model's statistics and the controller's leakage) stand on the pending list until they are built.
+The landed netlists, benches and waveforms were read at the three corners, and the work planned next was read against them. The parts that belonged to later work (the drawn array, the model's statistics and the controller's leakage) have since been built, and the table names what covers them now.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
      - Without noise every repeat gives the same count, so the word is a floor rather than a rounded mean (w = 2 for gaps from 2.0 to 3.2 codes), and the residue reaches 0.6 LSB. The gap moves by about 0.6 code for each femtofarad between top plate and bridge node.
      - high
      - A row ``gap_window`` holds the extracted gap between 2.0 and 3.0 codes at every corner. The first extraction gave 2.02 codes at tt, and Ca was re-sized from 5.43 to 5.45 um after the wiring changed (Design failures, Capacitor array). The model calibrates with comparator noise.
-     - ``gap_window`` in ``signoff/cdac.toml`` on the extracted array (2.43 to 2.53 codes); the model's part is pending with ``dnl``
+     - ``gap_window`` in ``signoff/cdac.toml`` on the extracted array (2.43 to 2.53 codes); ``dnl``, whose calibration runs with comparator noise
    * - T2
      - The staircase pulse was the low half of a clock cycle, so a clock of 45.5 % or 54.5 % duty moved every step by 9 %.
      - high
@@ -146,7 +146,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T6
      - ``sampler_stress`` left out bulk pairs, and its pending text understated the stress on the bootstrap loop.
      - medium
-     - The bench writes every terminal pair of every sampler device from the netlist, bulk included, into ``stress_v``, and prints the largest junction reverse bias as ``junction_v``. The cascode and its start device moved into the isolated well. The row is met at tt and slow and missed at the fast corner (1.373 V), and its pending text gives that pair.
+     - The bench writes every terminal pair of every sampler device from the netlist, bulk included, into ``stress_v``, and prints the largest junction reverse bias as ``junction_v``. The cascode and its start device moved into the isolated well. The row was then met at tt and slow and missed at the fast corner (1.373 V with the schematic array, 1.364 V with the extracted one). After a fifth attempt it stands out of reach (Fourth review, U2).
      - ``sampler_settle``: ``stress_v`` and ``junction_v``; pending row
    * - T7
      - The notes said that a clocked comparator adds about 0.5 % to a step, and a slow-corner run gave 1.6 % less.
@@ -203,6 +203,91 @@ The landed netlists, benches and waveforms were read at the three corners, and t
      - medium
      - ``convert`` prints the largest raw-code difference and compares the circuit's residue before the last decision with the model's for the same code. The residue difference grew with the input to 0.83 mV at full scale (a 0.11 % gain error), because the model took its gain at a large swing and each weight from a step up only, both through the voltage-dependent junction capacitance of the top plate. The model now takes every weight as the mean of a step up and a step down and the gain as the sum of the sampled weights, which leaves at most 84 uV on the same run. Levels sit at the centre of an output code, so a raw difference of one code, or three beside a segment boundary, does not by itself show an error. The two levels beside the segment boundary had sat half an LSB from it, which is on a threshold of the output code once the missing codes are skipped, so a difference of microvolts moved them by one LSB. They now sit at the centres of the nearest output codes wholly on either side of the boundary, and ``convert`` read 0 LSB at the fast corner.
      - ``convert`` at every corner: ``raw_error_codes``, ``residue_error_uv``, ``residue_shift_uv``
+
+Fourth review
+-------------
+
+The macro as landed, with every row of the specification built and the array drawn and extracted, was read and run on its netlists, benches, waveforms, records and interfaces. U3 and U6 concern the controller's power and the drive of its lines, and belong to the next work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - In power-down the comparator's output latch only holds, and ngspice's fallback operating point could leave it balanced, which drew 5.83 uA at the slow corner and 96 uA at the fast one.
+     - high
+     - Every deck that holds the latch starts it set (``.ic``). ``convert`` fails when the outputs come closer than vdd/2 in its leakage window and prints the smallest split (``pd_latch_split_v``), which reads the full supply at every corner.
+     - ``convert`` at every corner; ``tests/test_benches.py`` (the split check with a balanced latch)
+   * - U2
+     - ``sampler_stress`` cannot pass at the fast corner, where its limit equals the supply and fast edges kick logic nodes past the rails. The sampler's nodes had no wire load.
+     - high
+     - Every sampler node has its estimated wire load, and release carries 3 fF. The fifth attempt read 1.356 V at the fast corner (met at tt and slow), and the row keeps its limit with its five attempts as out of reach. The bench echoes every pair above 1.32 V. The boosted pairs (gate, boost and cb) have a row of their own, ``sampler_boost_stress``, which is met at tt (1.242 V) and slow (1.194 V) and missed at the fast corner (1.347 V). At the fast corner these pairs rest at the full supply in the off time, and an input at ground leaves 1.324 V held for 1 ns or longer (Design failures, Boosted-pair stress).
+     - ``sampler_settle`` at every corner; ``make crossings``; both rows on the pending list
+   * - U3
+     - The macro's power with its controller is not given, and the controller's clock tree alone draws far more than the analog blocks.
+     - high
+     - Next work: the controller's power measured on its routed netlist, then clock gating.
+     - pending
+   * - U4
+     - The comparator's noise estimate left out the reset noise sampled on the integration nodes.
+     - medium
+     - The ``model`` bench takes each integration node's capacitance from an AC run and the integration gain from two decisions, and adds the nodes' kT/C referred to the input. With the former comparator this read 248 uV at the slow corner (235 uV from ``.noise`` and 78 uV of reset noise). The notes give one figure.
+     - ``model`` at the slow corner (``comparator_thermal_uv``, ``comparator_reset_uv``, ``comparator_noise_uv``); ``tests/test_linearity.py``
+   * - U5
+     - The stretch SNDR needs the comparator at about 195 uV or less.
+     - medium
+     - Integration capacitors of 64 fF instead of 32 fF, an input pair twice as wide and reset devices twice as wide. The estimate is 163.6 uV, the SNDR 60.16 dB, and the decision takes 3.08 ns at 0.423 V and 4.14 ns at 0.497 V of common mode at the slow corner, against about 6 ns allowed. The offset reads -4.14 and 4.32 mV (mean minus and plus 3 sigma) and the resistive case differs by about 0.1 mV. Two draws of 20 moved to w = 2, and the DNL row stays at 0.692 LSB.
+     - ``sndr_stretch`` and ``dnl`` at the slow corner; ``offset`` and ``offset_negative`` at tt; ``convert`` at every corner
+   * - U6
+     - The controller's lines reach the analog blocks through ideal bridges, and vdd is stiff in every bench.
+     - medium
+     - Next work, with the controller's power.
+     - pending
+   * - U7
+     - ``top_leak`` counted 25 ns through the reset switch alone, while a top plate floats about 150 ns in a conversion with more devices on it.
+     - medium
+     - The bench adds three plates that float from the sampling edge through 11 decisions of a clocked comparator, with the reset switch, the comparator and the disabled staircase generator on them, and that return to their starting level, so that only charge lost remains. The comparator's part is taken against its other input. ``float_charge_fc`` is the worst of the three, 0.17 fC at the fast corner, about 0.04 LSB (one LSB is about 4.3 fC on one top plate of 2.8 pF). The row keeps its 25 ns figure.
+     - ``top_leak`` at the fast corner; ``make crossings``
+   * - U8
+     - ``pd_current`` read vdd only.
+     - low
+     - The bench adds the sizes of the vdd, vref and vcm currents and prints each part. At the fast corner vcm carries 29.2 nA for both sides.
+     - ``convert`` at every corner; ``tests/test_benches.py``
+   * - U9
+     - Build products were found missing only after the simulation, ``make sim`` did not install its packages, the main job printed nothing for many minutes, an unset kit path fell back silently, three tools ended in tracebacks, and a failed ``make crossings`` emptied its document.
+     - medium
+     - Command benches check their inputs first and print a line at each stage on standard error. ``make sim`` depends on ``setup``. The kit path comes from PDK_ROOT only, and an unset or wrong one stops with a message naming it. ``hibsar.gates``, ``layout/picture.py`` and ``hibsar.plots`` end a bad input with one line. Generated documents and pictures are written to temporary files and renamed into place when complete.
+     - ``tests/test_benches.py``, ``tests/test_kit.py``, ``tests/test_files.py``, ``tests/test_gates.py``, ``tests/test_layout.py``, ``tests/test_plots.py``, ``tests/test_crossings.py``
+   * - U10
+     - The datasheet lacked the sampling load, the output timing, the preload hold, the word after reset, the supply, the views and the open items.
+     - medium
+     - Added.
+     - datasheet
+   * - U11
+     - ``doc/crossings.rst`` was made on the schematic array before the switches changed.
+     - medium
+     - ``make crossings`` was rerun on the extracted array, and the pending rows cite it.
+     - ``doc/crossings.rst``
+   * - U12
+     - ``blocks.parameters()``, the power sum and the wake-up figure had no known-answer test.
+     - medium
+     - Tests with a made-up run of known steps, pedestals and trip point, unequal values in both orders, a plate that does not move and garbled lines, and known currents and strobes for the power and the wake-up.
+     - ``tests/test_parameters.py``, ``tests/test_benches.py``
+   * - U13
+     - The offset fault's record named the wrong capacitor and sign, the review table kept stale pending marks and counted S3 as covered by a missed row, the best stress figure appeared twice, and ``.spiceinit`` named the kit's install path.
+     - low
+     - Corrected. The offset fault draws xcsp 5.5 um long instead of 6.5 um and moves the offset positive, and no planted fault exercises ``offset_negative``. ``.spiceinit`` reads the kit from PDK_ROOT.
+     - reading
+   * - U14
+     - ``missing_codes`` and ``agreement`` run a controller built with a preset that the product never uses, and the results did not say so.
+     - low
+     - The README and the datasheet say so where the rows are given.
+     - README, datasheet
 
 Changes made during design
 --------------------------
