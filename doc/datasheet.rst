@@ -382,7 +382,7 @@ Raw codes of the whole circuit's calibration staircase across mid-scale at each 
 Power-down current
 ------------------
 
-The power-down current is that of the whole macro with pd high and clk held low: the analog blocks in their power-down state, and the controller, which stays powered to keep the calibration word and its synchronisers. The ``convert`` bench takes the analog part from the whole circuit, averaged over 0.9 us of power-down, and the controller's part from its synthesised gate netlist on the kit's cell netlists, cell by cell in the state that reset, a word load and power-down leave (the design failures give the method). The clock should be stopped in power-down. With the clock running at 80 MHz, the controller's registers and clock inverters draw about 0.8 mA at the fast corner (801 uA from one transient of the whole gate netlist outside CI, without the clock tree and wiring of the layout).
+The power-down current is that of the whole macro with pd high and clk held low: the analog blocks in their power-down state, and the controller, which stays powered to keep the calibration word and its synchronisers. The ``convert`` bench takes the analog part from the whole circuit, averaged over 0.9 us of power-down, as the sum of the currents that the vdd, vref and vcm pins carry, and the controller's part from its synthesised gate netlist on the kit's cell netlists, cell by cell in the state that reset, a word load and power-down leave (the design failures give the method). The clock should be stopped in power-down. With the clock running at 80 MHz, the controller's registers and clock inverters draw about 0.8 mA at the fast corner (801 uA from one transient of the whole gate netlist outside CI, without the clock tree and wiring of the layout).
 
 .. list-table:: Power-down current (uA), clock stopped, same CI run
    :header-rows: 1
@@ -391,20 +391,30 @@ The power-down current is that of the whole macro with pd high and clk held low:
      - tt
      - slow
      - fast
-   * - analog blocks
-     - 0.0039
-     - 0.0007
-     - 0.148
+   * - analog blocks from vdd
+     - PD_VDD_TT
+     - PD_VDD_SLOW
+     - PD_VDD_FAST
+   * - analog blocks from vref
+     - PD_VREF_TT
+     - PD_VREF_SLOW
+     - PD_VREF_FAST
+   * - analog blocks from vcm
+     - PD_VCM_TT
+     - PD_VCM_SLOW
+     - PD_VCM_FAST
    * - controller
-     - 0.274
-     - 0.087
-     - 9.37
+     - PD_CTRL_TT
+     - PD_CTRL_SLOW
+     - PD_CTRL_FAST
    * - macro
-     - 0.278
-     - 0.088
-     - 9.52
+     - PD_TOTAL_TT
+     - PD_TOTAL_SLOW
+     - PD_TOTAL_FAST
 
-The controller's leakage misses the stretch limit by far at the fast corner and 85 C. To meet it, the controller would sit on a supply that is switched off in power-down, with the calibration word, the power-down synchroniser and the reset synchroniser in a small always-on register of a few flops on the macro's supply, and isolation cells on every output of the switched domain. Eight flops and their isolation cells leak about 0.2 uA at the fast corner by the same method (21 nA a flop), so the macro would draw about 0.35 uA in power-down.
+The comparator's output latch only holds in power-down, and a balanced latch would draw microamperes for as long as power-down lasts. Every whole-circuit bench starts it set, and ``convert`` fails when its outputs come closer than vdd/2 while the current is measured. At the fast corner the vref pin returns a fraction of a nanoampere, which counts by its size.
+
+The controller's leakage misses the stretch limit by far at the fast corner and 85 C. Meeting it needs the controller on a supply that is switched off in power-down, with the calibration word, the synchronisers and the sequencing of that supply in a small always-on block on vdd, and isolation where the switched domain meets the rest. That arrangement is the next work.
 
 Capacitor array
 ---------------

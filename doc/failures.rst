@@ -140,7 +140,10 @@ Supply node read as a parameter on long instance lines
    In the first whole-netlist deck every cell read unpowered (43 nA in all, every output near 0 V). On an instance line with about 100 nodes or more, ngspice took the node name ``vdd`` for the parameter of the same name. The deck's supply node was renamed. The cell-by-cell deck keeps its instance lines short and names each supply node apart.
 
 Comparator's output latch left balanced
-   In power-down ``cmp_clk`` is low, so the comparator's NAND output latch only holds. ngspice's operating point fails on the whole circuit, and its transient fallback can leave that latch balanced (cmp_p = cmp_n = 0.56 V at the slow corner), which draws 5.83 uA at the slow corner and 96 uA at the fast one for as long as power-down lasts. Silicon's noise resolves it. Every deck that holds the latch now starts it set (cmp_p at vdd, cmp_n at 0, as ``.ic``): the whole-circuit decks of ``convert`` and ``staircase``, the block deck of the model's parameters and the model's sampler deck. ``convert`` fails when cmp_p and cmp_n come closer than vdd/2 anywhere in its leakage window (1.0 to 1.9 us), and prints the smallest split as ``pd_latch_split_v``. With the latch set the split stays at the full supply in both runs of the table in the next entry (1.14 V at the slow corner, 1.32 V at the fast one). A fast-corner run that started both outputs at vdd/2 in place of opposite levels did not stay balanced. The latch fell to the other state (split -1.32 V) and every figure matched the run with the latch set, so the check's failure was not reproduced on the whole circuit and rests on its unit tests.
+   In power-down ``cmp_clk`` is low, so the comparator's NAND output latch only holds. ngspice's operating point fails on the whole circuit, and its transient fallback can leave that latch balanced (cmp_p = cmp_n = 0.56 V at the slow corner), which draws 5.83 uA at the slow corner and 96 uA at the fast one for as long as power-down lasts. Silicon's noise resolves it. Every deck that holds the latch now starts it set (cmp_p at 0, cmp_n at vdd, as ``.ic``): the whole-circuit decks of ``convert`` and ``staircase``, the block deck of the model's parameters and the model's sampler deck. ``convert`` fails when cmp_p and cmp_n come closer than vdd/2 anywhere in its leakage window (1.0 to 1.9 us), and prints the smallest split as ``pd_latch_split_v``. With the latch set the split stays at the full supply in both runs of the table in the next entry (1.14 V at the slow corner, 1.32 V at the fast one). A fast-corner run that started both outputs at vdd/2 in place of opposite levels did not stay balanced. The latch fell to the other state (split -1.32 V) and every figure matched the run with the latch set, so the check's failure was not reproduced on the whole circuit and rests on its unit tests.
+
+Latch set against the staircase's operating point
+   The latch was first set the other way (cmp_p at vdd). In the clean-clone CI run of commit d5b68d6 the ``staircase`` bench at the slow corner then failed at its first time point: the operating point and every fallback of ngspice failed, the last on the isolated well's junctions in the sampler. The other five whole-circuit decks ran through. The first 60 ns of each of the six whole-circuit decks and of four block decks of that run were simulated again with either setting: cmp_p at vdd failed the staircase at the slow corner alone, and cmp_p at 0 started every deck, with the latch staying where it was set. The decks now set cmp_p at 0.
 
 Power-down current read from vdd alone
    ``pd_current`` took the current of the vdd pin only. In power-down vcm also feeds the leakage of the off down switches (case U8 of the design review's Review of the landed macro), and at the slow corner the vcm pin carries more than vdd. The bench now averages the current of each supply pin over the leakage window and adds their sizes, because a pin that takes current back still carries it. Each part is printed (``pd_vdd_ua``, ``pd_vref_ua``, ``pd_vcm_ua``), their sum as ``pd_analog_ua``, and ``pd_current_ua`` adds the controller. From ``signoff sim signoff/hibsar.toml convert --corner slow`` and ``--corner fast`` (extracted array, every other block from its schematic, no mismatch):

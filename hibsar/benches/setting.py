@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 # ngspice's failed operating point can leave the comparator's output latch balanced while cmp_clk is low and the
 # latch only holds, and it then draws microamperes for as long as it holds. Decks that hold it start it set.
-HELD_LATCH = ".ic v(cmp_p)={vdd} v(cmp_n)=0"
+HELD_LATCH = ".ic v(cmp_p)=0 v(cmp_n)={vdd}"
 FAILURES = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                       r"Unable to open|could not find|Too (few|many) parameters")
 

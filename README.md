@@ -84,14 +84,14 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the controller and runs one whole-circuit conversion at the typical corner (`signoff sim signoff/hibsar.toml convert --corner tt`) |
+| `make sim` | installs the pinned Python packages, builds the controller, its gate netlist and the array, and runs one whole-circuit conversion at the typical corner (`signoff sim signoff/hibsar.toml convert --corner tt`) |
 | `make test` | what CI runs: installs the pinned Python packages (pytest, NumPy, gdstk), builds the controller for d_cosim, synthesises its gate netlist, draws the array, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
 `make layout` draws the capacitor array into `build/gds/cdac.gds`, and `make gates` synthesises the controller into `build/gates/`. Every `make` target that simulates or signs off makes both first. `make flow` runs the controller's OpenROAD flow in `build/flow`, outside the sign-off. `make plots` runs outside CI. It writes the layout picture in `doc/` with KLayout's Python module (`$PYTHON_EXE`), and the datasheet's curves with matplotlib 3.9.2, which it installs, from the runs that the last `make signoff` or `make test` left in `build/signoff/hibsar`. `make crossings` runs outside CI too. It simulates each block's shortest bench at the four crossings of `signoff/crossings/hibsar.toml` and writes `doc/crossings.rst`.
 
 `.ci/run` checks that the tools are on the path and calls `make test`.
 
-The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with NumPy and gdstk (and matplotlib for `make plots`), Magic, Netgen and KLayout (which `signoff` runs for the drawn array's DRC, LVS and extraction), Yosys with read_slang for the controller's gate netlist, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` for the controller's flow, and `signoff`, the sign-off command, which judges every row of the specification at the corners in `signoff/hibsar.limits.toml`. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
+The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with NumPy and gdstk (and matplotlib for `make plots`), Magic, Netgen and KLayout (which `signoff` runs for the drawn array's DRC, LVS and extraction), Yosys with read_slang for the controller's gate netlist, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` for the controller's flow, and `signoff`, the sign-off command, which judges every row of the specification at the corners in `signoff/hibsar.limits.toml`. The kit is read from `$PDK_ROOT/ihp-sg13g2`, and every target that needs it stops with a message when PDK_ROOT is unset or wrong. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`.
 
 ## Layout of the repository
 
