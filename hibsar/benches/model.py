@@ -247,9 +247,11 @@ def main():
 
     draw = setting.seed or "none"
     word = model.calibrate(converter, parameters.step, noise=noise, rng=random.Random(f"calibration {draw}"))
+    # a failed calibration keeps the previous word, which is 0 after reset, so the draw converts uncorrected
+    # and its missing codes fail the DNL row
     if word is None:
         print("cal_fail = 1")
-        raise measure.MeasurementError("the calibration fails for this draw, so no DNL exists")
+        word = 0
     print(f"cal_word = {word}")
 
     # the transfer without correction, for the datasheet's curves
