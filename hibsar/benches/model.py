@@ -257,12 +257,21 @@ def main():
     # the transfer without correction, for the datasheet's curves
     for name, used in (("transfer_raw.txt", 0), ("transfer.txt", word)):
         codes, levels = ramp_codes(converter, used)
+        unreached = min(codes) + levels - 1 - max(codes)
+        if unreached:
+            continue
         found = linearity.transfer(codes, levels)
         numpy.savetxt(setting.folder / name, numpy.column_stack([numpy.arange(1, levels - 1), found.dnl, found.inl[:-1]]),
                       header="code dnl_lsb inl_lsb", fmt=["%d", "%.5f", "%.5f"])
-    print(f"missing_output_codes = {len(found.missing)}")
-    print(f"inl_lsb = {found.worst_inl:.4g}")
-    print(f"dnl_lsb = {found.worst_dnl:.4g}")
+
+    # end codes that a ramp wider than full scale never reaches are missing, each with a DNL of -1
+    if unreached:
+        print(f"missing_output_codes = {unreached}")
+        print("dnl_lsb = 1")
+    else:
+        print(f"missing_output_codes = {len(found.missing)}")
+        print(f"inl_lsb = {found.worst_inl:.4g}")
+        print(f"dnl_lsb = {found.worst_dnl:.4g}")
 
     if setting.seed:
         return
