@@ -69,9 +69,9 @@ Operating conditions
 
 The common-mode range keeps both top plates above -15 mV after sampling, where the open reset switches still hold their charge. A common mode far from vcm moves both top plates toward a rail and is not supported.
 
-Each input pin carries a 0.26 pF MIM reservoir inside its sampler at all times. In cycle 15 and cycles 0 to 2 (62.5 ns) it also charges the sampling plates of its side from the levels that the previous conversion left on them (vref, vcm or ground) to the input, which is a charge of up to 2.2 pC a frame. The sampled capacitance is SAMPLED_PF pF a side from the sampled bottom plates to the top plate (AC run of the extracted array at the slow corner in the ``model`` bench). Through 1 kOhm the plates come within SAMPLER_ERROR uV of the source after 50 ns of track at the slow corner (``sampler_error``).
+Each input pin carries a 0.26 pF MIM reservoir inside its sampler at all times. In cycle 15 and cycles 0 to 2 (62.5 ns) it also charges the sampling plates of its side from the levels that the previous conversion left on them (vref, vcm or ground) to the input, which is a charge of up to 2.2 pC a frame. The sampled capacitance is 2.752 pF a side from the sampled bottom plates to the top plate (AC run of the extracted array at the slow corner in the ``model`` bench). Through 1 kOhm the plates come within 43.9 uV of the source after 50 ns of track at the slow corner (``sampler_error``).
 
-vdd feeds the analog blocks and the controller alike. Every bench holds vdd stiff at the pin, so the supply must be decoupled close to the macro. The analog blocks draw POWER_TT uW at 5 MS/s and tt. The controller's power in operation is not given yet (Open items), and it is far larger than the analog power, because the controller clocks about 220 flip-flops at 80 MHz.
+vdd feeds the analog blocks and the controller alike. Every bench holds vdd stiff at the pin, so the supply must be decoupled close to the macro. The analog blocks draw 35.2 uW at 5 MS/s and tt. The controller's power in operation is not given yet (Open items), and it is far larger than the analog power, because the controller clocks about 220 flip-flops at 80 MHz.
 
 Ports
 -----
@@ -170,12 +170,12 @@ Calibration word after reset. rst_n clears the calibration word to 0, so every r
 References
 ----------
 
-vref and vcm are not buffered inside the macro. The bottom-plate switches draw their charge from the reference pins in the low half of every comparison cycle. Inside the macro each pin carries 20 pF of MIM capacitance behind 10 Ohm, which damps the bond wire's ringing and supplies the fast part of each decision's charge. Outside, each pin needs a decoupling capacitor of 100 nF or more, reached through no more than 1 nH and 0.5 Ohm of bond wire and routing. Every bench feeds both pins this way, behind 2 Ohm of source resistance. At 5 MS/s the reference draws 4.49 uW from vref at tt (4.74 uW at slow and 4.27 uW at fast), and 0.08 to 0.19 uW flows back into vcm.
+vref and vcm are not buffered inside the macro. The bottom-plate switches draw their charge from the reference pins in the low half of every comparison cycle. Inside the macro each pin carries 20 pF of MIM capacitance behind 10 Ohm, which damps the bond wire's ringing and supplies the fast part of each decision's charge. Outside, each pin needs a decoupling capacitor of 100 nF or more, reached through no more than 1 nH and 0.5 Ohm of bond wire and routing. Every bench feeds both pins this way, behind 2 Ohm of source resistance. At 5 MS/s vref delivers 4.59 uW at tt (4.83 uW at slow and 4.4 uW at fast), and vcm -0.232, -0.151 and -0.311 uW, where a negative figure flows back into the pin.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one run of ``.ci/run`` in a clean clone of commit 81fe795 (``signoff run`` on both configurations), with fixed mismatch seeds. The rows up to hold_slack are the specification's, and those after the line marked own rows are the project's own, from the design reviews. The source says what was simulated: ``extracted`` is a transistor run with the capacitor array extracted from its layout and every other block from its netlist, ``schematic`` a block bench without the array, ``model`` the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw, ``RTL`` the controller in Icarus and ``controller layout`` the stock flow's routed layout timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Where a row is judged at one corner, the figures of the other corners come from the same runs.
+Every figure in this table comes from one run of ``.ci/run`` in a clean clone of commit 08d8288 (``signoff run`` on both configurations), with fixed mismatch seeds. The rows up to hold_slack are the specification's, and those after the line marked own rows are the project's own, from the design reviews. The source says what was simulated: ``extracted`` is a transistor run with the capacitor array extracted from its layout and every other block from its netlist, ``schematic`` a block bench without the array, ``model`` the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw, ``RTL`` the controller in Icarus and ``controller layout`` the stock flow's routed layout timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Where a row is judged at one corner, the figures of the other corners come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -205,56 +205,56 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
    * - power
      - analog power with reference charge, 5 MS/s (uW)
      - at most 80 at tt
-     - 26.2
-     - 23.7
-     - 33.0
+     - 35.2
+     - 31.6
+     - 44.1
      - extracted
    * - pd_current (stretch)
      - power-down current, clock stopped (uA)
      - at most 1 at fast
-     - 0.278
-     - 0.088
-     - 9.52, missed
+     - 0.281
+     - 0.0899
+     - 9.55, missed
      - extracted, controller's gate netlist
    * - missing_codes
      - missing codes at mid-scale, calibration resolution
      - 1 to 4
      - 2
      - 2
-     - 1
+     - 2
      - extracted
    * - agreement
      - staircase Nmc against the model's (codes)
      - at most 1
      - 0
      - 0
-     - 0
+     - 1
      - extracted
    * - step_low
      - smallest staircase step, 20 samples (uV)
      - at least 200
-     - 261.0
-     - 211.0
-     - 330.4
+     - 259.3
+     - 209.8
+     - 327.7
      - extracted
    * - step_high
      - largest staircase step, 20 samples (uV)
      - at most 390
-     - 281.5
-     - 229.0
-     - 353.3
+     - 279.9
+     - 228.0
+     - 350.4
      - extracted
    * - span
      - staircase span over 192 steps, 20 samples (mV)
      - at least 37.5
-     - 50.2
-     - 40.5
-     - 63.5
+     - 49.9
+     - 40.3
+     - 63.1
      - extracted
    * - offset, offset_negative
      - comparator offset, mean - 3 sigma and mean + 3 sigma of 20 samples (mV)
      - -12 to 12 at tt
-     - -6.31, 6.50
+     - -4.14, 4.32
      -
      -
      - schematic
@@ -269,14 +269,14 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
      - SNDR at 2.40 MHz, -0.5 dBFS, after calibration (dB)
      - at least 57 at slow
      -
-     - 59.7
+     - 60.16
      -
      - model
    * - sndr_stretch (stretch)
      - the same
      - at least 60 at slow
      -
-     - 59.7, missed
+     - 60.16
      -
      - model
    * - logic_bench
@@ -310,7 +310,7 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
    * - hold_slack
      - worst hold slack, slow and fast Liberty, 5 % derate (ns)
      - at least 0
-     - 0.060
+     - 0.06
      -
      -
      - controller layout
@@ -331,33 +331,40 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
    * - sampler_error
      - plate error after 50 ns of track, 0.8 V step (uV)
      - at most 78 at slow
-     - 3.8
-     - 31.0
-     - 41.1
+     - 6.7
+     - 43.9
+     - 42.0
      - extracted
    * - sampler_stress
      - largest voltage across a terminal pair of a sampler device (V)
      - at most 1.32
-     - 1.282
-     - 1.265
-     - 1.364, missed
+     - 1.248
+     - 1.200
+     - 1.356, out of reach
+     - extracted
+   * - sampler_boost_stress
+     - largest voltage across a MOS pair on the boosted gate, the capacitor's top plate or the isolated well (V)
+     - at most 1.32
+     - 1.242
+     - 1.194
+     - 1.347, missed
      - extracted
    * - top_leak
-     - charge an open reset switch loses in 25 ns (fC)
+     - charge an open reset switch alone loses in 25 ns (fC)
      - at most 1 at fast
      -
      -
-     - 0.519
+     - 0.5262
      - extracted
    * - dac_settle
      - 32-unit step, residue 5 ns after the edge (codes)
      - at most 0.05 at slow
      -
-     - 0.0066
+     - 0.006579
      -
      - extracted
 
-The controller's rows run once and are listed under tt. Both missed stretch rows and the missed ``sampler_stress`` row stand on the pending list (``signoff/pending``), the last with four recorded attempts in the design failures.
+The controller's rows run once and are listed under tt. The missed stretch row ``pd_current`` and the rows ``sampler_stress`` (out of reach after five recorded attempts in the design failures) and ``sampler_boost_stress`` stand on the pending list (Open items). ``missing_codes`` and ``agreement`` run a controller built with a preset that starts the staircase 8 codes above mid-scale, so that 32 steps cross mid-scale at every corner, where the product's preset starts it 24 codes above. A floating top plate loses 0.35 fC over a conversion at the fast corner through its reset switch, the comparator and the staircase generator (``float_charge_fc``), about 0.04 LSB.
 
 Typical curves
 --------------
@@ -367,7 +374,7 @@ The curves are drawn by ``make plots`` from the runs of the same CI run.
 .. image:: linearity.png
    :width: 600
 
-DNL and INL of the model at the slow corner for the worst of the 20 mismatch draws, before calibration (w = 0) and after it. Before calibration every MSB boundary shows its missing codes. After calibration the boundaries keep the residue of a word that counts whole codes. Half of the draws calibrate to w = 1 instead of 2, because the comparator's noise lowers the count (design failures, Model statistics), and those draws give the larger DNL.
+DNL and INL of the model at the slow corner for the worst of the 20 mismatch draws, before calibration (w = 0) and after it. Before calibration every MSB boundary shows its missing codes. After calibration the boundaries keep the residue of a word that counts whole codes. Of the 20 draws, the words are 1 in 8, 2 in 12 (w = 1: 0.571 to 0.692 LSB; w = 2: 0.181 to 0.450 LSB), because the comparator's noise lowers the count (design failures, Model statistics), and the draws with w = 1 give the larger DNL.
 
 .. image:: spectrum.png
    :width: 600
@@ -377,7 +384,7 @@ Spectrum of 4096 conversions of the model at the slow corner without mismatch, f
 .. image:: staircase.png
    :width: 600
 
-Raw codes of the whole circuit's calibration staircase across mid-scale at each corner, against the model's, up to the first code below 1024. The counts agree at every corner. At the slow corner the circuit crosses one step before the model, because its step is 2.4 % larger than the model's.
+Raw codes of the whole circuit's calibration staircase across mid-scale at each corner, against the model's, up to the first code below 1024. The counts agree at every corner. Where the circuit crosses a step before or after the model, its step differs from the model's by the figure of the ``staircase`` bench (+0.8 %, +1.8 % and +0.5 % at tt, slow and fast).
 
 Power-down current
 ------------------
@@ -392,25 +399,25 @@ The power-down current is that of the whole macro with pd high and clk held low:
      - slow
      - fast
    * - analog blocks from vdd
-     - PD_VDD_TT
-     - PD_VDD_SLOW
-     - PD_VDD_FAST
+     - 0.00398
+     - 0.000658
+     - 0.149
    * - analog blocks from vref
-     - PD_VREF_TT
-     - PD_VREF_SLOW
-     - PD_VREF_FAST
+     - 1.16e-05
+     - 3.96e-06
+     - 0.000535
    * - analog blocks from vcm
-     - PD_VCM_TT
-     - PD_VCM_SLOW
-     - PD_VCM_FAST
+     - 0.00227
+     - 0.0018
+     - 0.0292
    * - controller
-     - PD_CTRL_TT
-     - PD_CTRL_SLOW
-     - PD_CTRL_FAST
+     - 0.274
+     - 0.0874
+     - 9.37
    * - macro
-     - PD_TOTAL_TT
-     - PD_TOTAL_SLOW
-     - PD_TOTAL_FAST
+     - 0.281
+     - 0.0899
+     - 9.55
 
 The comparator's output latch only holds in power-down, and a balanced latch would draw microamperes for as long as power-down lasts. Every whole-circuit bench starts it set, and ``convert`` fails when its outputs come closer than vdd/2 while the current is measured. At the fast corner the vref pin returns a fraction of a nanoampere, which counts by its size.
 

@@ -186,7 +186,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T14
      - The controller leaks about 1 uA by the slow Liberty at 125 C and about ten times that at the fast corner and 85 C.
      - medium
-     - ``make`` synthesises the controller. A transient of the whole gate netlist took 501 s at the fast corner (Design failures, Power-down current), too long for every corner, so ``convert`` takes the power-down state of every node from the gate netlist and simulates one cell of each group of equal cell, input levels and stored state on the kit's cell netlist at its own corner, in a short transient, and adds the sum. At the fast corner the controller draws 9.37 uA (9.349 uA from one whole-netlist transient) and the stretch row reads 9.52 uA, which stands on the pending list with the supply arrangement that would meet it (datasheet, Power-down current).
+     - ``make`` synthesises the controller. A transient of the whole gate netlist took 501 s at the fast corner (Design failures, Power-down current), too long for every corner, so ``convert`` takes the power-down state of every node from the gate netlist and simulates one cell of each group of equal cell, input levels and stored state on the kit's cell netlist at its own corner, in a short transient, and adds the sum. At the fast corner the controller draws 9.37 uA (9.349 uA from one whole-netlist transient) and the stretch row read 9.52 uA (9.55 uA once vref and vcm are counted, U8), which stands on the pending list with the supply arrangement that would meet it (datasheet, Power-down current).
      - ``convert`` at every corner; ``tests/test_standby.py``
    * - T15
      - A duty-cycle figure in ``tsg`` cannot fail, because that deck drives its own pulse.
@@ -241,7 +241,7 @@ The macro as landed, with every row of the specification built and the array dra
    * - U5
      - The stretch SNDR needs the comparator at about 195 uV or less.
      - medium
-     - Integration capacitors of 64 fF instead of 32 fF, an input pair twice as wide and reset devices twice as wide. The estimate is 163.6 uV, the SNDR 60.16 dB, and the decision takes 3.08 ns at 0.423 V and 4.14 ns at 0.497 V of common mode at the slow corner, against about 6 ns allowed. The offset reads -4.14 and 4.32 mV (mean minus and plus 3 sigma) and the resistive case differs by about 0.1 mV. Two draws of 20 moved to w = 2, and the DNL row stays at 0.692 LSB.
+     - Integration capacitors of 64 fF instead of 32 fF, an input pair twice as wide and reset devices twice as wide. The estimate is 163.6 uV, the SNDR 60.16 dB, and the decision takes 3.08 ns at 0.423 V and 4.14 ns at 0.497 V of common mode at the slow corner, against about 6 ns allowed. The offset reads -4.14 and 4.32 mV (mean minus and plus 3 sigma) against -4.03, 4.45 mV on the resistive source. Two draws of 20 moved to w = 2, and the DNL row stays at 0.692 LSB. The whole-circuit rows hold, ``agreement`` at the fast corner at its limit (Design failures, Staircase count at the fast corner after the comparator change).
      - ``sndr_stretch`` and ``dnl`` at the slow corner; ``offset`` and ``offset_negative`` at tt; ``convert`` at every corner
    * - U6
      - The controller's lines reach the analog blocks through ideal bridges, and vdd is stiff in every bench.
@@ -251,7 +251,7 @@ The macro as landed, with every row of the specification built and the array dra
    * - U7
      - ``top_leak`` counted 25 ns through the reset switch alone, while a top plate floats about 150 ns in a conversion with more devices on it.
      - medium
-     - The bench adds three plates that float from the sampling edge through 11 decisions of a clocked comparator, with the reset switch, the comparator and the disabled staircase generator on them, and that return to their starting level, so that only charge lost remains. The comparator's part is taken against its other input. ``float_charge_fc`` is the worst of the three, 0.17 fC at the fast corner, about 0.04 LSB (one LSB is about 4.3 fC on one top plate of 2.8 pF). The row keeps its 25 ns figure.
+     - The bench adds three plates that float from the sampling edge through 11 decisions of a clocked comparator, with the reset switch, the comparator and the disabled staircase generator on them, and that return to their starting level, so that only charge lost remains. The comparator's part is taken against its other input. ``float_charge_fc`` is the worst of the three, 0.35 fC at the fast corner, about 0.04 LSB (one LSB is about 4.3 fC on one top plate of 2.8 pF). The row keeps its 25 ns figure.
      - ``top_leak`` at the fast corner; ``make crossings``
    * - U8
      - ``pd_current`` read vdd only.

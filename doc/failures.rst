@@ -24,6 +24,9 @@ Model gain taken at a large swing
 Boundary levels on a code threshold
    With the model corrected, a clean-clone run read a code error of 1 LSB at every corner, each time at one of the two levels across the segment boundary, while the residues of those frames matched the model within 9 uV at tt and slow. The two levels sat half an LSB on either side of the boundary. Because the boundary skips its missing codes, the next raw threshold lies one raw code beyond it, which is where the upper level sat, and a threshold of the output code fell there too. The levels are now the centres of the nearest output codes that lie wholly on either side of the boundary, and a unit test moves each by 0.3 LSB both ways without a change of code. ``convert`` then read 0 LSB at the fast corner (schematic, ``signoff sim signoff/hibsar.toml convert --corner fast``).
 
+Staircase count at the fast corner after the comparator change (row agreement, met at its limit)
+   In the clean-clone CI run of commit 08d8288, with the quieter comparator, the ``staircase`` bench at the fast corner counted 2 missing codes where the model counts 1, so ``agreement`` reads 1 against its limit of 1 (0 in the run of commit 81fe795, with the former comparator). The array's gap is 2.43 codes there, so whether a repeat counts 1 or 2 depends on where the staircase's steps fall against the two raw thresholds beside mid-scale, and a small difference between the circuit and the model in the step (+0.5 %) or in the trip point moves the count by one. The difference in this run was not traced to one of them. The row holds without margin, and nothing was changed.
+
 Model statistics
 ----------------
 
@@ -39,6 +42,9 @@ Calibration count lowered by comparator noise
    Without noise the model's staircase at the slow corner counts 2 missing codes in every repeat, which gives w = 2. With the comparator's noise (235 uV rms, about a third of a code at calibration resolution) a conversion close to the mid-scale boundary can take the wrong segment at its first decision and still land on one of the codes that the gap leaves out, because the LSB array spans more than one MSB unit. The first crossing then counts fewer missing codes. On ideal arrays with the same gap (2.18 codes from the weights) and step (213.5 uV), 400 noisy repeats average 1.45 where each noise-free repeat counts 2. Averaging eight repeats does not remove that bias. In the CI run of commit 81fe795 the word is 1 in 10 of the 20 draws (DNL 0.571 to 0.692 LSB) and 2 in the other 10 (0.181 to 0.450 LSB), and the row holds with 0.692 LSB. Nothing was changed then.
 
    With the reset noise counted (248 uV without mismatch, 245.9 to 249.8 uV over the draws) ``signoff sim signoff/hibsar.toml model --corner slow --samples 20 -j 2`` gave the same words and DNL as that CI run: w = 1 in draws 3, 4, 6, 8, 11, 13 and 17 to 20, and w = 2 in the other 10. With the quieter comparator of the entry Comparator noise above the stretch SNDR (163.6 uV without mismatch, 162.4 to 165.3 uV over the draws), the same command moved draws 13 and 18 to w = 2, and their DNL fell from 0.626 to 0.274 LSB and from 0.602 to 0.231 LSB. Every other draw kept its word and its DNL, because the ramp that gives the DNL carries no noise, so a draw's DNL follows from its word. Eight draws keep w = 1 (0.571 to 0.692 LSB) and twelve have w = 2 (0.181 to 0.450 LSB), and the row still reads 0.692 LSB (draw 6).
+
+Planted sampler fault ended the model bench
+   In the clean-clone CI run of commit 2ab7277 the fault ``bootstrap_cap_length`` (the sampler's bootstrap capacitor drawn 3 um long) was not counted as caught: with it the model's calibration failed at the slow corner, the bench ended with an error after printing ``cal_fail = 1``, and a row that gives no value does not count as a caught fault. Before the quieter comparator the same fault calibrated and read 24.3 dB. A failed calibration leaves the controller with its previous word, which is 0 after reset, so the model bench now does the same: it prints ``cal_fail = 1`` and goes on with w = 0, so the draw's missing codes fail ``dnl`` and its SNDR is the uncorrected one. With the fault the converter then never reached the lowest output codes over the ramp, which the DNL measurement refused as a ramp that does not cover the range, so the bench again ended with an error. End codes that a ramp wider than full scale never reaches are missing codes, and the bench now reports them as such (``dnl_lsb`` of 1). With both changes the fault reads ``cal_fail = 1``, 30 missing output codes and an SNDR of 20.77 dB at the slow corner (``signoff sim signoff/hibsar.toml model --corner slow --samples 0`` on a patched copy), so ``sndr`` fails and the fault is caught.
 
 Time step at a clock edge
    With the quieter comparator, draw 14 of the model run at the slow corner stopped in the comparator's trip-point ramp, 1.7 ns after a clock edge at 794 ns and after the trip point had already been found, on a time step too small at the clock node. The same deck ran through with a largest step of 0.5 ns, which moved the trip point by 16 ps of ramp time (0.6 uV), and its run time grew from 12 s to 15 s. The ramp's transient now gives that largest step.
@@ -114,7 +120,7 @@ Sampler device stress (row sampler_stress, at most 1.32 V, still missed)
    4. The bench now writes every terminal pair of every sampler device from the netlist (``hibsar/stress.py``), bulk included. On the design of attempt 3 it read 1.813 V at the fast corner, from the cascode's drain (the boosted gate) to its bulk on ground, and 1.757 V at tt. ``xstart`` and ``xcascode`` were moved into the isolated well on cb, so that their drains stand at most the capacitor voltage above their bulk. With the schematic array this gave 1.283 V at tt and 1.271 V at slow (met), and 1.373 V at the fast corner (missed), from ``xoff``'s drain to bulk, because the cascode now kicks release 53 mV above vdd, followed by track_on to vss at 1.366 V. The plate error was unchanged (37.9 uV at fast, 22.6 uV at slow). With the extracted array the same design read 1.364 V at the fast corner, from ``xtrackonn``'s drain to its source and bulk (clean-clone run of commit 886b975).
    5. Every node of the sampler now carries an estimated wire load: 0.5 fF on shared diffusions, 1 to 3 fF on short local nets, 4 fF on track_bar, pre_bar and pre_on, and 5 fF on the gate line, which spans the switch row. release carries 3 fF, which keeps the cascode's kick below vdd (release reached 1.363 V without it). 5 fF on release did the same, but with it the plate error at slow was 47.8 uV, against 43.9 uV with 3 fF and 31.0 uV before the loads, because the cascode charges release from the boosted gate. The other kicks hardly moved. Each is the Miller current of a 100 ps edge through the on-resistance of the device that holds the node, and it lasts as long as the edge, so a few femtofarads cannot absorb it. The bench now echoes every pair above 1.32 V. At the fast corner it reads 1.356 V, from ``xprenb``'s drain to gate (pd_bar 33 mV above vdd), with 83 pairs above 1.32 V. Among them every plate stands 28 to 30 mV below ground against the precharge pMOS bulk, and even the bench's own track, pre and grounded pd lines, each driven from an ideal source through 50 Ohm, pass the rail by up to 0.06 mV. tt reads 1.248 V and slow 1.200 V. The plate error is 6.7 uV at tt, 43.9 uV at slow and 42.0 uV at fast, against 3.8, 31.0 and 41.1 uV before the loads.
 
-   The best figure is that of attempt 5: 1.356 V at the fast corner with the extracted array (``signoff sim signoff/hibsar.toml sampler_settle --corner fast``). At the fast corner the limit equals the supply, so any node that rests on a rail and is kicked past it fails the row, and the row keeps its limit as out of reach with these five attempts.
+   The best figure is that of attempt 5: 1.356 V at the fast corner with the extracted array (``signoff sim signoff/hibsar.toml sampler_settle --corner fast``). At the fast corner the limit equals the supply, so any node that rests on a rail and is kicked past it fails the row, and the row keeps its limit as out of reach with these five attempts. The row's ``out_of_reach`` entry in the configuration gives the five attempts as text, while the sign-off takes the files of their records, so in the CI run of commit 08d8288 the sign-off read the row as an error, listed as open with the row's pending text. The records are to be given as files.
 
 Boosted-pair stress (row sampler_boost_stress, at most 1.32 V, missed at the fast corner)
    The MOS terminal pairs with one end on the boosted gate, the capacitor's top plate (boost) or the isolated well (cb) are judged apart, written from the netlist like the other groups. With the design of attempt 5 above and the extracted array they read 1.242 V at tt and 1.194 V at slow, and 1.347 V at the fast corner, from track_on to cb at ``xstart``. Nine of these pairs pass 1.32 V at the fast corner, all by kicks of 6 to 27 mV. In the off time several of them rest at exactly the supply (the cascode's gate on vdd against the gate line on ground, the pass device's lock against the gate, the off and ground devices' gates against cb), and track_on reaches vdd while cb is still held on ground, so the same kicks as above cross the limit there. The gate line dips 27 mV below ground when the input falls by 0.8 V, through the overlap capacitance of the switches, which are off.
@@ -200,6 +206,9 @@ CI run above its aim
    The CI run took 47 minutes on 8 cores against an aim of 30. The six whole-circuit runs (conversion and staircase at three corners) take 25 to 36 minutes each and set the length, and the 60 staircase-generator runs of about 2 minutes fill the remaining cores.
    With the decoupling block and the single-stage drivers a clean-clone run took 25.1 minutes. With the extracted array it took 27.5 minutes (commit 886b975), still set by the whole-circuit staircase at the slow corner (23.5 minutes).
    With the model bench, the controller's bench and flow, and the controller's power-down current, the clean-clone run of commit 81fe795 took 41.9 minutes, of which the ``spec`` check took 36 minutes and the four fault entries 5 minutes. The machine also ran other simulations on one to two cores during that run. Counted from the times of their run folders, the benches added in that commit took about 41 minutes of one core for the 21 ``model`` runs (10.0 minutes from the first to the last), 5.4 minutes on two cores for ``flow`` and 0.6 minutes for ``logic``, against about 215 minutes of one core for the benches that were there before. Packed on 8 cores, the model bench adds about 5 minutes. The whole-circuit runs still set the length (the staircase at the slow corner took 25.4 minutes), and the run is above its aim. A second clean-clone run of commit 6fa7f10, with nothing else running on the machine, took 39.0 minutes.
+
+CI time after the quieter comparator (31 to 42 minutes before, missed)
+   The clean-clone run of commit 2ab7277 took 52.6 minutes, against 31.4 to 41.9 minutes in the three clean-clone runs before this work, and the run of commit 08d8288 took 54.0 minutes. The whole-circuit runs took as long as before (16.5 to 17.0 minutes for a conversion and 19.3 to 27.5 minutes for a staircase in the run of 2ab7277). What grew is the model bench, whose every mismatch run now also measures the integration gain in a second decision and the integration nodes' capacitance in an AC run for the reset noise, and whose comparator decides more slowly: its 21 runs took about 57 minutes of one core against about 41 before. The sign-off starts the model bench only once the staircase generator's 60 runs and the offset's 20 are done, about 32 minutes into the check in that run, so the model's 13 minutes from its first run to its last and the planted faults' 5 minutes after it set the end. A shorter model run would need the mismatch runs to take the noise from the run without mismatch, which the sign-off's benches cannot share, and the run stays above its earlier length.
 
 Where a whole-circuit frame spends its time
    ngspice's ``rusage`` on a four-frame deck of the whole circuit at tt gave 90 % of the time to evaluating devices, about 4,700 accepted and 2,000 rejected time points a frame, and 112 controller output edges a frame at 26 distinct times, none of them needless. ngspice lowers trtol to 1 when XSPICE devices are present, and that setting was kept. KLU was slower than the default solver on this deck. The 1 nH reference wire then doubled the time of a frame, and the damped decoupling and the single-stage drivers described above took it back. The four-frame deck was run side by side at tt in one sitting, each on one thread (schematic):

@@ -58,19 +58,19 @@ The run without mismatch adds the sampler and the sampled noise:
 Comparator noise
 ----------------
 
-ngspice has no periodic noise analysis, so the comparator's noise is an estimate. A transient of the comparator on 2.5 pF plates gives the integration window T, from the clock's rising edge to the moment the latch nodes leave ground (0.1 V), and the level that the input pair's drains reach by then. A ``.noise`` analysis then holds the comparator with its clock high, its drains at half that level and its latch nodes at ground, each through 1 MH, which sets the operating point. The inductors load the drains at the lowest frequencies, but the noise and the gain see the same load, so the input-referred density does not depend on them. The input-referred density of the drain difference is weighted by the integrate-and-dump response sinc\ :sup:`2`\ (pi f T) and integrated from 1 kHz to 1 THz. The noise of the regenerative latch and of the reset is not counted.
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate. A transient of the comparator on 2.5 pF plates gives the integration window T, from the clock's rising edge to the moment the latch nodes leave ground (0.1 V), and the level that the input pair's drains reach by then. A ``.noise`` analysis then holds the comparator with its clock high, its drains at half that level and its latch nodes at ground, each through 1 MH, which sets the operating point. The inductors load the drains at the lowest frequencies, but the noise and the gain see the same load, so the input-referred density does not depend on them. The input-referred density of the drain difference is weighted by the integrate-and-dump response sinc\ :sup:`2`\ (pi f T) and integrated from 1 kHz to 1 THz. The reset devices leave kT/C on the two integration nodes when they open at the clock edge. An AC run gives each node's capacitance C with the clock high and the nodes on ground, and two decisions with 0.5 mV of input either way give the integration gain A, the split of the two nodes per volt of input when the latch nodes leave ground. The reset part referred to the input is sqrt(kT/C_p + kT/C_n) / \|A\|, and it adds to the ``.noise`` part in rms. The noise of the regenerative latch is not counted, because it is seen through the integration gain and more. In the CI run of commit 08d8288 the slow corner gave 157.4 uV from ``.noise`` over a window of 1.391 ns and 44.53 uV of reset noise (90.48 fF a node, gain -6.242), 163.6 uV in all without mismatch and 162.4 to 165.3 uV over the 20 draws.
 
 Measurements
 ------------
 
-``dnl_lsb`` is the largest \|DNL\| after calibration over a ramp of 256 points per output code from below to above full scale, with the two end codes left out. A code that the ramp never hits is missing, its DNL is -1, and the row fails. ``sndr_db`` comes from 4096 conversions of a coherent sine (1967 periods, 2.401 MHz at 5 MS/s, -0.5 dBFS) with the sampler's harmonics, kT/C noise and comparator noise, after calibration, without a window. The functions are in ``hibsar/linearity.py`` and are tested in ``tests/test_linearity.py``.
+``dnl_lsb`` is the largest \|DNL\| after calibration over a ramp of 256 points per output code from below to above full scale, with the two end codes left out. A code that the ramp never hits is missing, its DNL is -1, and the row fails, and an end code that the ramp never reaches counts the same. A draw whose calibration fails keeps the word of reset (w = 0), as the controller does, and prints ``cal_fail``. ``sndr_db`` comes from 4096 conversions of a coherent sine (1967 periods, 2.401 MHz at 5 MS/s, -0.5 dBFS) with the sampler's harmonics, kT/C noise and comparator noise, after calibration, without a window. The functions are in ``hibsar/linearity.py`` and are tested in ``tests/test_linearity.py``.
 
 Comparison with the transistors
 -------------------------------
 
 The model without noise is compared with the whole circuit on two figures at every corner. The ``convert`` bench gives 18 levels to the whole circuit with the model's calibration word preloaded and compares each code with the model's, and the ``staircase`` bench runs 32 staircase steps across mid-scale and compares the circuit's Nmc with the model's.
 
-.. list-table:: Model without noise against the whole circuit (extracted array, every other block from its schematic), CI run of commit 81fe795
+.. list-table:: Model without noise against the whole circuit (extracted array, every other block from its schematic), CI run of commit 08d8288
    :header-rows: 1
 
    * - Figure
@@ -86,19 +86,19 @@ The model without noise is compared with the whole circuit on two figures at eve
      - 3
      - 2
    * - largest residue difference before the last decision (uV)
-     - 9.3
-     - 15.3
-     - 81.6
+     - 11.8
+     - 22.7
+     - 97.1
    * - Nmc of the circuit and of the model
      - 2 and 2
      - 2 and 2
-     - 1 and 1
-   * - whole circuit's mean staircase step against the model's (%)
-     - +1.7
-     - +2.4
-     - +1.5
+     - 2 and 1
+   * - whole circuit's mean staircase step against the model's
+     - +0.8 %
+     - +1.8 %
+     - +0.5 %
 
-Each level sits at the centre of an output code, which spans two raw codes, so the level lies on a raw threshold. The raw code may then differ by one, or by three beside a segment boundary, where the raw code jumps over the missing codes, while the output code stays. The residue difference, 0.1 code at calibration resolution at the fast corner, is what the model misses of the circuit's weights, and it stays below the half code that would move an output code.
+Each level sits at the centre of an output code, which spans two raw codes, so the level lies on a raw threshold. The raw code may then differ by one, or by three beside a segment boundary, where the raw code jumps over the missing codes, while the output code stays. The residue difference, about 0.1 code at calibration resolution at the fast corner, is what the model misses of the circuit's weights, and it stays below the half code that would move an output code.
 
 Where the model is simpler than the circuit:
 
@@ -108,7 +108,7 @@ Where the model is simpler than the circuit:
    * - Simplification
      - Cost, and the run that bounds it
    * - every node settled before a decision
-     - the 32-unit step leaves 0.0066 code at the slow corner (``dac_settle``), and the sampled plate is within 31 uV after 50 ns of track (``sampler_settle``)
+     - the 32-unit step leaves 0.006579 code at the slow corner (``dac_settle``), and the sampled plate is within 43.9 uV after 50 ns of track (``sampler_settle``)
    * - weights independent of the top plate's voltage
      - residue difference against the circuit before the last decision
    * - constant offset
@@ -118,4 +118,4 @@ Where the model is simpler than the circuit:
    * - white comparator noise, one draw a decision, from an estimate
      - the transistor runs have no noise, so the noise enters only through the model
    * - sampler distortion fitted at 2.34 MHz and applied at 2.40 MHz, no clock jitter
-     - the fit leaves 4.0 uV rms at the slow corner, and the harmonics it finds are 88 dB or more below the fundamental
+     - the fit leaves 5.553 uV rms at the slow corner, and the harmonics it finds are 90 dB or more below the fundamental
