@@ -95,8 +95,8 @@ def test_spectrum_rejects_bad_records():
         linearity.spectrum(broken, 1967)
 
 
-def test_sine_fit_known_harmonic_at_any_phase():
-    count, cycles = 32, 15
+@pytest.mark.parametrize("count, cycles", [(32, 15), (25, 12)])
+def test_sine_fit_known_harmonic_at_any_phase(count, cycles):
     for delay in (0.0, 0.7):
         angle = 2 * math.pi * cycles / count * numpy.arange(count) + delay
         samples = 0.01 + 0.5 * numpy.sin(angle) + 0.002 * numpy.sin(3 * angle + 0.4)

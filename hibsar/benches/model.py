@@ -30,10 +30,11 @@ LATCH_START = 0.1
 NOISE_BAND = (1e3, 1e12)
 TIMING_INPUT = 0.5e-3
 
-# sampler: one frame at mid-scale, then the sine
+# sampler: one frame at mid-scale, then the sine, exactly 2.4 MHz; the fundamental and harmonics 2 to 5 fall in
+# distinct bins of 25 frames
 DC_LEVELS = (0.0,)
-SINE_FRAMES = 32
-SINE_CYCLES = 15
+SINE_FRAMES = 25
+SINE_CYCLES = 12
 HARMONICS = 5
 TOP_OPENS = 50e-9
 TRACK_ENDS = 56.25e-9
