@@ -175,7 +175,7 @@ vref and vcm are not buffered inside the macro. The bottom-plate switches draw t
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one run of ``.ci/run`` in a clean clone of commit 08d8288 (``signoff run`` on both configurations), with fixed mismatch seeds. The rows up to hold_slack are the specification's, and those after the line marked own rows are the project's own, from the design reviews. The source says what was simulated: ``extracted`` is a transistor run with the capacitor array extracted from its layout and every other block from its netlist, ``schematic`` a block bench without the array, ``model`` the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw, ``RTL`` the controller in Icarus and ``controller layout`` the stock flow's routed layout timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Where a row is judged at one corner, the figures of the other corners come from the same runs.
+Every figure in this table comes from one run of ``.ci/run`` in a clean clone of commit b88910e (``signoff run`` on both configurations), with fixed mismatch seeds. The rows up to hold_slack are the specification's, and those after the line marked own rows are the project's own, from the design reviews. The source says what was simulated: ``extracted`` is a transistor run with the capacitor array extracted from its layout and every other block from its netlist, ``schematic`` a block bench without the array, ``model`` the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw, ``RTL`` the controller in Icarus and ``controller layout`` the stock flow's routed layout timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Where a row is judged at one corner, the figures of the other corners come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -269,14 +269,14 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
      - SNDR at 2.40 MHz, -0.5 dBFS, after calibration (dB)
      - at least 57 at slow
      -
-     - 60.16
+     - 60.15
      -
      - model
    * - sndr_stretch (stretch)
      - the same
      - at least 60 at slow
      -
-     - 60.16
+     - 60.15
      -
      - model
    * - logic_bench
@@ -364,7 +364,7 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
      -
      - extracted
 
-The controller's rows run once and are listed under tt. The missed stretch row ``pd_current`` and the rows ``sampler_stress`` (out of reach after five recorded attempts in the design failures) and ``sampler_boost_stress`` stand on the pending list (Open items). ``missing_codes`` and ``agreement`` run a controller built with a preset that starts the staircase 8 codes above mid-scale, so that 32 steps cross mid-scale at every corner, where the product's preset starts it 24 codes above. A floating top plate loses 0.35 fC over a conversion at the fast corner through its reset switch, the comparator and the staircase generator (``float_charge_fc``), about 0.04 LSB.
+The controller's rows run once and are listed under tt. The missed stretch row ``pd_current`` and the rows ``sampler_stress`` and ``sampler_boost_stress`` (out of reach after five and three recorded attempts in the design failures) stand on the pending list (Open items). ``missing_codes`` and ``agreement`` run a controller built with a preset that starts the staircase 8 codes above mid-scale, so that 32 steps cross mid-scale at every corner, where the product's preset starts it 24 codes above. A floating top plate loses 0.35 fC over a conversion at the fast corner through its reset switch, the comparator and the staircase generator (``float_charge_fc``), about 0.04 LSB.
 
 Typical curves
 --------------
@@ -384,7 +384,7 @@ Spectrum of 4096 conversions of the model at the slow corner without mismatch, f
 .. image:: staircase.png
    :width: 600
 
-Raw codes of the whole circuit's calibration staircase across mid-scale at each corner, against the model's, up to the first code below 1024. The counts agree at every corner. Where the circuit crosses a step before or after the model, its step differs from the model's by the figure of the ``staircase`` bench (+0.8 %, +1.8 % and +0.5 % at tt, slow and fast).
+Raw codes of the whole circuit's calibration staircase across mid-scale at each corner, against the model's, up to the first code below 1024. The counts agree at tt and slow (2 missing codes each). At the fast corner the circuit reads 2 against the model's 1, an agreement of 1 code, which is the row's limit. Where the circuit crosses a step before or after the model, its step differs from the model's by the figure of the ``staircase`` bench (+0.8 %, +1.8 % and +0.5 % at tt, slow and fast).
 
 Power-down current
 ------------------
@@ -449,7 +449,7 @@ The items below stand on the pending list (``signoff/pending``) with their figur
      - out of reach after five recorded attempts
    * - ``sampler_boost_stress``, every MOS pair on the boosted gate, the capacitor's top plate or the isolated well at most 1.32 V
      - 1.347 V at the fast corner, and 1.324 V held for 1 ns with the input at ground. Met at tt and slow.
-     - missed at the fast corner
+     - out of reach after three recorded attempts
    * - ``pd_current`` (stretch), power-down current at most 1 uA at the fast corner
      - 9.548 uA, of which the controller leaks 9.370 uA
      - missed, and the switched controller supply is the next work

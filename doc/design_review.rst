@@ -97,7 +97,7 @@ Second review
      - When tracking starts with a plate on ground and vin at 0.8 V, the boosted gate reaches 2.1 V above the plate.
      - medium
      - Each plate is precharged to vin through an unboosted transmission gate (``pre``, the first half of cycle 15) before the bootstrap turns the switch on.
-     - ``sampler_settle`` bench: ``sampler_stress``, out of reach at the fast corner from kicks on logic nodes, and ``sampler_boost_stress`` on the boosted pairs, missed at the fast corner (Fourth review, U2)
+     - ``sampler_settle`` bench: ``sampler_stress``, out of reach at the fast corner from kicks on logic nodes, and ``sampler_boost_stress`` on the boosted pairs, out of reach at the fast corner after three attempts (Fourth review, U2)
    * - S4
      - pd falling within the setup window of a clock edge can start the first frame with a short track while its code is strobed as valid.
      - medium
@@ -226,7 +226,7 @@ The macro as landed, with every row of the specification built and the array dra
    * - U2
      - ``sampler_stress`` cannot pass at the fast corner, where its limit equals the supply and fast edges kick logic nodes past the rails. The sampler's nodes had no wire load.
      - high
-     - Every sampler node has its estimated wire load, and release carries 3 fF. The fifth attempt read 1.356 V at the fast corner (met at tt and slow), and the row keeps its limit with its five attempts as out of reach. The bench echoes every pair above 1.32 V. The boosted pairs (gate, boost and cb) have a row of their own, ``sampler_boost_stress``, which is met at tt (1.242 V) and slow (1.194 V) and missed at the fast corner (1.347 V). At the fast corner these pairs rest at the full supply in the off time, and an input at ground leaves 1.324 V held for 1 ns or longer (Design failures, Boosted-pair stress).
+     - Every sampler node has its estimated wire load, and release carries 3 fF. The fifth attempt read 1.356 V at the fast corner (met at tt and slow), and the row keeps its limit with its five attempts as out of reach. The bench echoes every pair above 1.32 V. The boosted pairs (gate, boost and cb) have a row of their own, ``sampler_boost_stress``, which is met at tt (1.242 V) and slow (1.194 V) and missed at the fast corner (1.347 V). At the fast corner these pairs rest at the full supply in the off time, and an input at ground leaves 1.324 V held for 1 ns or longer. Two more attempts (a start pulse in place of track_on on ``xstart``, and a clamp on the gate line) missed and weakened the bootstrap, so that row too stands as out of reach with the records of its three attempts (Design failures, Boosted-pair stress).
      - ``sampler_settle`` at every corner; ``make crossings``; both rows on the pending list
    * - U3
      - The macro's power with its controller is not given, and the controller's clock tree alone draws far more than the analog blocks.
@@ -241,7 +241,7 @@ The macro as landed, with every row of the specification built and the array dra
    * - U5
      - The stretch SNDR needs the comparator at about 195 uV or less.
      - medium
-     - Integration capacitors of 64 fF instead of 32 fF, an input pair twice as wide and reset devices twice as wide. The estimate is 163.6 uV, the SNDR 60.16 dB, and the decision takes 3.08 ns at 0.423 V and 4.14 ns at 0.497 V of common mode at the slow corner, against about 6 ns allowed. The offset reads -4.14 and 4.32 mV (mean minus and plus 3 sigma) against -4.03, 4.45 mV on the resistive source. Two draws of 20 moved to w = 2, and the DNL row stays at 0.692 LSB. The whole-circuit rows hold, ``agreement`` at the fast corner at its limit (Design failures, Staircase count at the fast corner after the comparator change).
+     - Integration capacitors of 64 fF instead of 32 fF, an input pair twice as wide and reset devices twice as wide. The estimate is 163.6 uV, the SNDR 60.15 dB, and the decision takes 3.08 ns at 0.423 V and 4.14 ns at 0.497 V of common mode at the slow corner, against about 6 ns allowed. The offset reads -4.14 and 4.32 mV (mean minus and plus 3 sigma) against -4.03, 4.45 mV on the resistive source. Two draws of 20 moved to w = 2, and the DNL row stays at 0.692 LSB. The whole-circuit rows hold, ``agreement`` at the fast corner at its limit (Design failures, Staircase count at the fast corner after the comparator change).
      - ``sndr_stretch`` and ``dnl`` at the slow corner; ``offset`` and ``offset_negative`` at tt; ``convert`` at every corner
    * - U6
      - The controller's lines reach the analog blocks through ideal bridges, and vdd is stiff in every bench.

@@ -25,7 +25,7 @@ Boundary levels on a code threshold
    With the model corrected, a clean-clone run read a code error of 1 LSB at every corner, each time at one of the two levels across the segment boundary, while the residues of those frames matched the model within 9 uV at tt and slow. The two levels sat half an LSB on either side of the boundary. Because the boundary skips its missing codes, the next raw threshold lies one raw code beyond it, which is where the upper level sat, and a threshold of the output code fell there too. The levels are now the centres of the nearest output codes that lie wholly on either side of the boundary, and a unit test moves each by 0.3 LSB both ways without a change of code. ``convert`` then read 0 LSB at the fast corner (schematic, ``signoff sim signoff/hibsar.toml convert --corner fast``).
 
 Staircase count at the fast corner after the comparator change (row agreement, met at its limit)
-   In the clean-clone CI run of commit 08d8288, with the quieter comparator, the ``staircase`` bench at the fast corner counted 2 missing codes where the model counts 1, so ``agreement`` reads 1 against its limit of 1 (0 in the run of commit 81fe795, with the former comparator). The array's gap is 2.43 codes there, so whether a repeat counts 1 or 2 depends on where the staircase's steps fall against the two raw thresholds beside mid-scale, and a small difference between the circuit and the model in the step (+0.5 %) or in the trip point moves the count by one. The difference in this run was not traced to one of them. The row holds without margin, and nothing was changed.
+   In the clean-clone CI run of commit b88910e, with the quieter comparator, the ``staircase`` bench at the fast corner counted 2 missing codes where the model counts 1, so ``agreement`` reads 1 against its limit of 1 (0 in the run of commit 81fe795, with the former comparator). The array's gap is 2.43 codes there, so whether a repeat counts 1 or 2 depends on where the staircase's steps fall against the two raw thresholds beside mid-scale, and a small difference between the circuit and the model in the step (+0.5 %) or in the trip point moves the count by one. The difference in this run was not traced to one of them. The row holds without margin, and nothing was changed.
 
 Model statistics
 ----------------
@@ -120,12 +120,40 @@ Sampler device stress (row sampler_stress, at most 1.32 V, still missed)
    4. The bench now writes every terminal pair of every sampler device from the netlist (``hibsar/stress.py``), bulk included. On the design of attempt 3 it read 1.813 V at the fast corner, from the cascode's drain (the boosted gate) to its bulk on ground, and 1.757 V at tt. ``xstart`` and ``xcascode`` were moved into the isolated well on cb, so that their drains stand at most the capacitor voltage above their bulk. With the schematic array this gave 1.283 V at tt and 1.271 V at slow (met), and 1.373 V at the fast corner (missed), from ``xoff``'s drain to bulk, because the cascode now kicks release 53 mV above vdd, followed by track_on to vss at 1.366 V. The plate error was unchanged (37.9 uV at fast, 22.6 uV at slow). With the extracted array the same design read 1.364 V at the fast corner, from ``xtrackonn``'s drain to its source and bulk (clean-clone run of commit 886b975).
    5. Every node of the sampler now carries an estimated wire load: 0.5 fF on shared diffusions, 1 to 3 fF on short local nets, 4 fF on track_bar, pre_bar and pre_on, and 5 fF on the gate line, which spans the switch row. release carries 3 fF, which keeps the cascode's kick below vdd (release reached 1.363 V without it). 5 fF on release did the same, but with it the plate error at slow was 47.8 uV, against 43.9 uV with 3 fF and 31.0 uV before the loads, because the cascode charges release from the boosted gate. The other kicks hardly moved. Each is the Miller current of a 100 ps edge through the on-resistance of the device that holds the node, and it lasts as long as the edge, so a few femtofarads cannot absorb it. The bench now echoes every pair above 1.32 V. At the fast corner it reads 1.356 V, from ``xprenb``'s drain to gate (pd_bar 33 mV above vdd), with 83 pairs above 1.32 V. Among them every plate stands 28 to 30 mV below ground against the precharge pMOS bulk, and even the bench's own track, pre and grounded pd lines, each driven from an ideal source through 50 Ohm, pass the rail by up to 0.06 mV. tt reads 1.248 V and slow 1.200 V. The plate error is 6.7 uV at tt, 43.9 uV at slow and 42.0 uV at fast, against 3.8, 31.0 and 41.1 uV before the loads.
 
-   The best figure is that of attempt 5: 1.356 V at the fast corner with the extracted array (``signoff sim signoff/hibsar.toml sampler_settle --corner fast``). At the fast corner the limit equals the supply, so any node that rests on a rail and is kicked past it fails the row, and the row keeps its limit as out of reach with these five attempts. The row's ``out_of_reach`` entry in the configuration gives the five attempts as text, while the sign-off takes the files of their records, so in the CI run of commit 08d8288 the sign-off read the row as an error, listed as open with the row's pending text. The records are to be given as files.
+   The best figure is that of attempt 5: 1.356 V at the fast corner with the extracted array (``signoff sim signoff/hibsar.toml sampler_settle --corner fast``). At the fast corner the limit equals the supply, so any node that rests on a rail and is kicked past it fails the row, and the row keeps its limit as out of reach with these five attempts. The row's ``out_of_reach`` entry first gave the five attempts as text, while the sign-off takes the files of their records, so in the CI run of commit 08d8288 the sign-off read the row as an error. Each attempt now has its record in ``doc/attempts`` (``sampler_stress_1.rst`` to ``sampler_stress_5.rst``), and the entry names those files.
 
 Boosted-pair stress (row sampler_boost_stress, at most 1.32 V, missed at the fast corner)
    The MOS terminal pairs with one end on the boosted gate, the capacitor's top plate (boost) or the isolated well (cb) are judged apart, written from the netlist like the other groups. With the design of attempt 5 above and the extracted array they read 1.242 V at tt and 1.194 V at slow, and 1.347 V at the fast corner, from track_on to cb at ``xstart``. Nine of these pairs pass 1.32 V at the fast corner, all by kicks of 6 to 27 mV. In the off time several of them rest at exactly the supply (the cascode's gate on vdd against the gate line on ground, the pass device's lock against the gate, the off and ground devices' gates against cb), and track_on reaches vdd while cb is still held on ground, so the same kicks as above cross the limit there. The gate line dips 27 mV below ground when the input falls by 0.8 V, through the overlap capacitance of the switches, which are off.
 
    Kicks are not the whole of it. The deck of that run was simulated once more with the voltages of the boosted nodes and their partners written out (10 ps steps), and the largest voltage that each pair holds for 1 ns or longer was taken from them. The worst is 1.324 V, from track_on to cb at 135 ns, late in the second track with the input at ground: the top-plate switch opens 6.25 ns before the end of track, its charge kicks the plates and vin about 4 mV below ground through the array, and the source takes several nanoseconds to pull them back, while ``xstart`` and ``xcascode`` hold their gates at vdd over the well. The gate line to vdd reads 1.323 V held after the input falls. At the fast corner the limit equals the supply, so an input at ground leaves no margin on these pairs, and the row stays missed with this figure.
+
+   That design is attempt 1, and a rerun of it gave the same figures at the fast corner (1.3471 V, stress_v 1.3558 V, 42.0 uV). Attempts 2 and 3 were run with the schematic sampler and the extracted array, one corner at a time (``signoff sim signoff/hibsar.toml sampler_settle --corner fast --samples 0``, likewise at tt and slow, and ``signoff sim signoff/hibsar.toml top_leak --corner fast --samples 0``). The pair list of the bench was written anew for each with ``python3 -m hibsar.stress``.
+
+   2. ``xstart`` was taken off track_on and out of the well. It now pulls lock to vss from a start pulse, the NOR of track_bar and delay_bar, which lasts from the start of track until delay_bar rises and so ends before ``xground`` releases cb. With cb on ground while it pulls, the pass device turns on as before, and no gate at vdd faces cb for the rest of the track. A 1 um clamp in the well (``xclamp``, gate line to cb, gate on lock) was added to hold the gate line on cb beside the cascode path. It is on in the off time, when lock stands at vdd, and off in track, when lock follows cb. It was expected to cut the dip of the gate line when the input falls and so the four pairs against the capacitor's top plate, refill, lock and the cascode's gate. The track_on pairs left the group, and the input fall now gave 1.328 V from the top plate to the gate (1.344 V before) and 1.330 V from lock to the gate (1.346 V). The clamp forms a latch with ``xblock``, however. It holds the gate line on cb, so ``xblock`` stays on and lock falls slowly, and while both the clamp and ``xpass`` conduct the capacitor discharges into cb. The boosted level fell by 46 mV (the gate stands 0.9461 V above a plate at ground late in the second track at the fast corner, against 0.9925 V), and cb and the gate line dipped 24 and 25 mV below ground at the start of track. The row was missed.
+
+      ========  ===============  ===========  ==================
+      corner    boost_stress_v   stress_v     sampler_error
+      ========  ===============  ===========  ==================
+      fast      1.3451 V         1.3564 V     43.1 uV
+      tt        1.2264 V         1.2453 V     7.1 uV
+      slow      1.1754 V         1.2163 V     51.2 uV
+      ========  ===============  ===========  ==================
+
+      The worst boosted pair at the fast corner is the cascode's drain to gate (the gate line at the start of track). stress_v at the fast corner, from ``xprenb``'s drain to gate, is above the 1.3558 V of attempt 1 and the 1.356 V that a change may reach. top_leak reads 0.526 fC at the fast corner, with float_charge_fc 0.353 fC.
+
+   3. The start pulse of attempt 2 was kept, and the clamp got a gate node of its own so that it is off before ``xpass`` turns on. clamp_gate is pulled to vdd by a 1 um pMOS on track_on in the off time, to vss by a 0.6 um nMOS on the start pulse, which is faster than ``xstart``, and held on cb in track by a 0.3 um follower in the well gated by the gate line. The NOR's pMOS devices were made 0.6 um to load track_bar and delay_bar less. The well row gains one device, so the isolbox is 15.22 um long. The clamp was now expected to turn off about 50 ps ahead of the pass device with no latch and no loss of charge. It did turn off first, but the 1.32 V step on its gate kicked the gate line 57 mV below ground through its overlap capacitance. lock then fell more slowly than in attempt 1 against ``xblock``, whose gate was below ground, and the capacitor discharged through ``xblock`` and ``xstart`` (gate 0.9530 V above a plate at ground). track_on and the start pulse also kicked clamp_gate 43 mV above vdd while cb stood on ground. The row was missed, with a worse figure than attempt 1.
+
+      ========  ===============  ===========  ==================
+      corner    boost_stress_v   stress_v     sampler_error
+      ========  ===============  ===========  ==================
+      fast      1.3775 V         1.3778 V     47.1 uV
+      tt        1.2708 V         1.2722 V     7.4 uV
+      slow      1.2328 V         1.2344 V     67.1 uV
+      ========  ===============  ===========  ==================
+
+      The worst boosted pair at the fast corner is the cascode's drain to gate, and the worst pair of stress_v is the cascode's gate to source. top_leak reads 0.526 fC at the fast corner, with float_charge_fc 0.353 fC.
+
+   Neither attempt holds stress_v at the fast corner to 1.356 V, and both lower the boosted level, so ``circuits/sampler.sp`` and the bench hold the design of attempt 1. Both attempts show the same limit. In the off time the gate line rests on cb at ground while the capacitor's top plate, refill, lock and the cascode's gate rest at vdd, and the gates of ``xground``, ``xoff`` and ``xcascode`` rest at vdd over cb. A hold of finite resistance only makes the input's kick on the gate line and the bootstrap's drag on cb smaller, and every new device on these nodes brings an edge of its own. At the fast corner a pair that rests at exactly 1.32 V therefore crosses the limit at the first kick, unless its partners rest below vdd, and for the top plate that means a capacitor charged below vdd and a weaker switch. The row keeps its limit and stands as out of reach with the records of these three attempts in ``doc/attempts`` (``sampler_boost_stress_1.rst`` to ``sampler_boost_stress_3.rst``). Its best figure is that of attempt 1, 1.347 V at the fast corner.
 
 Stress list left out the bulk
    The first stress bench listed node pairs by hand and missed the bulk terminals, so it reported 1.36 V where the cascode's drain stood 1.81 V above its bulk. The pairs are now written from the netlist by ``python3 -m hibsar.stress``, and a unit test fails when the bench is out of date. The largest junction reverse bias is printed apart (``junction_v``, 1.814 V at the fast corner, the n-well of the pMOS devices on the boosted node to the substrate), because a junction stands far more than the 1.32 V limit on gate oxide.
@@ -209,6 +237,8 @@ CI run above its aim
 
 CI time after the quieter comparator (31 to 42 minutes before, missed)
    The clean-clone run of commit 2ab7277 took 52.6 minutes, against 31.4 to 41.9 minutes in the three clean-clone runs before this work, and the run of commit 08d8288 took 54.0 minutes. The whole-circuit runs took as long as before (16.5 to 17.0 minutes for a conversion and 19.3 to 27.5 minutes for a staircase in the run of 2ab7277). What grew is the model bench, whose every mismatch run now also measures the integration gain in a second decision and the integration nodes' capacitance in an AC run for the reset noise, and whose comparator decides more slowly: its 21 runs took about 57 minutes of one core against about 41 before. The sign-off starts the model bench only once the staircase generator's 60 runs and the offset's 20 are done, about 32 minutes into the check in that run, so the model's 13 minutes from its first run to its last and the planted faults' 5 minutes after it set the end. A shorter model run would need the mismatch runs to take the noise from the run without mismatch, which the sign-off's benches cannot share, and the run stays above its earlier length.
+
+   Counted from the times of the run folders of commit 08d8288, one chain sets the end. The six whole-circuit runs start together and hold six cores for 19 to 30 minutes, so the staircase generator's 60 runs get two cores until the conversions end, and they end 34 minutes in. The offset's 20 runs and the model's 20 mismatch runs follow. The model's run without mismatch starts about 37.5 minutes in and takes 8.7 minutes, 6.7 of them in the sampler's sine run, and the planted faults start after it, where ``bootstrap_cap_length`` repeats that run (7.8 minutes). The sampler's sine run now covers 25 frames at exactly 2.4 MHz (12 periods) in place of 32 frames at 2.34 MHz. On the deck of the slow corner that takes 21 % fewer time points (19,994 against 25,293, accepted and rejected) and 17 % less time side by side (434 s against 520 s, one thread each). The clean-clone run of commit b88910e took 69.3 minutes, but every run in it took longer than the same run in the run of 08d8288, including those whose decks did not change: 2.9 to 3.1 minutes for a mismatch draw of the model against 1.7 to 2.0, 26.3 to 26.8 minutes for a conversion against 19.4 to 20.1 (from the times of the run folders), and 9.6 minutes for the model's run without mismatch against 8.7 despite its shorter sine. The machine ran slower in that sitting, and the cut in the model's run is smaller than that spread, so the run stays above its earlier length. Single runs on this machine vary in speed with its load, so the lengths of separate CI runs carry a spread: the model's blocks deck of the slow corner took 84 s in the run of commit 08d8288 and 140 s alone in a later sitting.
 
 Where a whole-circuit frame spends its time
    ngspice's ``rusage`` on a four-frame deck of the whole circuit at tt gave 90 % of the time to evaluating devices, about 4,700 accepted and 2,000 rejected time points a frame, and 112 controller output edges a frame at 26 distinct times, none of them needless. ngspice lowers trtol to 1 when XSPICE devices are present, and that setting was kept. KLU was slower than the default solver on this deck. The 1 nH reference wire then doubled the time of a frame, and the damped decoupling and the single-stage drivers described above took it back. The four-frame deck was run side by side at tt in one sitting, each on one thread (schematic):

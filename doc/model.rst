@@ -51,14 +51,14 @@ The run without mismatch adds the sampler and the sampled noise:
    * - Parameter
      - Transistor run
    * - sampler distortion
-     - both samplers, top switches and arrays through 33 frames of the controller's timing, the last 32 on a differential sine of 2.34 MHz (15 periods in 32 frames) at -0.5 dBFS through 1 kOhm. The top-plate difference after each sample is fitted with an offset and five harmonics. The second to fifth, relative to the fundamental in size and phase, are applied to the model's input.
+     - both samplers, top switches and arrays through 26 frames of the controller's timing, the last 25 on a differential sine of 2.40 MHz (12 periods in 25 frames) at -0.5 dBFS through 1 kOhm. The top-plate difference after each sample is fitted with an offset and five harmonics. The second to fifth, relative to the fundamental in size and phase, are applied to the model's input.
    * - kT/C noise
      - 2kT / C\ :sub:`s` on the differential input, with C\ :sub:`s` the capacitance from the sampled bottom plates to the top plate of one extracted array (AC analysis at 1 MHz)
 
 Comparator noise
 ----------------
 
-ngspice has no periodic noise analysis, so the comparator's noise is an estimate. A transient of the comparator on 2.5 pF plates gives the integration window T, from the clock's rising edge to the moment the latch nodes leave ground (0.1 V), and the level that the input pair's drains reach by then. A ``.noise`` analysis then holds the comparator with its clock high, its drains at half that level and its latch nodes at ground, each through 1 MH, which sets the operating point. The inductors load the drains at the lowest frequencies, but the noise and the gain see the same load, so the input-referred density does not depend on them. The input-referred density of the drain difference is weighted by the integrate-and-dump response sinc\ :sup:`2`\ (pi f T) and integrated from 1 kHz to 1 THz. The reset devices leave kT/C on the two integration nodes when they open at the clock edge. An AC run gives each node's capacitance C with the clock high and the nodes on ground, and two decisions with 0.5 mV of input either way give the integration gain A, the split of the two nodes per volt of input when the latch nodes leave ground. The reset part referred to the input is sqrt(kT/C_p + kT/C_n) / \|A\|, and it adds to the ``.noise`` part in rms. The noise of the regenerative latch is not counted, because it is seen through the integration gain and more. In the CI run of commit 08d8288 the slow corner gave 157.4 uV from ``.noise`` over a window of 1.391 ns and 44.53 uV of reset noise (90.48 fF a node, gain -6.242), 163.6 uV in all without mismatch and 162.4 to 165.3 uV over the 20 draws.
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate. A transient of the comparator on 2.5 pF plates gives the integration window T, from the clock's rising edge to the moment the latch nodes leave ground (0.1 V), and the level that the input pair's drains reach by then. A ``.noise`` analysis then holds the comparator with its clock high, its drains at half that level and its latch nodes at ground, each through 1 MH, which sets the operating point. The inductors load the drains at the lowest frequencies, but the noise and the gain see the same load, so the input-referred density does not depend on them. The input-referred density of the drain difference is weighted by the integrate-and-dump response sinc\ :sup:`2`\ (pi f T) and integrated from 1 kHz to 1 THz. The reset devices leave kT/C on the two integration nodes when they open at the clock edge. An AC run gives each node's capacitance C with the clock high and the nodes on ground, and two decisions with 0.5 mV of input either way give the integration gain A, the split of the two nodes per volt of input when the latch nodes leave ground. The reset part referred to the input is sqrt(kT/C_p + kT/C_n) / \|A\|, and it adds to the ``.noise`` part in rms. The noise of the regenerative latch is not counted, because it is seen through the integration gain and more. In the CI run of commit b88910e the slow corner gave 157.4 uV from ``.noise`` over a window of 1.391 ns and 44.53 uV of reset noise (90.48 fF a node, gain -6.242), 163.6 uV in all without mismatch and 162.4 to 165.3 uV over the 20 draws.
 
 Measurements
 ------------
@@ -70,7 +70,7 @@ Comparison with the transistors
 
 The model without noise is compared with the whole circuit on two figures at every corner. The ``convert`` bench gives 18 levels to the whole circuit with the model's calibration word preloaded and compares each code with the model's, and the ``staircase`` bench runs 32 staircase steps across mid-scale and compares the circuit's Nmc with the model's.
 
-.. list-table:: Model without noise against the whole circuit (extracted array, every other block from its schematic), CI run of commit 08d8288
+.. list-table:: Model without noise against the whole circuit (extracted array, every other block from its schematic), CI run of commit b88910e
    :header-rows: 1
 
    * - Figure
@@ -117,5 +117,5 @@ Where the model is simpler than the circuit:
      - the circuit's steps spread over the 192 steps of a repeat (``tsg``). The count of missing codes does not depend on the step as long as the step is finer than a code.
    * - white comparator noise, one draw a decision, from an estimate
      - the transistor runs have no noise, so the noise enters only through the model
-   * - sampler distortion fitted at 2.34 MHz and applied at 2.40 MHz, no clock jitter
-     - the fit leaves 5.553 uV rms at the slow corner, and the harmonics it finds are 90 dB or more below the fundamental
+   * - sampler distortion fitted at 2.400 MHz and applied at 2.401 MHz, no clock jitter
+     - the fit leaves 2.279 uV rms at the slow corner, and the harmonics it finds are 90 dB or more below the fundamental

@@ -18,7 +18,7 @@ hibsar is a 10-bit, 5 MS/s fully differential SAR ADC hard macro in IHP SG13G2 f
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit 08d8288 with an empty HOME, with fixed mismatch seeds where a sample count is given. The source column says what was simulated: `extracted` is transistor simulation with the capacitor array extracted from its layout (capacitance only) and every other block from its SPICE netlist, `schematic` is a block bench without the array, `model` is the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw (doc/model.rst), and the controller's rows come from its RTL in Icarus and from the stock OpenROAD flow on its layout at the slow and fast Liberty corners. That run took 54.0 minutes on 8 cores, longer than the 31 to 42 minutes of the runs before it and above the 30-minute aim (Design failures, CI time, and the pending list). Later commits change only documents, the pending list and the prose header of one planted fault's patch.
+Every figure below was made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit b88910e with an empty HOME, with fixed mismatch seeds where a sample count is given. The source column says what was simulated: `extracted` is transistor simulation with the capacitor array extracted from its layout (capacitance only) and every other block from its SPICE netlist, `schematic` is a block bench without the array, `model` is the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw (doc/model.rst), and the controller's rows come from its RTL in Icarus and from the stock OpenROAD flow on its layout at the slow and fast Liberty corners. That run took 69.3 minutes on 8 cores, longer than the 31 to 42 minutes of the runs before it and above the 30-minute aim (Design failures, CI time, and the pending list). Later commits change only documents, the pending list and the prose header of one planted fault's patch.
 
 | row of the specification | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -33,8 +33,8 @@ Every figure below was made by one run of `.ci/run` (which runs `make test`, and
 | staircase span over 192 steps, 20 samples | at least 37.5 mV | 49.9 | 40.3 | 63.1 | extracted | tsg |
 | comparator offset on its top plates, mean - 3 sigma and mean + 3 sigma of 20 samples | at most 12 mV | -4.14, 4.32 | | | schematic | offset |
 | largest \|DNL\| after calibration, no missing code, worst of 20 draws | at most 0.9 LSB | | 0.692 | | model | model |
-| SNDR at 2.40 MHz and 5 MS/s after calibration, comparator noise from .noise | at least 57 dB | | 60.16 | | model | model |
-| SNDR, stretch | at least 60 dB | | 60.16 | | model | model |
+| SNDR at 2.40 MHz and 5 MS/s after calibration, comparator noise from .noise | at least 57 dB | | 60.15 | | model | model |
+| SNDR, stretch | at least 60 dB | | 60.15 | | model | model |
 | controller bench against the model, failures | 0 | 0 | | | RTL (1,589,908 checks) | logic |
 | controller outputs unknown after reset | 0 | 0 | | | RTL | logic |
 | routing and DRC violations after the stock flow | 0 | 0 | | | controller layout | flow |
@@ -43,7 +43,7 @@ Every figure below was made by one run of `.ci/run` (which runs `make test`, and
 
 The power figures at slow and fast and the power-down current at tt and slow were printed by the same `convert` runs, whose rows are judged at one corner. The controller's rows run once and are listed under tt. The power-down current is taken with the clock stopped. With the clock running in power-down the controller draws about 0.8 mA at the fast corner (one transient of its whole gate netlist, outside CI), so the datasheet asks for the clock to stop. The controller's leakage makes 9.37 uA of it at the fast corner, and the missed stretch row stands on the pending list. The analog power does not include the controller, whose power in operation is not measured yet (pending list). `missing_codes` and `agreement` run a controller built with a preset that starts the staircase 8 codes above mid-scale, so that 32 steps cross it at every corner. The product's preset starts it 24 codes above, which covers the comparator's offset.
 
-`signoff run signoff/cdac.toml` ends SIGNOFF PASS in that run: the drawn array passes the kit's DRC deck, matches its schematic in LVS, and its extraction gives the gap below. `signoff run signoff/hibsar.toml` ends SIGNOFF OPEN, with the rows `sampler_stress` (out of reach after five recorded attempts) and `sampler_boost_stress` failed at the fast corner and on the pending list, and its three planted faults caught (the fourth, in the array's layout script, is caught by the LVS of `signoff/cdac.toml`). The project's own rows, from the design reviews:
+`signoff run signoff/cdac.toml` ends SIGNOFF PASS in that run: the drawn array passes the kit's DRC deck, matches its schematic in LVS, and its extraction gives the gap below. `signoff run signoff/hibsar.toml` ends SIGNOFF OPEN, with the rows `sampler_stress` and `sampler_boost_stress` failed at the fast corner, out of reach after five and three recorded attempts, and on the pending list, and its three planted faults caught (the fourth, in the array's layout script, is caught by the LVS of `signoff/cdac.toml`). The project's own rows, from the design reviews:
 
 | row | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -77,10 +77,10 @@ Other figures of the same run:
 | largest \|INL\| after calibration, worst of 20 draws (LSB) | | 0.675 | | model | model |
 | comparator input noise: .noise over the integration, reset noise of the integration nodes, total (uV rms) | | 157.4, 44.5, 163.6 | | schematic | model |
 | kT/C noise on the differential input, 2.752 pF sampled a side (uV rms) | | 50.4 | | extracted | model |
-| sampler's harmonics at 2.34 MHz, -0.5 dBFS, second to fifth (dBc) | | -113.6, -89.6, -126.4, -107.5 | | extracted | model |
-| SFDR at 2.40 MHz (dB) | | 79.0 | | model | model |
+| sampler's harmonics at 2.40 MHz, -0.5 dBFS, second to fifth (dBc) | | -109.8, -90.3, -110.3, -104.9 | | extracted | model |
+| SFDR at 2.40 MHz (dB) | | 78.9 | | model | model |
 
-In that run a whole-circuit conversion took 17.2 to 17.9 minutes at each corner and a whole-circuit staircase 20.6 to 27.8 minutes. The reference pins reach the macro through 1 nH and 0.5 Ohm in every bench, and the macro damps that wire with its own decoupling. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. `doc/crossings.rst` holds its results on the extracted array, made on the sources of commit e8b5eaa, whose circuits and benches are those of the CI run. Every row holds there except `sampler_stress` and `sampler_boost_stress` with fast devices and worst-case passives, which stand on the pending list. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
+In that run a whole-circuit conversion took 23.2 to 23.6 minutes at each corner and a whole-circuit staircase 27.1 to 36.4 minutes. The reference pins reach the macro through 1 nH and 0.5 Ohm in every bench, and the macro damps that wire with its own decoupling. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges. `doc/crossings.rst` holds its results on the extracted array, made on the sources of commit e8b5eaa, whose circuits and benches are those of the CI run. Every row holds there except `sampler_stress` and `sampler_boost_stress` with fast devices and worst-case passives, which stand on the pending list. hibsar has no feedback amplifier and no self-biased loop, so no stability or start-up row applies.
 
 ## Running it
 
