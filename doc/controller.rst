@@ -555,3 +555,60 @@ clock buffers, 97 clock inverters and 307 buffers added for timing) on a die of
 and the DRC took 5.4 minutes on 2 cores in that run, which shared the machine
 with the other benches (253 s alone), and two runs gave the same routed
 database.
+
+Power in operation
+------------------
+
+``flow/run.sh`` ends with ``python3 -m hibsar.power``, which measures the
+controller's power on its routed layout. OpenSTA (``flow/power.tcl``) writes the
+delays of the routed design at the typical Liberty (1.20 V, 25 C) with the
+routed parasitics into an SDF. Icarus simulates the routed netlist with the
+kit's cell models and that SDF in ``benches/power_tb.sv``, which drives only the
+controller's ports, and dumps a window of 32 whole frames in each scenario.
+OpenSTA then reads each dump with the same Liberty, parasitics and constraints
+and reports the power of the whole design.
+
+The bench resets the controller in power-down, loads the word of the model's
+calibration and wakes it. Its comparator plays the model's decisions (array gap
+2.5 codes, comparator noise, fixed seed), as the bench against the model does.
+The three scenarios are conversions at 5 MS/s of a full-scale sine with five
+periods in the window, a calibration whose window holds its first 32 step
+frames, and power-down with the clock running. At every rising edge the bench
+checks for unknown outputs and the power-down levels, and at every ``dvalid`` it
+checks ``raw`` and ``dout`` against the model. A failed check, a delay that
+Icarus cannot annotate, or fewer than 90 % of the pins with activity from the
+dump fails the run.
+
+Icarus's ``$sdf_annotate`` splits every instance path at its dots, escaped or
+not, so the escaped register instances (``drive_reg.fall_q[0]$_DFF_NN0_``) are
+renamed in the netlist and SDF that Icarus reads, and the dump gets their names
+back before OpenSTA reads it. Icarus runs no timing checks, so a race would only
+show in the output checks. The bench also passes without the SDF.
+
+.. list-table:: Power of the routed controller of commit c5c9996, one run of ``hibsar.power`` outside CI
+   :header-rows: 1
+
+   * - Scenario
+     - Power (uW)
+     - Clock network
+     - Sequential
+     - Combinational
+   * - converting at 5 MS/s
+     - 2256
+     - 944
+     - 1066
+     - 246
+   * - calibrating
+     - 2244
+     - 944
+     - 1060
+     - 240
+   * - power-down, clock running
+     - 1932
+     - 939
+     - 993
+     - 0.2
+
+Leakage is below 0.4 uW in every scenario, and all 5885 pins take their
+activity from the dump. With the clock running in power-down the flip-flops'
+clock pins and the clock tree draw almost all of the power of conversion.

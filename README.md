@@ -103,7 +103,7 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, I
 |---|---|
 | `circuits/` | one subcircuit a file, and the top level `hibsar.sp` |
 | `rtl/` | controller and its d_cosim wrapper |
-| `flow/` | the controller's flow settings, constraints and the script that runs the flow, and the synthesis script of its gate netlist |
+| `flow/` | the controller's flow settings, constraints and the script that runs the flow, the synthesis script of its gate netlist, and the OpenSTA script of its power |
 | `layout/` | gdstk script of the capacitor array, and the script that draws its picture |
 | `benches/` | ngspice decks |
 | `hibsar/` | Python package: model, measurements, command benches, gm/ID tables |
