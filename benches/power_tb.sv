@@ -182,8 +182,9 @@ module power_tb;
       cmp_p = played[10 - k];
       cmp_n = !cmp_p;
       @(negedge cmp_clk);
-      cmp_p = !cmp_p;
-      cmp_n = !cmp_n;
+      // nonblocking, so that a register clocked at the same instant still takes the decision in the RTL
+      cmp_p <= !cmp_p;
+      cmp_n <= !cmp_n;
     end
   end
 

@@ -5,7 +5,7 @@ HIBSAR_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 HIBSAR_RTL := $(abspath $(HIBSAR_FLOW)/../rtl)
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
-export VERILOG_FILES = $(HIBSAR_RTL)/synchronizer.sv $(HIBSAR_RTL)/dual_edge_reg.sv $(HIBSAR_RTL)/hibsar_ctrl.sv
+export VERILOG_FILES = $(HIBSAR_RTL)/synchronizer.sv $(HIBSAR_RTL)/clock_gate.sv $(HIBSAR_RTL)/dual_edge_reg.sv $(HIBSAR_RTL)/hibsar_ctrl.sv
 export SDC_FILE = $(HIBSAR_FLOW)/hibsar_ctrl.sdc
 
 # the default front end rejects the casts in the RTL
@@ -22,11 +22,11 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 # clock tree
-# Liberty limits every net to a fanout of 8, the clock tree included.
+# Liberty limits every net to a fanout of 8, the clock tree included. The
+# smallest clock buffer gives the tree of least power that still meets timing.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL = $(HIBSAR_FLOW)/post_cts.tcl
+export CTS_BUF_LIST = sg13g2_buf_2
 
 # routing
 export MAKE_TRACKS = $(HIBSAR_FLOW)/make_tracks.tcl

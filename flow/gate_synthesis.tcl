@@ -5,7 +5,7 @@ set netlist $::env(NETLIST)
 set dont_use {-dont_use sg13g2_lgcp_1 -dont_use sg13g2_sighold -dont_use sg13g2_slgcp_1 -dont_use sg13g2_dfrbp_2}
 
 read_liberty -lib $liberty
-read_slang --top hibsar_ctrl {*}$::env(SOURCES)
+read_slang -D SYNTHESIS --top hibsar_ctrl {*}$::env(SOURCES)
 hierarchy -check -top hibsar_ctrl
 synth -top hibsar_ctrl -flatten
 

@@ -51,7 +51,8 @@ def pin_directions(text):
             direction = re.search(r'\bdirection\s*:\s*"?(\w+)"?', part)
             if not pin or not direction:
                 raise NetlistError(f"cannot read a pin of the Liberty cell {name[1]}")
-            pins[pin[1]] = direction[1]
+            if direction[1] != "internal":
+                pins[pin[1]] = direction[1]
         cells[name[1]] = pins
     if not cells:
         raise NetlistError("the Liberty file holds no cell")

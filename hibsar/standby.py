@@ -31,6 +31,11 @@ class Cell:
     inputs: list
     outputs: dict
     flop: dict = None
+    latch: dict = None
+
+    @property
+    def stored(self):
+        return self.flop is not None or self.latch is not None
 
 
 def python_expression(function):
@@ -78,12 +83,13 @@ def liberty_cells(text, names):
             if direction == "input":
                 inputs.append(pin)
             elif direction == "output":
-                function = attribute(group, "function")
+                function = attribute(group, "function") or attribute(group, "state_function")
                 if function is None:
                     raise MeasurementError(f"output {pin} of {name} has no function")
                 outputs[pin] = python_expression(function)
-            else:
+            elif direction != "internal":
                 raise MeasurementError(f"pin {pin} of {name} has direction {direction}")
+        latch = statetable(name, body)
         flop = None
         for state, inverse, group in blocks(body, "ff"):
             fields = {key: attribute(group, key) for key in ("next_state", "clocked_on", "clear", "preset")}
@@ -93,8 +99,33 @@ def liberty_cells(text, names):
                     "clear": python_expression(fields["clear"] or "0")}
         if not outputs:
             raise MeasurementError(f"{name} has no output in Liberty")
-        found[name] = Cell(name, inputs, outputs, flop)
+        found[name] = Cell(name, inputs, outputs, flop, latch)
     return found
+
+
+def statetable(name, body):
+    """The state table of a latch-based cell as {inputs, node, rows}, rows of (input pattern, next state), or None."""
+    tables = re.findall(r'statetable\s*\(\s*"([^"]*)"\s*,\s*"(\w+)"\s*\)\s*{\s*table\s*:\s*"([^"]*)"\s*;\s*}', body)
+    if not tables:
+        if "statetable" in body:
+            raise MeasurementError(f"the state table of {name} cannot be read")
+        return None
+    (inputs, node, table), = tables
+    rows = []
+    for row in table.replace("\\", "").split(","):
+        fields = [field.split() for field in row.split(":")]
+        if len(fields) != 3 or len(fields[0]) != len(inputs.split()) or fields[1] != ["-"] or fields[2] not in (["L"], ["H"], ["N"]):
+            raise MeasurementError(f"the state table of {name} has a row that is not read: '{row.strip()}'")
+        rows.append((tuple(fields[0]), fields[2][0]))
+    return {"inputs": inputs.split(), "node": node, "rows": rows}
+
+
+def latch_state(cell, values, state):
+    """The latch's next state for the input values: its table's first matching row, N keeping state."""
+    for pattern, level in cell.latch["rows"]:
+        if all(want == "-" or (want == "H") == bool(values[pin]) for pin, want in zip(cell.latch["inputs"], pattern)):
+            return state if level == "N" else int(level == "H")
+    raise MeasurementError(f"the state table of {cell.name} has no row for {values}")
 
 
 def evaluate(expression, values):
@@ -128,6 +159,7 @@ class Netlist:
         if not self.instances:
             raise MeasurementError("the gate netlist holds no cell")
         self.flops = [instance for instance in self.instances if instance[1].flop]
+        self.stored = [instance for instance in self.instances if instance[1].stored]
 
     def settle(self, nodes, states):
         """Every node from the inputs and the flops' states, with each clear applied at once."""
@@ -139,6 +171,9 @@ class Netlist:
                     if evaluate(cell.flop["clear"], values):
                         states[name] = 0
                     values[cell.flop["state"]], values[cell.flop["inverse"]] = states[name], 1 - states[name]
+                if cell.latch:
+                    states[name] = latch_state(cell, values, states[name])
+                    values[cell.latch["node"]] = states[name]
                 for pin, expression in cell.outputs.items():
                     level = evaluate(expression, values)
                     if nodes.get(pins[pin]) != level:
@@ -160,7 +195,7 @@ class Netlist:
 
     def power_down(self, start):
         """Nodes and flop states after reset and some cycles with pd high, the clock stopped low."""
-        states = {name: start for name, _, _ in self.flops}
+        states = {name: start for name, _, _ in self.stored}
         nodes = {port: level for port, level in LEVELS.items()} | {"clk": 0, "rst_n": 0, "vdd": 1, "vss": 0}
         self.settle(nodes, states)
         nodes["rst_n"] = 1
@@ -213,6 +248,11 @@ def cell_deck(header, groups, cell_pins, cells):
         values = dict(levels)
         if cells[cell].flop:
             values[cells[cell].flop["state"]], values[cells[cell].flop["inverse"]] = state, 1 - state
+        if cells[cell].latch:
+            # the deck holds the inputs from the start, so the latch must be transparent to take its state
+            if latch_state(cells[cell], levels, 1 - state) != state:
+                raise MeasurementError(f"the latch of {cell} is closed in power-down and cannot be loaded")
+            values[cells[cell].latch["node"]] = state
         for pin, expression in cells[cell].outputs.items():
             outputs.append((f"output_g{index}_{pin.lower()}", f"v(g{index}_{pin.lower()})", evaluate(expression, values)))
     lines += ["", ".control", "set num_threads=1", f"tran 0.1n {WINDOW[1] * 1e9:.1f}n"]

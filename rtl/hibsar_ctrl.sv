@@ -153,17 +153,59 @@ module hibsar_ctrl #(
   // correction at calibration resolution, never negative for any word
   wire [10:0] corrected = code - cal_word * code[10:5];
 
+  // clock gates
+  // Each gated group is clocked only in the cycles where one of its registers
+  // may change, and every such register keeps its own write condition. The
+  // enables come from the frame counter and the synchronised inputs alone,
+  // never from cmp_p, which arrives after the gate's latch has closed. A gate
+  // for falling-edge registers is opened for the whole cycle, so its enable
+  // is set one cycle ahead from next_cycle.
+  wire [3:0] next_cycle = sleep ? 4'd15 : cycle + 4'd1;
+  wire awake_next = !pd_sync;
+  wire park = pd_sync && !sleep;
+
+  logic result_clk, frame_clk, code_clk, drive_rise_clk, control_rise_clk, control_fall_clk;
+  wire [10:0] drive_fall_clk;
+
+  clock_gate result_gate (.clk, .enable(frame_end || dvalid), .gated_clk(result_clk));
+  clock_gate frame_gate (.clk, .enable(frame_start || park || cal_request || load_request), .gated_clk(frame_clk));
+  clock_gate code_gate (
+    .clk, .enable(awake_next && next_cycle >= 4'd4 && next_cycle <= 4'd14), .gated_clk(code_clk)
+  );
+
+  // free clock: counter, synchronisers and edge detectors
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       cal_last <= 1'b1;
       load_last <= 1'b1;
-      sleep <= 1'b1;
       cycle <= 4'd0;
-      frame <= NORMAL;
+    end else begin
+      cal_last <= cal_sync;
+      load_last <= load_sync;
+      if (!pd_sync) cycle <= sleep ? 4'd15 : cycle + 4'd1;
+    end
+
+  // results, once a frame, and the strobe for one cycle after it
+  always_ff @(posedge result_clk or negedge reset_n)
+    if (!reset_n) begin
       dvalid <= 1'b0;
       raw <= '0;
       dout <= '0;
       last_code <= '0;
+    end else begin
+      dvalid <= frame_end;
+      if (frame_end) begin
+        raw <= code;
+        dout <= corrected[10:1];
+        last_code <= code;
+      end
+    end
+
+  // power-down, frame type, calibration and the word: at frame starts, at power-down and on requests
+  always_ff @(posedge frame_clk or negedge reset_n)
+    if (!reset_n) begin
+      sleep <= 1'b1;
+      frame <= NORMAL;
       cal_word <= '0;
       cal_busy <= 1'b0;
       cal_fail <= 1'b0;
@@ -172,20 +214,10 @@ module hibsar_ctrl #(
       repeats <= '0;
       nmc_sum <= '0;
     end else begin
-      cal_last <= cal_sync;
-      load_last <= load_sync;
-
-      dvalid <= frame_end;
-      if (frame_end) begin
-        raw <= code;
-        dout <= corrected[10:1];
-        last_code <= code;
-      end
-
+      sleep <= pd_sync;
       if (load_request) cal_word <= cal_word_in;
 
       if (pd_sync) begin
-        sleep <= 1'b1;
         frame <= NORMAL;
         if (cal_busy) begin
           cal_busy <= 1'b0;
@@ -193,9 +225,6 @@ module hibsar_ctrl #(
           tsg_en <= 1'b0;
         end
       end else begin
-        sleep <= 1'b0;
-        cycle <= sleep ? 4'd15 : cycle + 4'd1;
-
         if (cal_request) begin
           cal_busy <= 1'b1;
           cal_fail <= 1'b0;
@@ -225,13 +254,13 @@ module hibsar_ctrl #(
   // Decisions are taken at the falling edge. The comparator enable also
   // changes there, while clk is low, so cmp_clk cannot glitch.
   always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) begin
-      code <= '0;
-      cmp_enable <= 1'b0;
-    end else begin
-      cmp_enable <= !sleep && !pd_sync && cycle >= 4'd3 && cycle <= 4'd13;
-      if (!sleep && cycle >= 4'd4 && cycle <= 4'd14) code <= {code[9:0], cmp_p};
-    end
+    if (!reset_n) cmp_enable <= 1'b0;
+    else cmp_enable <= !sleep && !pd_sync && cycle >= 4'd3 && cycle <= 4'd13;
+
+  // each decision is written into its own bit, so that the result logic sees one bit change a cycle
+  always_ff @(negedge code_clk or negedge reset_n)
+    if (!reset_n) code <= '0;
+    else if (!sleep && cycle >= 4'd4 && cycle <= 4'd14) code[4'd14 - cycle] <= cmp_p;
 
   assign cmp_clk = clk & cmp_enable;
 
@@ -278,9 +307,56 @@ module hibsar_ctrl #(
 
   assign drive_fall = sleep ? drive : fall_update(drive, cycle, frame, cmp_p);
 
-  dual_edge_reg #(.WIDTH($bits(drive_t)), .INIT(IDLE)) drive_reg (
-    .clk, .rst_n(reset_n), .rise_d(drive_rise), .fall_d(drive_fall), .q(drive)
+  // drive registers
+  // The capacitor groups change together only at frame starts and power-down.
+  // At falling edges each group changes at cycle 3 and at its own decision,
+  // and the other lines at cycles 15 and 3.
+  clock_gate drive_rise_gate (.clk, .enable(frame_start || park), .gated_clk(drive_rise_clk));
+  clock_gate control_rise_gate (
+    .clk, .enable(frame_start || park || (!sleep && cycle <= 4'd2)), .gated_clk(control_rise_clk)
   );
+  clock_gate control_fall_gate (
+    .clk, .enable(awake_next && (next_cycle == 4'd15 || next_cycle == 4'd3)), .gated_clk(control_fall_clk)
+  );
+
+  // IDLE as each register holds it: top_rst alone high, and down_bar high on both sides
+  localparam logic [3:0] CONTROL_IDLE = 4'b0010;
+  localparam logic [5:0] GROUP_IDLE = 6'b010010;
+
+  logic [3:0] control_q;
+
+  dual_edge_reg #(.WIDTH(4), .INIT(CONTROL_IDLE)) control_reg (
+    .rise_clk(control_rise_clk), .fall_clk(control_fall_clk), .rst_n(reset_n),
+    .rise_d({drive_rise.pre, drive_rise.track, drive_rise.top_rst, drive_rise.tsg_pulse}),
+    .fall_d({drive_fall.pre, drive_fall.track, drive_fall.top_rst, drive_fall.tsg_pulse}),
+    .q(control_q)
+  );
+
+  wire [10:0] up_p_q, down_bar_p_q, hold_bar_p_q, up_n_q, down_bar_n_q, hold_bar_n_q;
+
+  // a group's bits in the drive word: up_p, down_bar_p, hold_bar_p, up_n, down_bar_n, hold_bar_n
+  wire [$bits(drive_t)-1:0] rise_word = drive_rise;
+  wire [$bits(drive_t)-1:0] fall_word = drive_fall;
+
+  for (genvar index = 0; index < 11; index++) begin : groups
+    // cycle whose decision switches the group; the bridge group only returns to idle at cycle 3
+    localparam logic [3:0] DECISION = (index <= 5) ? 4'(9 - index) : (index >= 7) ? 4'(20 - index) : 4'd3;
+
+    clock_gate fall_gate (
+      .clk, .enable(awake_next && (next_cycle == 4'd3 || next_cycle == DECISION)), .gated_clk(drive_fall_clk[index])
+    );
+
+    dual_edge_reg #(.WIDTH(6), .INIT(GROUP_IDLE)) group_reg (
+      .rise_clk(drive_rise_clk), .fall_clk(drive_fall_clk[index]), .rst_n(reset_n),
+      .rise_d({rise_word[55 + index], rise_word[44 + index], rise_word[33 + index],
+               rise_word[22 + index], rise_word[11 + index], rise_word[index]}),
+      .fall_d({fall_word[55 + index], fall_word[44 + index], fall_word[33 + index],
+               fall_word[22 + index], fall_word[11 + index], fall_word[index]}),
+      .q({up_p_q[index], down_bar_p_q[index], hold_bar_p_q[index], up_n_q[index], down_bar_n_q[index], hold_bar_n_q[index]})
+    );
+  end
+
+  assign drive = {control_q, up_p_q, down_bar_p_q, hold_bar_p_q, up_n_q, down_bar_n_q, hold_bar_n_q};
 
   assign pre = drive.pre;
   assign track = drive.track;

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from hibsar import kit as pdk
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "cases"
@@ -71,3 +73,25 @@ def test_cosim_smoke(tmp_path):
     # all ones with w = 3, then all zeros after cmp_p falls at 700 ns
     assert [result[f"raw{k}"] for k in range(1, 5)] == [2047, 2047, 2047, 0]
     assert [result[f"dout{k}"] for k in range(1, 5)] == [929, 929, 929, 0]
+
+
+def cones(folder):
+    """Wires in the logic cone, back to the flip-flops, of every clock gate's enable and of every flip-flop's data input."""
+    liberty = pdk.stdcell() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    sources = " ".join(str(ROOT / "rtl" / name) for name in ("synchronizer.sv", "clock_gate.sv", "dual_edge_reg.sv", "hibsar_ctrl.sv"))
+    cone = "%ci*:-$aldff[Q] w:* %i"
+    script = (f"read_liberty -lib {liberty}; read_slang -D SYNTHESIS --top hibsar_ctrl {sources}; "
+              "hierarchy -top hibsar_ctrl; proc; flatten; opt_clean; "
+              f"tee -q -o gates.txt select -list t:sg13g2_slgcp_1 %ci1:+[GATE] {cone}; "
+              f"tee -q -o flops.txt select -list t:$aldff %ci1:+[D] {cone}")
+    subprocess.run([tool("yosys"), "-q", "-p", script], cwd=folder, check=True)
+    return [{line.split("/", 1)[1] for line in (folder / name).read_text().split()} for name in ("gates.txt", "flops.txt")]
+
+
+def test_gate_enables_follow_the_frame(tmp_path):
+    # cmp_p settles after the gate's latch has closed, so no enable may depend on it
+    gates, flops = cones(tmp_path)
+    assert "cmp_p" in flops
+    assert {"cycle", "sleep", "frame_start"} <= gates
+    assert "cmp_p" not in gates
+    assert "cmp_n" not in gates

@@ -35,6 +35,29 @@ def test_liberty_functions(kit):
     assert [standby.evaluate(mux, {"S": s, "A0": 0, "A1": 1}) for s in (0, 1)] == [0, 1]
 
 
+
+def test_clock_gate_latch():
+    liberty = (pdk.stdcell() / standby.LIBERTY).read_text()
+    gate = standby.liberty_cells(liberty, ["sg13g2_slgcp_1"])["sg13g2_slgcp_1"]
+    assert gate.inputs == ["CLK", "GATE", "SCE"]
+    assert gate.latch["node"] == "int_GATE"
+    follows = [standby.latch_state(gate, {"CLK": 0, "GATE": g, "SCE": s}, 1 - (g | s)) for g in (0, 1) for s in (0, 1)]
+    assert follows == [0, 1, 1, 1]
+    held = [standby.latch_state(gate, {"CLK": 1, "GATE": g, "SCE": 0}, state) for g in (0, 1) for state in (0, 1)]
+    assert held == [0, 1, 0, 1]
+    assert standby.evaluate(gate.outputs["GCLK"], {"CLK": 1, "int_GATE": 1}) == 1
+    assert standby.evaluate(gate.outputs["GCLK"], {"CLK": 0, "int_GATE": 1}) == 0
+
+
+@pytest.mark.parametrize("table", ['"L L : - : L, H L : - : Q"', '"L L : - : L, H : - : N"', '"L L : L : L"'])
+def test_unread_state_table_fails(table):
+    cell = "\n".join(['cell (g) {', f'statetable ("CLK GATE", "node") {{ table : {table}; }}',
+                      'pin (node) {', 'direction : internal;', '}', 'pin (CLK) {', 'direction : input;', '}',
+                      'pin (GATE) {', 'direction : input;', '}', 'pin (Q) {', 'direction : output;',
+                      'state_function : "CLK * node";', '}', '}'])
+    with pytest.raises(MeasurementError, match="state table"):
+        standby.liberty_cells(cell, ["g"])
+
 def test_liberty_rejects_what_it_cannot_read():
     with pytest.raises(MeasurementError):
         standby.python_expression("A & B")

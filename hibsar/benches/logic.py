@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import measure, model
 from .setting import ROOT, SimulationError, command, progress
 
-RTL = [ROOT / "rtl" / name for name in ("synchronizer.sv", "dual_edge_reg.sv", "hibsar_ctrl.sv")]
+RTL = [ROOT / "rtl" / name for name in ("synchronizer.sv", "clock_gate.sv", "dual_edge_reg.sv", "hibsar_ctrl.sv")]
 BENCH = ROOT / "benches" / "logic_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 MINUTES = 10
