@@ -11,6 +11,8 @@ dual-edge register, which is a rising-edge flop and a falling-edge flop whose XO
 is the output. Only one of the two flops toggles at an edge, so every output
 changes once through a single XOR gate and cannot glitch. The comparator clock is
 ``clk`` gated by an enable that changes at the falling edge, while ``clk`` is low.
+Most registers are clocked only in the cycles where they may change, through the
+kit's latch clock gate (Clock gating below).
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +22,9 @@ changes once through a single XOR gate and cannot glitch. The comparator clock i
    * - ``rtl/hibsar_ctrl.sv``
      - controller (module ``hibsar_ctrl``)
    * - ``rtl/dual_edge_reg.sv``
-     - dual-edge register
+     - dual-edge register, each half on its own clock
+   * - ``rtl/clock_gate.sv``
+     - sg13g2_slgcp_1 in synthesis, its behaviour in simulation
    * - ``rtl/synchronizer.sv``
      - two-flop synchroniser, also used for the reset release
    * - ``rtl/hibsar_cosim.sv``
@@ -243,6 +247,53 @@ controller waits until ``pd`` is seen low. With ``pd`` low, the fifth rising edg
 after ``rst_n`` rises starts the first frame, and the controller then converts
 continuously.
 
+Clock gating
+------------
+
+Each group of registers below is clocked through its own sg13g2_slgcp_1, the
+kit's latch clock gate. The gate's latch follows the enable while ``clk`` is low
+and passes the next high phase, so a gate opened for a cycle clocks its
+rising-edge flops at the start of that cycle and its falling-edge flops in its
+middle. An enable for falling-edge flops is therefore decoded from the next
+cycle's number (``next_cycle``, 15 after power-down and one more than ``cycle``
+otherwise). Every register keeps its own write condition behind the gate, so an
+enable may open more often than the register changes, never less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Registers
+     - Open in
+   * - ``groups[i].fall_gate``, one for each of the 11 groups
+     - falling-edge halves of group i's six drive lines
+     - cycle 3 and the cycle whose decision switches group i (cycles 4 to 13; the bridge group 6 has none)
+   * - ``drive_rise_gate``
+     - rising-edge halves of the 66 group drive lines
+     - frame starts, and the edge that enters power-down
+   * - ``control_rise_gate``, ``control_fall_gate``
+     - both halves of ``pre``, ``track``, ``top_rst`` and ``tsg_pulse``
+     - frame starts, power-down entry and cycles 0 to 2; cycles 15 and 3
+   * - ``code_gate``
+     - ``code``, one decision written into each bit
+     - cycles 4 to 14
+   * - ``result_gate``
+     - ``dvalid``, ``raw``, ``dout``, the last code
+     - the frame's last edge and the one after it
+   * - ``frame_gate``
+     - ``sleep``, frame type, ``cal_word``, ``cal_busy``, ``cal_fail``, ``tsg_en``, the step, repeat and sum counters
+     - frame starts, power-down entry, and the synchronised ``cal`` and ``cal_load`` requests
+
+The cycle counter, the input and reset synchronisers, the two edge detectors and
+the comparator enable stay on the free clock. No enable depends on ``cmp_p`` or
+``cmp_n``, because a decision arrives after the gate's latch has closed. Every
+enable of a drive register holds ``pd_sync`` or ``frame_start``, so that a frame
+start and the entry to power-down always reach the drive lines.
+``tests/test_controller.py`` traces the logic cone of every gate's enable back
+to the flops in the synthesised RTL and fails if it reaches ``cmp_p`` or
+``cmp_n``, or misses ``cycle``, ``sleep`` or ``frame_start``. Every check of the
+bench against the model runs with the gates in place.
+
 d_cosim wrapper
 ---------------
 
@@ -320,8 +371,9 @@ A deck names the image relative to the directory that ngspice runs in::
 
 d_cosim adds its ``delay`` parameter to every output and defaults it to 1 ns, so
 a deck must set it. The bridges need their own edges and delays set too.
-Synthesis reads ``rtl/synchronizer.sv``, ``rtl/dual_edge_reg.sv`` and
-``rtl/hibsar_ctrl.sv`` with top ``hibsar_ctrl``.
+Synthesis reads ``rtl/synchronizer.sv``, ``rtl/clock_gate.sv``,
+``rtl/dual_edge_reg.sv`` and ``rtl/hibsar_ctrl.sv`` with top ``hibsar_ctrl`` and
+``SYNTHESIS`` defined, so that ``clock_gate`` becomes the kit's cell.
 
 Verification
 ------------
@@ -362,8 +414,8 @@ back through dac bridges.
 The testbench also caught each of 19 planted slips in the controller, among them
 a swapped N side, a wrong decision order, the count without its -1, a rising
 crossing, a missing rounding term and a load accepted while busy. These runs were
-not kept as tests. Yosys with read_slang synthesises the controller to about 1170
-generic cells and 218 flops.
+not kept as tests. Yosys with read_slang synthesised the ungated controller to
+about 1170 generic cells and 218 flops.
 
 Bench against the model
 -----------------------

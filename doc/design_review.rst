@@ -289,6 +289,61 @@ The macro as landed, with every row of the specification built and the array dra
      - The README and the datasheet say so where the rows are given.
      - README, datasheet
 
+Review of the extensions
+------------------------
+
+The plan's section on work beyond the specification (the macro's whole power, a switched controller supply, an off-chip histogram calibration) was read against the specification, with each case recomputed from the kit's Liberty and cell netlists. X1, X7 and X8 concern the controller's power and are closed here. X2, X3 and X6 belong to the switched controller supply and X4 and X5 to the histogram calibration, which are not built yet, and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Clock gating cannot bring the controller to 60 uW. A latch clock gate passes a rising and the next falling edge as one pulse, so the drive register still clocks in most cycles, and the flops left on the free clock alone draw tens of microwatts.
+     - high
+     - @@X1_FIX@@
+     - ``flow`` (``controller_power_uw``); the row ``controller_power`` with its three attempt records; pending list
+   * - X2
+     - The power-down budget of the switched supply sums to about 1.15 uA, not 0.85 uA, and the dac_switch input inverters conduct with a mid-rail input.
+     - high
+     - Not built yet: isolation in the receivers and AND isolation on the macro outputs only, about 0.76 uA in all.
+     - pending (switched controller supply)
+   * - X3
+     - The calibration word and its status do not survive a power-down of the switched supply: the controller writes the word while its rail decays, a ``cal_load`` in power-down is lost, and the wake-up reset clears ``cal_fail``.
+     - high
+     - Not built yet: an always-on block owns the word, the ``cal_load`` synchroniser and ``cal_fail``, and gates the result strobe around the rail's switching.
+     - pending (switched controller supply)
+   * - X4
+     - A whole-number correction per segment leaves a floor of about 0.27 LSB with a perfect record, a record sized by the usual code-density formula gives 0.44 LSB, and comparator noise fills every missing code.
+     - high
+     - Not built yet: a goal of 0.35 LSB, corrections chosen on the final widths, a record of about 4 million samples.
+     - pending (histogram calibration)
+   * - X5
+     - Rejecting records that miss an end or clip rejects nearly every valid record, because the comparator's offset shifts the sine by about 16 codes.
+     - medium
+     - Not built yet: overdrive at both ends required, offset and amplitude from the end counts, the end codes left out.
+     - pending (histogram calibration)
+   * - X6
+     - A 47 um header switched hard draws about 17 mA from the vdd that carries the always-on word, and every bench holds vdd stiff.
+     - medium
+     - Not built yet: a header with limited turn-on slew, and its bench fed through the bond wire.
+     - pending (switched controller supply)
+   * - X7
+     - A clock-gate enable that depends on ``cmp_p`` comes too late, because the decision arrives after the gate's latch has closed, and one without ``pd_sync`` or ``frame_start`` leaves the drive unparked.
+     - medium
+     - Every enable is decoded from the frame counter, ``sleep``, ``pd_sync`` and the synchronised requests, and every drive register's enable holds ``pd_sync`` or ``frame_start`` (Controller, Clock gating). In RTL simulation a late enable would still pass, because the behavioural latch follows ``cmp_p`` while the clock is low, so the enables' logic cones are traced instead.
+     - ``tests/test_controller.py`` (enable cones); ``logic`` (power-down levels at every edge, power-down entered at every awkward edge)
+   * - X8
+     - Hold slack was 0.060 ns with the flow's clock-tree timing repair off, and the gates add delay on the clock. The power figure needs a typical Liberty, which the flow does not load, and an RTL VCD misses the synthesised nets.
+     - medium
+     - The clock-tree timing repair is on. The power is reported with the typical Liberty from a VCD of the routed netlist, simulated with the routed delays, and the bench fails when fewer than 90 % of the pins are annotated from it (every pin is).
+     - ``flow`` (``hold_slack_ns``, ``setup_slack_ns``, ``controller_annotated_fraction``); ``tests/test_power.py``
+
 Changes made during design
 --------------------------
 

@@ -81,6 +81,11 @@ Switch drives late for the comparator clock (row setup_slack, met)
    1. The tree built with ``-balance_levels``: the option is obsolete in this OpenROAD (CTS-0132), the tree did not change, and the slack after the tree's repair stayed at -0.325 ns (tree only, not routed).
    2. The gate moved onto the nearest leaf of the register tree after the tree was built, and timing repaired after the move (``flow/post_cts.tcl``): 0.114 ns at slow and 0.425 ns at fast. The hold slack is 0.060 ns at fast, against a repair margin of 0.05 ns.
 
+   With the clocks gated (Controller power, below), the tree builder treats the comparator's AND gate like the clock gates and delays it to the latency of the gated registers. The move then made ``cmp_clk`` early again and gave -0.287 ns at slow, so ``flow/post_cts.tcl`` was removed and the gate stays where the tree builder puts it.
+
+Controller power (row controller_power, at most 200 uW at tt, out of reach)
+   @@CONTROLLER_POWER@@
+
 Density rules on the macro
    The platform's KLayout deck gave 13 markers on the first layout, all global density rules (Activ, Metal1 to Metal5, TopMetal1 and TopMetal2, and the fill coverage of Metal1 to Metal5). The flow's own metal fill (``USE_FILL = 1``) left 9 of them. These rules apply to the whole chip after its fill, so the flow checks the macro with ``densityRules=false``, which gives no marker.
 
