@@ -13,20 +13,21 @@ ccm vcm_bypass 0 100n
 lcm vcm_bypass vcm_wire 1n
 rcm_wire vcm_wire vcm 0.5
 
-* controller logic, 100 ps edges through 50 ohm
+* controller lines, 50 ps edges as from the whole circuit's bridges, each through the output resistance of the
+* macro port's driving cell into its route (benches/controller_lines.sp)
 * the 32-unit group leaves hold for up at 25 ns and for down at 75 ns, and the top plate is reset before each step
-vreset reset_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 55n 0 55.1n {vdd} 70n {vdd} 70.1n 0)
-rreset reset_source reset 50
-vup up_source 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0)
-rup up_source up 50
-vdown_bar down_bar_source 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
-rdown_bar down_bar_source down_bar 50
-vhold_bar hold_bar_source 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd})
-rhold_bar hold_bar_source hold_bar 50
-vlow low_source 0 0
-rlow low_source low 50
-vhigh high_source 0 {vdd}
-rhigh high_source high 50
+.include $ROOT/benches/controller_lines.sp
+vreset reset_source 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 55n 0 55.05n {vdd} 70n {vdd} 70.05n 0)
+xreset reset_source reset drive_top_rst
+vup up_source 0 pwl(0 0 25n 0 25.05n {vdd} 50n {vdd} 50.05n 0)
+xup up_source up drive_up_p5
+vdown_bar down_bar_source 0 pwl(0 {vdd} 75n {vdd} 75.05n 0)
+xdown_bar down_bar_source down_bar drive_down_bar_p5
+vhold_bar hold_bar_source 0 pwl(0 0 25n 0 25.05n {vdd} 50n {vdd} 50.05n 0 75n 0 75.05n {vdd})
+xhold_bar hold_bar_source hold_bar drive_hold_bar_p5
+* levels that never change here sit on the rails, where a line would carry no current
+vlow low 0 0
+vhigh high 0 {vdd}
 
 * array with its switches, every group but the largest on hold
 xarray top mid m5 m4 m3 m2 m1 m0 s l3 l2 l1 l0 vcm 0 cdac

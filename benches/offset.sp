@@ -18,8 +18,11 @@ cvcm vcm_bypass 0 100n
 lvcm vcm_bypass vcm_wire 1n
 rvcm_wire vcm_wire vcm 0.5
 
-vclock clock_source 0 pulse(0 {vdd} 6.25n 100p 100p 6.15n {period})
-rclock clock_source clk 50
+* controller lines, 50 ps edges as from the whole circuit's bridges, each through the output resistance of the
+* macro port's driving cell into its route (benches/controller_lines.sp)
+.include $ROOT/benches/controller_lines.sp
+vclock clock_source 0 pulse(0 {vdd} 6.25n 50p 50p 6.2n {period})
+xclock clock_source clk drive_cmp_clk
 
 * differential ramp around vcm, which starts after the top plates are released at 40 ns
 vinp inp_source 0 pwl(0 {vcm} 45n {vcm} 46n {vcm + (ramp_center - ramp_span/2)/2} {ramp_start} {vcm + (ramp_center - ramp_span/2)/2}
@@ -46,8 +49,8 @@ xresetp inp vcm reset vdd 0 top_switch
 xresetn inn vcm reset vdd 0 top_switch
 xwirep inp 0 cparasitic c=4f
 xwiren inn 0 cparasitic c=4f
-vreset reset_source 0 pwl(0 {reset_level*vdd} 40n {reset_level*vdd} 40.1n 0)
-rreset reset_source reset 50
+vreset reset_source 0 pwl(0 {reset_level*vdd} 40n {reset_level*vdd} 40.05n 0)
+xreset reset_source reset drive_top_rst
 
 xdut inp inn clk outp outn vdd 0 comparator
 

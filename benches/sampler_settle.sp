@@ -17,36 +17,56 @@ rcm_wire vcm_wire vcm 0.5
 vinput input_source 0 pwl(0 0 10n 0 10.1n 0.8 85n 0.8 85.1n 0)
 rinput input_source vin 1k
 
-* controller logic, 80 MHz frame timing, 100 ps edges through 50 ohm
+* controller lines, 80 MHz frame timing, 50 ps edges as from the whole circuit's bridges, each through the
+* output resistance of the macro port's driving cell into its route (benches/controller_lines.sp)
 * cycle 15 starts at 10 ns and 85 ns, the top plate opens 50 ns later and tracking ends half a cycle after that
-vpre pre_source 0 pwl(0 0 10n 0 10.1n {vdd} 16.25n {vdd} 16.35n 0 85n 0 85.1n {vdd} 91.25n {vdd} 91.35n 0)
-rpre pre_source pre 50
-vtrack track_source 0 pwl(0 0 16.25n 0 16.35n {vdd} 66.25n {vdd} 66.35n 0 91.25n 0 91.35n {vdd} 141.25n {vdd} 141.35n 0)
-rtrack track_source track 50
-vreset reset_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0 85n 0 85.1n {vdd} 135n {vdd} 135.1n 0)
-rreset reset_source reset 50
-vdown_bar down_bar_source 0 pwl(0 0 10n 0 10.1n {vdd})
-rdown_bar down_bar_source down_bar 50
-vhold_bar hold_bar_source 0 pwl(0 {vdd} 66.25n {vdd} 66.35n 0 75n 0 75.1n {vdd} 141.25n {vdd} 141.35n 0)
-rhold_bar hold_bar_source hold_bar 50
-vup up_source 0 pwl(0 0 75n 0 75.1n {vdd} 85n {vdd} 85.1n 0)
-rup up_source up 50
-vlow low_source 0 0
-rlow low_source low 50
-vhigh high_source 0 {vdd}
-rhigh high_source high 50
+.include $ROOT/benches/controller_lines.sp
+vpre pre_source 0 pwl(0 0 10n 0 10.05n {vdd} 16.25n {vdd} 16.3n 0 85n 0 85.05n {vdd} 91.25n {vdd} 91.3n 0)
+xpre pre_source pre drive_pre
+vtrack track_source 0 pwl(0 0 16.25n 0 16.3n {vdd} 66.25n {vdd} 66.3n 0 91.25n 0 91.3n {vdd} 141.25n {vdd} 141.3n 0)
+xtrack track_source track drive_track
+vreset reset_source 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 10n 0 10.05n {vdd} 60n {vdd} 60.05n 0 85n 0 85.05n {vdd} 135n {vdd} 135.05n 0)
+xreset reset_source reset drive_top_rst
+vdown_bar down_bar_source 0 pwl(0 0 10n 0 10.05n {vdd})
+vhold_bar hold_bar_source 0 pwl(0 {vdd} 66.25n {vdd} 66.3n 0 75n 0 75.05n {vdd} 141.25n {vdd} 141.3n 0)
+vup up_source 0 pwl(0 0 75n 0 75.05n {vdd} 85n {vdd} 85.05n 0)
+* each switching group on lines of its own, as in the macro
+xup_p5 up_source up_p5 drive_up_p5
+xup_p4 up_source up_p4 drive_up_p4
+xup_p3 up_source up_p3 drive_up_p3
+xup_p2 up_source up_p2 drive_up_p2
+xup_p1 up_source up_p1 drive_up_p1
+xup_p0 up_source up_p0 drive_up_p0
+xup_p6 up_source up_p6 drive_up_p6
+xdown_bar_p5 down_bar_source down_bar_p5 drive_down_bar_p5
+xdown_bar_p4 down_bar_source down_bar_p4 drive_down_bar_p4
+xdown_bar_p3 down_bar_source down_bar_p3 drive_down_bar_p3
+xdown_bar_p2 down_bar_source down_bar_p2 drive_down_bar_p2
+xdown_bar_p1 down_bar_source down_bar_p1 drive_down_bar_p1
+xdown_bar_p0 down_bar_source down_bar_p0 drive_down_bar_p0
+xdown_bar_p6 down_bar_source down_bar_p6 drive_down_bar_p6
+xhold_bar_p5 hold_bar_source hold_bar_p5 drive_hold_bar_p5
+xhold_bar_p4 hold_bar_source hold_bar_p4 drive_hold_bar_p4
+xhold_bar_p3 hold_bar_source hold_bar_p3 drive_hold_bar_p3
+xhold_bar_p2 hold_bar_source hold_bar_p2 drive_hold_bar_p2
+xhold_bar_p1 hold_bar_source hold_bar_p1 drive_hold_bar_p1
+xhold_bar_p0 hold_bar_source hold_bar_p0 drive_hold_bar_p0
+xhold_bar_p6 hold_bar_source hold_bar_p6 drive_hold_bar_p6
+* levels that never change here sit on the rails, where a line would carry no current
+vlow low 0 0
+vhigh high 0 {vdd}
 
 * one side: sampler, array, bottom-plate and top-plate switches
 xdut vin pre track low s m5 m4 m3 m2 m1 m0 vdd 0 sampler
 xarray top mid m5 m4 m3 m2 m1 m0 s l3 l2 l1 l0 vcm 0 cdac
 xdecoupling vref vcm 0 decoupling
-xm5 m5 up down_bar hold_bar vref vcm vdd 0 dac_switch size=32
-xm4 m4 up down_bar hold_bar vref vcm vdd 0 dac_switch size=16
-xm3 m3 up down_bar hold_bar vref vcm vdd 0 dac_switch size=8
-xm2 m2 up down_bar hold_bar vref vcm vdd 0 dac_switch size=4
-xm1 m1 up down_bar hold_bar vref vcm vdd 0 dac_switch size=2
-xm0 m0 up down_bar hold_bar vref vcm vdd 0 dac_switch size=1
-xs s up down_bar hold_bar vref vcm vdd 0 dac_switch size=1
+xm5 m5 up_p5 down_bar_p5 hold_bar_p5 vref vcm vdd 0 dac_switch size=32
+xm4 m4 up_p4 down_bar_p4 hold_bar_p4 vref vcm vdd 0 dac_switch size=16
+xm3 m3 up_p3 down_bar_p3 hold_bar_p3 vref vcm vdd 0 dac_switch size=8
+xm2 m2 up_p2 down_bar_p2 hold_bar_p2 vref vcm vdd 0 dac_switch size=4
+xm1 m1 up_p1 down_bar_p1 hold_bar_p1 vref vcm vdd 0 dac_switch size=2
+xm0 m0 up_p0 down_bar_p0 hold_bar_p0 vref vcm vdd 0 dac_switch size=1
+xs s up_p6 down_bar_p6 hold_bar_p6 vref vcm vdd 0 dac_switch size=1
 xl3 l3 low high low vref vcm vdd 0 dac_switch size=8
 xl2 l2 low high low vref vcm vdd 0 dac_switch size=4
 xl1 l1 low high low vref vcm vdd 0 dac_switch size=2

@@ -15,17 +15,23 @@ cvcm vcm_bypass 0 100n
 lvcm vcm_bypass vcm_wire 1n
 rvcm_wire vcm_wire vcm 0.5
 
+* controller lines, each through the output resistance of the macro port's driving cell into its route
+.include $ROOT/benches/controller_lines.sp
+
 * the comparator stays in reset, the state it is in whenever the top plate is sampled.
 * clocked as in conversions it adds about +1.5 uv a frame through gate leakage, but at
 * reltol 1e-4 each comparison also leaves an integration error of similar size, and the
 * run would take two hours.
 vclock clock_source 0 0
-rclock clock_source clk 50
+xclock clock_source clk drive_cmp_clk
 
 * controller signals: enable from the start, one pulse through the whole of cycle 1 of every frame after the first
-venable enable 0 pwl(0 0 1n 0 1.05n {vdd})
-vpulse pulse 0 pulse(0 {vdd} {frame + 12.475n} 50p 50p 12.45n {frame})
-vreset reset 0 pwl(0 {vdd} 37.475n {vdd} 37.525n 0)
+venable enable_source 0 pwl(0 0 1n 0 1.05n {vdd})
+xenable enable_source enable drive_tsg_en
+vpulse pulse_source 0 pulse(0 {vdd} {frame + 12.475n} 50p 50p 12.45n {frame})
+xpulse pulse_source pulse drive_tsg_pulse
+vreset reset_source 0 pwl(0 {vdd} 37.475n {vdd} 37.525n 0)
+xreset reset_source reset drive_top_rst
 
 xtsg top pulse enable vref vcm vdd 0 staircase
 xdecoupling vref vcm 0 decoupling

@@ -555,3 +555,55 @@ clock buffers, 97 clock inverters and 307 buffers added for timing) on a die of
 and the DRC took 5.4 minutes on 2 cores in that run, which shared the machine
 with the other benches (253 s alone), and two runs gave the same routed
 database.
+
+Drive of the analog lines
+-------------------------
+
+Each line to the analog blocks leaves the controller through the cell that the
+flow placed on its port, and the benches drive it as that cell does. An ideal
+source with 50 ps edges (the d_cosim output bridge in the whole-circuit benches,
+a PWL source in ``sampler_settle``, ``dac_settle``, ``tsg`` and ``offset``)
+drives the line through the cell's output resistance at the corner and the
+route's resistance, and the line carries the route's capacitance on the kit's
+wire-load model ``cparasitic``, which follows the corner's capacitance. The
+receiving gates are those of the analog netlists. A resistance stands in for the
+cell, because a transistor copy of every driver would more than double the run
+time of the whole circuit.
+
+The output resistance is the one through which the benches' 50 ps ramp gives the
+same growth of the 50 % delay from 5 fF to 30 fF of load as the cell gives in
+ngspice, on the kit's cell netlist at the corner's process, supply and
+temperature. Rise and fall are measured apart, and each line takes the larger.
+The route's capacitance is that of the port's net in the flow's SPEF file,
+coupling capacitance taken to ground, and its resistance that of the resistor
+path from the driving pin to the port.
+
+.. list-table:: Drivers of the analog lines in the routed layout of commit c5c9996
+   :header-rows: 1
+
+   * - Cell
+     - Lines
+     - Output resistance, rise and fall (Ohm): tt, slow, fast
+     - Route
+   * - sg13g2_buf_8
+     - ``pre``, ``tsg_pulse``
+     - 511 and 513, 696 and 718, 364 and 362
+     - 11.2 and 6.2 fF, 63 and 51 Ohm
+   * - sg13g2_buf_1
+     - the other 71
+     - 4232 and 3455, 5573 and 4647, 2976 and 2636
+     - 1.5 to 7.1 fF on the switch lines, 2.8 fF on ``track``, 3.2 fF on ``cmp_clk``, 3.9 fF on ``tsg_en``, 10.7 fF on ``sleep`` and 19.8 fF on ``top_rst``, 20 to 238 Ohm
+
+``python3 -m hibsar.drive FOLDER`` (``make lines`` after ``make flow``) reads
+``6_final.v`` and ``6_final.spef`` of the flow run in ``FOLDER``, measures each
+driving cell at the tt, slow and fast corners of
+``signoff/hibsar.limits.toml``, and writes ``benches/controller_lines.csv``,
+which the command benches read by the corner's name, and
+``benches/controller_lines.sp``, which the plain decks include. A plain deck
+knows its corner only by vdd, so that file takes the slow corner's resistance
+below 1.17 V and the fast corner's above 1.26 V. At the crossings, fast devices
+at 1.14 V are therefore driven with the slow corner's resistance. Both files are
+committed and must be generated again whenever the flow's netlist changes. At
+its end ``flow/run.sh`` compares the committed table with its own run, and the
+``flow`` bench fails, naming the generator, when a port's driving cell differs
+or its route capacitance moves by more than 20 % and more than 1 fF.

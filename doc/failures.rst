@@ -164,6 +164,9 @@ Reference wire rang at 9 GHz
 Power-down state set by the operating point
    When the clock pin of the whole-circuit deck was driven from a digital oscillator in place of a source with its pad, ngspice's failed operating point fell back to a transient one that left the slow corner in another state (top plates at 0.30 V, the comparator tail at 0.53 V), and the power-down current read 5.83 uA for the whole 2 us in place of 0.75 nA. The change was withdrawn. The current was later traced to the comparator's output latch, which that fallback left balanced, and every deck that holds the latch now starts it set (Power-down current, Comparator's output latch left balanced).
 
+Sampler stress with the controller's drive
+   With every line driven as the routed controller drives it (Controller reference, Drive of the analog lines), ``sampler_settle`` at the fast corner read 1.363 V for ``sampler_stress`` and 1.352 V for ``sampler_boost_stress``, against 1.356 and 1.347 V with 100 ps edges through 50 Ohm. Putting one line at a time back on its former drive traced both. ``top_rst`` now rises and falls through 3.2 kOhm (sg13g2_buf_1 and 238 Ohm of route) into 19.8 fF of route, and with its former drive the row reads 1.357 V (1.360 V with the switch lines on theirs). The sampling plates dip 42 mV below ground in place of 30 mV against the precharge pMOS bulk. ``track`` alone makes the boosted pairs' 5 mV (1.347 V with its former drive). ``pre`` and the static levels move neither row by more than 1 mV. Both rows were out of reach at that corner before and keep their limits. The drive is the routed controller's, and in the macro ``top_rst`` carries four reset switches where the bench has two, so a fix belongs in the sampler or the reset switches.
+
 Power-down current
 ------------------
 

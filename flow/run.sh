@@ -31,3 +31,4 @@ klayout -zz -rd in_gds="$design/6_final.gds" -rd report_file="$work/drc.lyrdb" -
 # and the markers of the KLayout DRC
 PYTHONPATH="$root" python3 -m hibsar.flow "$work" "$work/drc.lyrdb"
 echo "flow and DRC took $((SECONDS - start)) s" >&2
+PYTHONPATH="$root" python3 -m hibsar.drive --check "$work"

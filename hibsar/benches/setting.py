@@ -50,11 +50,11 @@ class Setting:
                           f'.include "{ROOT / "circuits" / "hibsar.sp"}"', ""])
 
     def supplies(self):
-        """vdd stiff, and vref and vcm through 2 Ohm onto 100 nF and then 1 nH and 0.5 Ohm of wire, each with an ammeter at the macro."""
-        lines = ["vsupply vdd_source 0 {vdd}", "vsupply_meter vdd_source vdd 0"]
-        for name, short in (("vref", "ref"), ("vcm", "cm")):
+        """vdd, vref and vcm each through 2 Ohm onto 100 nF and then 1 nH and 0.5 Ohm of wire, with an ammeter at the macro."""
+        lines = []
+        for name, short, meter in (("vdd", "dd", "vsupply_meter"), ("vref", "ref", "vref_meter"), ("vcm", "cm", "vcm_meter")):
             lines += [f"{name}_source {name}_board 0 {{{name}}}", f"r{short} {name}_board {name}_bypass 2", f"c{short} {name}_bypass 0 100n",
-                      f"l{short} {name}_bypass {name}_wire 1n", f"r{short}_wire {name}_wire {name}_pin 0.5", f"{name}_meter {name}_pin {name} 0"]
+                      f"l{short} {name}_bypass {name}_wire 1n", f"r{short}_wire {name}_wire {name}_pin 0.5", f"{meter} {name}_pin {name} 0"]
         return "\n".join(lines + [""])
 
     def run(self, deck, name, minutes=30):

@@ -1,12 +1,15 @@
 """The whole circuit in ngspice: every analog block as transistors, the controller in d_cosim under Icarus."""
 
-from .. import model
+from .. import drive, model
 from .setting import HELD_LATCH, ROOT, require
 
 CLOCK = 12.5e-9
 FIRST_EDGE = 1e-9
 EDGE = 100e-12
-BRIDGE_EDGE = "50p"
+BRIDGE_EDGE = f"{drive.EDGE * 1e12:.0f}p"
+# Every method of ngspice's operating point fails on the whole circuit once vdd hangs on its bond wire, the transient
+# one included, so vdd is held at the supply while the operating point is found. It moves by microvolts when let go.
+HELD_SUPPLY = ".ic v(vdd)={vdd}"
 
 # the controller's vectors in d_cosim order: each port of hibsar_cosim in turn, most significant bit first
 INPUTS = ["clk", "rst_n", "pd", "cal", "cal_word_in3", "cal_word_in2", "cal_word_in1", "cal_word_in0", "cal_load", "cmp_p", "cmp_n"]
@@ -37,8 +40,9 @@ def steps(name, node, changes, high="{vdd}", low="0", edge=EDGE):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def controller(vvp):
-    """The controller in d_cosim, its input bridges at vdd / 2 and its output bridges at vdd with 50 ps edges."""
+def controller(vvp, corner, table=drive.TABLE):
+    """The controller in d_cosim, its input bridges at vdd / 2, and its output bridges at vdd with 50 ps edges, each
+    driving its line through the output resistance of the line's cell at the corner into the route's capacitance."""
     analog_inputs = {"cmp_n": "cmp_n", "cmp_p": "cmp_p"}
     lines = ["* controller",
              f"abridge_in [{' '.join(analog_inputs.get(name, name + '_pin') for name in INPUTS)}]"
@@ -46,9 +50,14 @@ def controller(vvp):
              ".model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
              f"acontroller [{' '.join('d_' + name for name in INPUTS)}] [{' '.join('d_' + name for name in OUTPUTS)}] controller",
              f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=200p',
-             f"abridge_out [{' '.join('d_' + name for name in ANALOG_OUTPUTS)}] [{' '.join(ANALOG_OUTPUTS)}] output_bridge",
-             f".model output_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}", ""]
-    return lines
+             f"abridge_out [{' '.join('d_' + name for name in ANALOG_OUTPUTS)}] [{' '.join(name + '_cell' for name in ANALOG_OUTPUTS)}] output_bridge",
+             f".model output_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}", "",
+             f"* controller lines, {table.name}"]
+    rows = drive.table(table)
+    for name in ANALOG_OUTPUTS:
+        resistance, capacitance = drive.line_drive(rows[name], corner)
+        lines += [f"r{name}_drive {name}_cell {name} {resistance:.1f}", f"x{name}_route {name} 0 cparasitic c={capacitance * 1e15:.4f}f"]
+    return lines + [""]
 
 
 def pins(stimulus, stop):
@@ -84,8 +93,8 @@ def top():
 def deck(setting, vvp, stimulus, vinp, vinn, stop, measures=(), dumped=USER_OUTPUTS):
     """A whole-circuit deck. It writes the listed digital outputs to whole.vcd and prints the measures."""
     # reltol 1e-3 halves the run time of the whole circuit; a three-frame run gave the same codes as with 1e-4
-    lines = [setting.preamble("hibsar whole circuit"), ".options reltol=1e-3", setting.supplies(), *top(), HELD_LATCH, "",
-             *inputs(vinp, vinn), *pins(stimulus, stop), *controller(vvp)]
+    lines = [setting.preamble("hibsar whole circuit"), ".options reltol=1e-3", setting.supplies(), HELD_SUPPLY, *top(), HELD_LATCH, "",
+             *inputs(vinp, vinn), *pins(stimulus, stop), *controller(vvp, setting.corner)]
     lines += [".control", "set num_threads=1", "save " + " ".join(f"v({probe})" for probe in PROBES) + " v(cmp_p) v(cmp_n) v(vdd) v(vref) v(vcm) i(vsupply_meter) i(vref_meter) i(vcm_meter)",
               f"tran 1n {stop * 1e9:.1f}n", *measures,
               "eprvcd " + " ".join("d_" + name for name in dumped) + " > whole.vcd", ".endc", ".end", ""]

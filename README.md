@@ -18,7 +18,7 @@ hibsar is a 10-bit, 5 MS/s fully differential SAR ADC hard macro in IHP SG13G2 f
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit b88910e with an empty HOME, with fixed mismatch seeds where a sample count is given. The source column says what was simulated: `extracted` is transistor simulation with the capacitor array extracted from its layout (capacitance only) and every other block from its SPICE netlist, `schematic` is a block bench without the array, `model` is the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw (doc/model.rst), and the controller's rows come from its RTL in Icarus and from the stock OpenROAD flow on its layout at the slow and fast Liberty corners. That run took 69.3 minutes on 8 cores, longer than the 31 to 42 minutes of the runs before it and above the 30-minute aim (Design failures, CI time, and the pending list). Later commits change only documents, the pending list and the prose header of one planted fault's patch.
+Every figure below was made by one run of `.ci/run` (which runs `make test`, and with it `signoff run` on both configurations) in a clean clone of commit b88910e with an empty HOME, with fixed mismatch seeds where a sample count is given. The source column says what was simulated: `extracted` is transistor simulation with the capacitor array extracted from its layout (capacitance only) and every other block from its SPICE netlist, `schematic` is a block bench without the array, `model` is the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw (doc/model.rst), and the controller's rows come from its RTL in Icarus and from the stock OpenROAD flow on its layout at the slow and fast Liberty corners. That run took 69.3 minutes on 8 cores, longer than the 31 to 42 minutes of the runs before it and above the 30-minute aim (Design failures, CI time, and the pending list). Later commits change documents, the pending list and the prose header of one planted fault's patch, and drive the controller's lines through the output resistance of their cells and vdd through a bond wire (design review, U6), which that run did not include.
 
 | row of the specification | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make sim` | installs the pinned Python packages, builds the controller, its gate netlist and the array, and runs one whole-circuit conversion at the typical corner (`signoff sim signoff/hibsar.toml convert --corner tt`) |
 | `make test` | what CI runs: installs the pinned Python packages (pytest, NumPy, gdstk), builds the controller for d_cosim, synthesises its gate netlist, draws the array, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-`make layout` draws the capacitor array into `build/gds/cdac.gds`, and `make gates` synthesises the controller into `build/gates/`. Every `make` target that simulates or signs off makes both first. `make flow` runs the controller's OpenROAD flow in `build/flow`, outside the sign-off. `make plots` runs outside CI. It writes the layout picture in `doc/` with KLayout's Python module (`$PYTHON_EXE`), and the datasheet's curves with matplotlib 3.9.2, which it installs, from the runs that the last `make signoff` or `make test` left in `build/signoff/hibsar`. `make crossings` runs outside CI too. It simulates each block's shortest bench at the four crossings of `signoff/crossings/hibsar.toml` and writes `doc/crossings.rst`.
+`make layout` draws the capacitor array into `build/gds/cdac.gds`, and `make gates` synthesises the controller into `build/gates/`. Every `make` target that simulates or signs off makes both first. `make flow` runs the controller's OpenROAD flow in `build/flow`, outside the sign-off, and `make lines` then writes the drive of the controller's lines from that run into `benches/controller_lines.csv` and `benches/controller_lines.sp`, which are committed. The flow bench fails while they are stale. `make plots` runs outside CI. It writes the layout picture in `doc/` with KLayout's Python module (`$PYTHON_EXE`), and the datasheet's curves with matplotlib 3.9.2, which it installs, from the runs that the last `make signoff` or `make test` left in `build/signoff/hibsar`. `make crossings` runs outside CI too. It simulates each block's shortest bench at the four crossings of `signoff/crossings/hibsar.toml` and writes `doc/crossings.rst`.
 
 `.ci/run` checks that the tools are on the path and calls `make test`.
 
@@ -105,7 +105,7 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, I
 | `rtl/` | controller and its d_cosim wrapper |
 | `flow/` | the controller's flow settings, constraints and the script that runs the flow, and the synthesis script of its gate netlist |
 | `layout/` | gdstk script of the capacitor array, and the script that draws its picture |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, and the drive of the controller's lines generated from its routed layout |
 | `hibsar/` | Python package: model, measurements, command benches, gm/ID tables |
 | `signoff/` | configurations, the copy of the locked limits, the pending list, and the crossings in `signoff/crossings/` |
 | `tests/` | unit tests, `tests/cases/`, planted faults in `tests/faults/` |
