@@ -32,6 +32,9 @@ klayout -zz -rd in_gds="$design/6_final.gds" -rd report_file="$work/drc.lyrdb" -
 PYTHONPATH="$root" python3 -m hibsar.flow "$work" "$work/drc.lyrdb"
 echo "flow and DRC took $((SECONDS - start)) s" >&2
 
+# the drive table of the analog benches must name this layout's drivers
+PYTHONPATH="$root" python3 -m hibsar.drive --check "$work"
+
 # power in operation, from the routed netlist simulated with its own delays
 start=$SECONDS
 PYTHONPATH="$root" python3 -m hibsar.power "$work"
