@@ -529,7 +529,7 @@ flow's ``make lvs`` is not run, because it fails as installed.
    * - floorplan
      - core utilisation 40 % before repair, placement density 0.6
    * - clock tree
-     - at most 8 sinks a cluster, buffers every 100 um, then the comparator clock gate is moved (below) and timing is repaired
+     - sg13g2_buf_2 only, at most 8 sinks a cluster, buffers every 100 um, then timing is repaired
    * - routing
      - Metal2 to Metal5, tracks at 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, global routing capacity reduced by 30 %
    * - fill
@@ -557,19 +557,19 @@ flow's ``make lvs`` is not run, because it fails as installed.
    * - ``dout``, ``dvalid``, ``raw``, ``cal_word``, ``cal_busy``, ``cal_fail``
      - valid at most 6.25 ns after the rising edge, half a period for the chip's own logic. 20 fF of load.
 
-The clock tree builder places the AND gate that makes ``cmp_clk`` two buffers
-below the clock root, apart from the register tree. ``cmp_clk`` then left the
-macro before the clock reached the falling-edge registers that launch the switch
-drives, and every switch drive missed its 5 ns by up to 0.49 ns at the slow
-corner. ``flow/post_cts.tcl`` therefore moves the gate onto the nearest leaf of
-the register tree that has room for one more load, removes the branch it leaves,
-and repairs timing. ``cmp_clk`` now reaches its port 1.09 ns after the clock
-edge at the slow corner, against 0.72 ns at the switch drives' registers.
+The tree builder treats the clock gates and the AND gate that makes ``cmp_clk``
+as sinks of their own and balances their latency against the registers behind
+the gates with delay buffers, 31 of them in the run below. ``cmp_clk`` must
+leave with about the latency of the gated drive registers, because the decision
+from ``cmp_p`` to the falling-edge registers and the drive from them to the
+ports share one half period. Without the delay buffers, or with the AND gate on
+a leaf of the free tree as the ungated controller had it, the drive outputs
+missed their 5 ns (Design failures, Controller power). sg13g2_buf_2 alone gives
+the tree of least power that meets timing.
 
-OpenSTA infers no gating check on this gate, because its output drives only the
-port. The enable changes at the falling edge in a register clocked from the
-same tree level. In the run below it changes 0.08 ns (fast) and 0.33 ns (slow)
-after the gate's clock input has fallen, as read from the path reports.
+OpenSTA infers no gating check on the AND gate, because its output drives only
+the port. Its enable changes at the falling edge in a register on the free
+clock, while the gate's clock input is low.
 
 ``violations`` counts the detailed router's DRC errors, the nets that break the
 antenna rule after routing and the markers of the KLayout deck. The slack
@@ -577,7 +577,7 @@ figures are the worst over every path group (register paths, ports, recovery
 and removal, the bounds on the asynchronous inputs) at either corner, on the
 parasitics that the flow extracts from the routed layout.
 
-.. list-table:: Results, ``flow`` bench in the clean-clone CI run of commit 81fe795
+.. list-table:: Results, ``flow`` bench, @@RUN@@
    :header-rows: 1
 
    * - Figure
@@ -585,28 +585,28 @@ parasitics that the flow extracts from the routed layout.
      - fast
      - Row
    * - worst setup slack (ns)
-     - 0.114
-     - 0.425
-     - 0.114, at least 0
+     - 0.126
+     - 0.510
+     - 0.126, at least 0
    * - worst hold slack (ns)
-     - 0.167
-     - 0.060
-     - 0.060, at least 0
+     - 0.079
+     - 0.026
+     - 0.026, at least 0
    * - routing DRC errors, antenna nets, KLayout markers
      -
      -
      - 0, 0 and 0, at most 0 in all
 
-The worst setup path runs from a falling-edge register of the drive register
-through its XOR to ``down_bar_p[0]``. The worst hold path is ``tsg_en``, whose
-change at a rising edge may not come before ``cmp_clk`` rises. The comparator's
-decision reaches the falling-edge registers with 0.28 ns to spare at the slow
-corner. The layout has 1805 standard cells without fillers (217 flip-flops, 59
-clock buffers, 97 clock inverters and 307 buffers added for timing) on a die of
-274.6 um by 274.6 um, with a core of 56925 um2 at 47.9 % utilisation. The flow
-and the DRC took 5.4 minutes on 2 cores in that run, which shared the machine
-with the other benches (253 s alone), and two runs gave the same routed
-database.
+The worst setup path runs from ``cmp_p`` to a falling-edge register of group 10,
+and the worst hold path from a rising-edge drive register to ``down_bar_p[6]``,
+whose change at a rising edge may not come before ``cmp_clk`` rises. The hold
+repair stops 0.026 ns above zero at the fast corner, short of its 0.05 ns
+margin. The layout has 1987 standard cells without fillers (217 flip-flops, 17
+clock gates, 139 clock buffers of which 31 are delay buffers, and 399 buffers
+for ports and timing) on a die of 278.4 um by 278.4 um, with a core of
+58758 um2 at 47.8 % utilisation. The clocks were gated in this layout; the
+ungated controller of commit 81fe795 had 1805 cells and a setup slack of 0.114
+ns and a hold slack of 0.060 ns.
 
 Power in operation
 ------------------
@@ -637,33 +637,52 @@ renamed in the netlist and SDF that Icarus reads, and the dump gets their names
 back before OpenSTA reads it. Icarus runs no timing checks, so a race would only
 show in the output checks. The bench also passes without the SDF.
 
-.. list-table:: Power of the routed controller of commit c5c9996, one run of ``hibsar.power`` outside CI
+.. list-table:: Power of the routed controller (uW), before gating (commit c5c9996, one run of ``hibsar.power`` outside CI) and after (@@RUN@@)
    :header-rows: 1
 
    * - Scenario
-     - Power (uW)
+     - Total
      - Clock network
      - Sequential
      - Combinational
-   * - converting at 5 MS/s
+   * - converting at 5 MS/s, before gating
      - 2256
      - 944
      - 1066
      - 246
-   * - calibrating
+   * - calibrating, before gating
      - 2244
      - 944
      - 1060
      - 240
-   * - power-down, clock running
+   * - power-down, clock running, before gating
      - 1932
      - 939
      - 993
      - 0.2
+   * - converting at 5 MS/s, gated
+     - @@CTRL_UW@@
+     - @@CTRL_CLOCK_UW@@
+     - @@CTRL_SEQ_UW@@
+     - @@CTRL_COMB_UW@@
+   * - calibrating, gated
+     - @@CTRL_CAL_UW@@
+     -
+     -
+     -
+   * - power-down, clock running, gated
+     - @@CTRL_PD_UW@@
+     -
+     -
+     -
 
-Leakage is below 0.4 uW in every scenario, and all 5885 pins take their
-activity from the dump. With the clock running in power-down the flip-flops'
-clock pins and the clock tree draw almost all of the power of conversion.
+Leakage is below 0.4 uW in every scenario, and every pin takes its activity
+from the dump. The clock network includes the clock gates, and the sequential
+part is the flip-flops. Before gating, the flip-flops' clock pins and the clock
+tree drew almost all of the power of conversion. After it, the free clock alone
+draws @@CTRL_PD_UW@@ uW, which is the floor of a controller clocked at 80 MHz
+and lies above the 200 uW of the row ``controller_power`` (Design failures,
+Controller power).
 
 Drive of the analog lines
 -------------------------
@@ -687,21 +706,25 @@ The route's capacitance is that of the port's net in the flow's SPEF file,
 coupling capacitance taken to ground, and its resistance that of the resistor
 path from the driving pin to the port.
 
-.. list-table:: Drivers of the analog lines in the routed layout of commit c5c9996
+.. list-table:: Drivers of the analog lines in the routed layout of the clock-gated controller (``benches/controller_lines.csv``)
    :header-rows: 1
 
    * - Cell
      - Lines
      - Output resistance, rise and fall (Ohm): tt, slow, fast
      - Route
-   * - sg13g2_buf_8
-     - ``pre``, ``tsg_pulse``
-     - 511 and 513, 696 and 718, 364 and 362
-     - 11.2 and 6.2 fF, 63 and 51 Ohm
    * - sg13g2_buf_1
-     - the other 71
+     - 70 lines, among them ``pre``, ``track``, ``top_rst``, ``cmp_clk``, ``sleep`` and ``tsg_pulse``
      - 4232 and 3455, 5573 and 4647, 2976 and 2636
-     - 1.5 to 7.1 fF on the switch lines, 2.8 fF on ``track``, 3.2 fF on ``cmp_clk``, 3.9 fF on ``tsg_en``, 10.7 fF on ``sleep`` and 19.8 fF on ``top_rst``, 20 to 238 Ohm
+     - 1.5 to 10.6 fF (10.6 fF on ``sleep``, 3.4 fF on ``pre``, 1.9 fF on ``top_rst``), 29 to 86 Ohm
+   * - sg13g2_buf_8
+     - ``up_p10``, ``down_bar_n2``
+     - 511 and 513, 696 and 718, 364 and 362
+     - 17.5 and 9.9 fF, 73 and 83 Ohm
+   * - sg13g2_dlygate4sd3_1
+     - ``tsg_en``, a delay cell of the hold repair
+     - 4671 and 4439, 5894 and 5531, 3544 and 3569
+     - 3.3 fF, 70 Ohm
 
 ``python3 -m hibsar.drive FOLDER`` (``make lines`` after ``make flow``) reads
 ``6_final.v`` and ``6_final.spef`` of the flow run in ``FOLDER``, measures each

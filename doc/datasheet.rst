@@ -71,7 +71,7 @@ The common-mode range keeps both top plates above -15 mV after sampling, where t
 
 Each input pin carries a 0.26 pF MIM reservoir inside its sampler at all times. In cycle 15 and cycles 0 to 2 (62.5 ns) it also charges the sampling plates of its side from the levels that the previous conversion left on them (vref, vcm or ground) to the input, which is a charge of up to 2.2 pC a frame. The sampled capacitance is 2.752 pF a side from the sampled bottom plates to the top plate (AC run of the extracted array at the slow corner in the ``model`` bench). Through 1 kOhm the plates come within 43.9 uV of the source after 50 ns of track at the slow corner (``sampler_error``).
 
-vdd feeds the analog blocks and the controller alike. The macro has no vdd decoupling of its own. The whole-circuit benches feed the analog blocks' vdd as they feed the references, from 100 nF behind 2 Ohm through 1 nH and 0.5 Ohm, and a conversion at tt, with the controller's lines driven as its routed cells drive them, gives the same codes, wake-up, power and power-down current as with a stiff vdd and ideal lines. The block benches hold vdd stiff at the pin. The analog blocks draw 35.2 uW at 5 MS/s and tt. The controller's power in operation is not given yet (Open items), and it is far larger than the analog power, because the controller clocks about 220 flip-flops at 80 MHz.
+vdd feeds the analog blocks and the controller alike. The macro has no vdd decoupling of its own. The whole-circuit benches feed the analog blocks' vdd as they feed the references, from 100 nF behind 2 Ohm through 1 nH and 0.5 Ohm, and a conversion at tt, with the controller's lines driven as its routed cells drive them, gives the same codes, wake-up, power and power-down current as with a stiff vdd and ideal lines. The block benches hold vdd stiff at the pin. The macro draws @@MACRO_UW@@ uW at 5 MS/s and tt, @@CTRL_UW@@ uW of it in the controller (Power below).
 
 Ports
 -----
@@ -161,7 +161,7 @@ The comparator decides in the high half of each cycle and the array settles in t
 
 Calibration. A rising cal starts eight repeats while pd is low. Each repeat presets the top plates 24 codes above mid-scale, then adds one staircase step to the positive top plate each frame and converts, until the code falls below 1024. The count of missing codes there, D[n-1] - D[n] - 1, is summed over the repeats and w = (sum + 4) >> 3. cal_busy stays high for at most 8 x 193 frames (309 us). A repeat that does not cross within 192 steps, a count above 8, or a rising pd ends the calibration with cal_fail high and the previous word kept. cal is ignored while cal_busy or pd is high. The word survives power-down and can be loaded from cal_word_in with a rising cal_load, except while cal_busy is high.
 
-Power-down and wake-up. With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running, but the controller then draws about 0.8 mA (Power-down current below). pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
+Power-down and wake-up. With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running, but the controller then draws @@CTRL_PD_UW@@ uW at tt (Power below), so it should be stopped. pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
 
 Outputs. dout, raw, cal_word, cal_busy and cal_fail change only at a rising clock edge. dout and raw are loaded at the rising edge that starts cycle 15 and hold until the next frame's cycle 15, and dvalid is high for cycle 15, so the chip's logic takes the code at the next rising edge while dvalid is high. The controller's flow times every output to be valid at most 6.25 ns after the rising edge into 20 fF at its slow Liberty corner, and to change no earlier than that edge at its fast corner (controller reference, Constraints).
 
@@ -363,6 +363,13 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
      - 0.006579
      -
      - extracted
+   * - controller_power
+     - controller's power converting at 5 MS/s, typical Liberty (uW)
+     - at most 200 at tt
+     - @@CTRL_UW@@, out of reach
+     -
+     -
+     - controller layout
 
 The controller's rows run once and are listed under tt. The missed stretch row ``pd_current`` and the rows ``sampler_stress`` and ``sampler_boost_stress`` (out of reach after five and three recorded attempts in the design failures) stand on the pending list (Open items). ``missing_codes`` and ``agreement`` run a controller built with a preset that starts the staircase 8 codes above mid-scale, so that 32 steps cross mid-scale at every corner, where the product's preset starts it 24 codes above. A floating top plate loses 0.35 fC over a conversion at the fast corner through its reset switch, the comparator and the staircase generator (``float_charge_fc``), about 0.04 LSB.
 
@@ -386,10 +393,43 @@ Spectrum of 4096 conversions of the model at the slow corner without mismatch, f
 
 Raw codes of the whole circuit's calibration staircase across mid-scale at each corner, against the model's, up to the first code below 1024. The counts agree at tt and slow (2 missing codes each). At the fast corner the circuit reads 2 against the model's 1, an agreement of 1 code, which is the row's limit. Where the circuit crosses a step before or after the model, its step differs from the model's by the figure of the ``staircase`` bench (+0.8 %, +1.8 % and +0.5 % at tt, slow and fast).
 
+Power
+-----
+
+The macro's power in operation is that of its analog blocks and of its controller. The analog figure is the ``convert`` bench's: the whole circuit at 5 MS/s with the charge drawn from vdd, vref and vcm (extracted array). The controller's figure is the ``flow`` bench's: its routed layout with the kit's typical Liberty (1.20 V, 25 C) and the routed parasitics, and the switching activity of its routed netlist simulated with the routed delays while it converts a full-scale sine with the model's decisions. Every net of the routed netlist takes its activity from that simulation.
+
+.. list-table:: Power at 5 MS/s and tt (uW), @@RUN@@
+   :header-rows: 1
+
+   * - Part
+     - Converting
+     - Calibrating
+     - Power-down, clock running
+     - Source
+   * - analog blocks
+     - @@ANALOG_UW@@
+     -
+     -
+     - extracted, ``convert``
+   * - controller
+     - @@CTRL_UW@@
+     - @@CTRL_CAL_UW@@
+     - @@CTRL_PD_UW@@
+     - controller layout, ``flow``
+   * - macro
+     - @@MACRO_UW@@
+     -
+     -
+     - sum
+
+Of the controller's @@CTRL_UW@@ uW, the clock network with its gates draws @@CTRL_CLOCK_UW@@ uW, the flip-flops @@CTRL_SEQ_UW@@ uW and the logic @@CTRL_COMB_UW@@ uW. Its clocks are gated, which cut its power from 2256 uW (the routed controller before gating, converting, same bench outside CI). The project's own row for the controller (at most 200 uW at tt) is out of reach for a controller clocked at 80 MHz (Open items).
+
+The Walden figure of merit, P / (2^ENOB f_s), with ENOB = (SNDR - 1.76 dB) / 6.02 dB from the model's SNDR of @@SNDR_DB@@ dB at 2.40 MHz (slow corner, the worst of 20 mismatch draws, after calibration), is @@FOM_FJ@@ fJ per conversion step for the macro at tt and @@FOM_ANALOG_FJ@@ fJ for its analog blocks alone. The power and the SNDR come from different corners, because the SNDR row is judged at the slow corner.
+
 Power-down current
 ------------------
 
-The power-down current is that of the whole macro with pd high and clk held low: the analog blocks in their power-down state, and the controller, which stays powered to keep the calibration word and its synchronisers. The ``convert`` bench takes the analog part from the whole circuit, averaged over 0.9 us of power-down, as the sum of the currents that the vdd, vref and vcm pins carry, and the controller's part from its synthesised gate netlist on the kit's cell netlists, cell by cell in the state that reset, a word load and power-down leave (the design failures give the method). The clock should be stopped in power-down. With the clock running at 80 MHz, the controller's registers and clock inverters draw about 0.8 mA at the fast corner (801 uA from one transient of the whole gate netlist outside CI, without the clock tree and wiring of the layout).
+The power-down current is that of the whole macro with pd high and clk held low: the analog blocks in their power-down state, and the controller, which stays powered to keep the calibration word and its synchronisers. The ``convert`` bench takes the analog part from the whole circuit, averaged over 0.9 us of power-down, as the sum of the currents that the vdd, vref and vcm pins carry, and the controller's part from its synthesised gate netlist on the kit's cell netlists, cell by cell in the state that reset, a word load and power-down leave (the design failures give the method). The clock should be stopped in power-down. With the clock running at 80 MHz the gated controller draws @@CTRL_PD_UW@@ uW at tt on its routed layout (Power). Before its clocks were gated it drew 801 uA at the fast corner in one transient of its gate netlist outside CI, without its clock tree.
 
 .. list-table:: Power-down current (uA), clock stopped, same CI run
    :header-rows: 1
@@ -453,9 +493,9 @@ The items below stand on the pending list (``signoff/pending``) with their figur
    * - ``pd_current`` (stretch), power-down current at most 1 uA at the fast corner
      - 9.548 uA, of which the controller leaks 9.370 uA
      - missed, and the switched controller supply is the next work
-   * - the macro's power with its controller in operation
-     - not measured
-     - next work
+   * - ``controller_power``, the controller's power converting at 5 MS/s and tt at most 200 uW (own row)
+     - @@CTRL_UW@@ uW, and @@CTRL_PD_UW@@ uW in power-down with the clock running, which the free clock alone sets
+     - out of reach after three recorded attempts; a SAR loop timed by the comparator's ready signal is the next step
    * - the controller's lines driven through the output resistance of its cells, and vdd through a bond wire
      - done in the whole-circuit benches and in ``sampler_settle``, ``dac_settle``, ``tsg`` and ``offset``, where ``sampler_stress`` and ``sampler_boost_stress`` read 1.363 and 1.352 V at the fast corner. The block benches keep a stiff vdd, ``top_leak`` keeps its 50 Ohm reset drive, and ``staircase`` and ``model`` have not run with the new drive.
      - next work

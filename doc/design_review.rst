@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, again by a second reading of the plan and the specification, and twice more once circuits had landed. Each fault below was shown by a worked case. The tables keep the case, its severity, the fix taken and the test or run that covers it. A case whose covering row is still missed stands on the pending list (``signoff/pending``) with its figure.
+The plan was reviewed before design work began, again by a second reading of the plan and the specification, twice more once circuits had landed, and once more for the work beyond the specification. Each fault below was shown by a worked case. The tables keep the case, its severity, the fix taken and the test or run that covers it. A case whose covering row is still missed stands on the pending list (``signoff/pending``) with its figure.
 
 First review
 ------------
@@ -231,8 +231,8 @@ The macro as landed, with every row of the specification built and the array dra
    * - U3
      - The macro's power with its controller is not given, and the controller's clock tree alone draws far more than the analog blocks.
      - high
-     - Next work: the controller's power measured on its routed netlist, then clock gating.
-     - pending
+     - The ``flow`` bench measures the controller's power on its routed layout with the typical Liberty and the activity of its routed netlist (2256 uW converting before gating), and its clocks are gated (X1). The datasheet gives the macro's whole power and figure of merit. The controller's own row, at most 200 uW, is out of reach for a controller clocked at 80 MHz after three recorded attempts (best @@CTRL_UW@@ uW).
+     - ``flow`` (``controller_power_uw``); datasheet, Power; ``controller_power`` on the pending list
    * - U4
      - The comparator's noise estimate left out the reset noise sampled on the integration nodes.
      - medium
@@ -306,7 +306,7 @@ The plan's section on work beyond the specification (the macro's whole power, a 
    * - X1
      - Clock gating cannot bring the controller to 60 uW. A latch clock gate passes a rising and the next falling edge as one pulse, so the drive register still clocks in most cycles, and the flops left on the free clock alone draw tens of microwatts.
      - high
-     - @@X1_FIX@@
+     - Each capacitor group's drive flops, the ``code`` register, the results and the frame registers are clocked through their own latch clock gates on the frame schedule (Controller, Clock gating). The controller drew 2256 uW converting before gating and @@CTRL_UW@@ uW after, against 200 uW. With the clock running in power-down, where only the free clock toggles, it still draws @@CTRL_PD_UW@@ uW, of which about 71 uW are the delay buffers that balance the comparator clock gate against the gated registers. The three attempts are recorded (Design failures, Controller power), and the row stands as out of reach until the SAR loop is timed by the comparator's ready signal.
      - ``flow`` (``controller_power_uw``); the row ``controller_power`` with its three attempt records; pending list
    * - X2
      - The power-down budget of the switched supply sums to about 1.15 uA, not 0.85 uA, and the dac_switch input inverters conduct with a mid-rail input.

@@ -84,7 +84,15 @@ Switch drives late for the comparator clock (row setup_slack, met)
    With the clocks gated (Controller power, below), the tree builder treats the comparator's AND gate like the clock gates and delays it to the latency of the gated registers. The move then made ``cmp_clk`` early again and gave -0.287 ns at slow, so ``flow/post_cts.tcl`` was removed and the gate stays where the tree builder puts it.
 
 Controller power (row controller_power, at most 200 uW at tt, out of reach)
-   @@CONTROLLER_POWER@@
+   The routed controller drew 2256.4 uW converting at 5 MS/s at tt (clock network 944.3, flip-flops 1066.3, logic 245.8 uW) and 1932.3 uW in power-down with the clock running, from ``python3 -m hibsar.power`` on the routed layout of commit c5c9996 outside CI. Every figure below comes from the same measurement on a flow run of the attempt's RTL and settings outside CI. The records are in ``doc/attempts``.
+
+   1. The gating of the plan, with the tree builder's own buffers (sg13g2_buf_8 and sg13g2_buf_16): 1041.8 uW, 463.7 uW in power-down with the clock running. 24 delay buffers at the full clock rate drew 177 uW.
+   2. Each decision written into its own bit of ``code``, ``sleep`` and ``dvalid`` gated, and a tree of sg13g2_buf_2 and sg13g2_buf_4: 669.3 uW, 257.8 uW in power-down.
+   3. A tree of sg13g2_buf_2 alone: 621.6 uW (clock network with the clock gates 224.5, flip-flops 232.5, logic 164.6 uW), 228.7 uW in power-down. This is the design.
+
+   Three trees were tried on the way and broke timing, each by making the comparator clock early against the drive registers. The comparator gate moved onto a leaf of the register tree, as before gating, gave -0.287 ns of setup slack at slow, gated branches of at most eight loads driven without buffers -0.181 and -0.042 ns, and a tree without insertion delay (no delay buffers, 578.3 uW) -0.194 ns at ``tsg_pulse``. The decision from ``cmp_p`` to the falling-edge registers and the drive from them to the ports share one half period, so ``cmp_clk`` must leave with the gated registers' latency, and the delay buffers give it that latency.
+
+   The floor of this clocked controller is its power in power-down with the clock running, where only the free clock toggles: 228.7 uW, above the row's 200 uW before any conversion. Of it, the 31 delay buffers draw 71.1 uW, the rest of the tree 64.7 uW, the 14 flip-flops on the free clock and the comparator's enable 70.8 uW and the 17 clock gates 20.1 uW. Conversion adds the gated registers and their branches and 164.6 uW of logic, most of it in the fan-out of ``cmp_p`` to the drive lines' next-state logic. The row stays on the pending list as out of reach. The next step, a SAR loop timed by the comparator's ready signal, removes the 80 MHz clock from the decision loop and with it most of this floor.
 
 Density rules on the macro
    The platform's KLayout deck gave 13 markers on the first layout, all global density rules (Activ, Metal1 to Metal5, TopMetal1 and TopMetal2, and the fill coverage of Metal1 to Metal5). The flow's own metal fill (``USE_FILL = 1``) left 9 of them. These rules apply to the whole chip after its fill, so the flow checks the macro with ``densityRules=false``, which gives no marker.
