@@ -1,7 +1,11 @@
 * dac_switch settling of the 32-unit group on the real array, hold to up and hold to down
 
-* supplies, references through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
-vsupply vdd 0 {vdd}
+* supplies, each through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
+vsupply vdd_board 0 {vdd}
+rdd vdd_board vdd_bypass 2
+cdd vdd_bypass 0 100n
+ldd vdd_bypass vdd_wire 1n
+rdd_wire vdd_wire vdd 0.5
 vrefsource vref_source 0 {vref}
 rref vref_source vref_bypass 2
 cref vref_bypass 0 100n

@@ -10,8 +10,12 @@ comparator offset, slow differential ramp from a resistive source and on floatin
 .param plate_link=1e15
 .param reset_level=0
 
-* supplies, vcm through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
-vvdd vdd 0 {vdd}
+* supplies, vdd and vcm each through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
+vvdd vdd_board 0 {vdd}
+rvdd vdd_board vdd_bypass 2
+cvdd vdd_bypass 0 100n
+lvdd vdd_bypass vdd_wire 1n
+rvdd_wire vdd_wire vdd 0.5
 vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm_bypass 2
 cvcm vcm_bypass 0 100n

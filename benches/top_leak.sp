@@ -1,7 +1,11 @@
 * top_switch leakage from an open top plate at three levels, reset settling, and the charge a plate loses while it floats in a conversion
 
-* supplies, references through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
-vsupply vdd 0 {vdd}
+* supplies, each through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
+vsupply vdd_board 0 {vdd}
+rdd vdd_board vdd_bypass 2
+cdd vdd_bypass 0 100n
+ldd vdd_bypass vdd_wire 1n
+rdd_wire vdd_wire vdd 0.5
 vrefsource vref_source 0 {vref}
 rref vref_source vref_bypass 2
 cref vref_bypass 0 100n
@@ -13,10 +17,12 @@ ccm vcm_bypass 0 100n
 lcm vcm_bypass vcm_wire 1n
 rcm_wire vcm_wire vcm 0.5
 
-* reset from the controller, 100 ps edges through 50 ohm
-vreset reset_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 62n 0 62.1n {vdd} 75n {vdd} 75.1n 0
-+ 107n 0 107.1n {vdd} 120n {vdd} 120.1n 0 152n 0 152.1n {vdd})
-rreset reset_source reset 50
+* reset from the controller, 50 ps edges as from the whole circuit's bridges, through the output resistance
+* of the macro port's driving cell into its route (benches/controller_lines.sp)
+.include $ROOT/benches/controller_lines.sp
+vreset reset_source 0 pwl(0 {vdd} 30n {vdd} 30.05n 0 62n 0 62.05n {vdd} 75n {vdd} 75.05n 0
++ 107n 0 107.05n {vdd} 120n {vdd} 120.05n 0 152n 0 152.05n {vdd})
+xreset reset_source reset drive_top_rst
 
 * the bottom plates move the open top plate to about -15 mV, 20 mV and 780 mV in turn
 vbottom bottom_source 0 pwl(0 0.8 33n 0.8 34n 0.3815 64n 0.3815 65n 0.8 78n 0.8 79n 0.4171
@@ -66,25 +72,28 @@ xother_reset other vcm reset vdd 0 top_switch
 xother_wire other 0 cparasitic c=4f
 .ends float_case
 
-vfloat_reset float_reset_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
-rfloat_reset float_reset_source float_reset 50
+* each case on a top_rst line of its own, which it loads with three of the four reset switches that the macro's line carries
+vfloat_reset float_reset_source 0 pwl(0 {vdd} 30n {vdd} 30.05n 0)
+xfloat_reset_low float_reset_source float_reset_low drive_top_rst
+xfloat_reset_mid float_reset_source float_reset_mid drive_top_rst
+xfloat_reset_high float_reset_source float_reset_high drive_top_rst
 vfloat_clock float_clock_source 0 pulse(0 {vdd} 42.5n 100p 100p 6.15n 12.5n 11)
 rfloat_clock float_clock_source float_clock 50
 vfloat_low float_low_source 0 0
 rfloat_low float_low_source float_low 50
 
 * the same three levels as above: -15 mV, 20 mV and 780 mV after release
-xfloat_low top_low low_switch low_comparator low_staircase low_other low_other_comparator float_reset float_clock float_low vref vcm vdd float_case b0=0.8 b1=0.3815
+xfloat_low top_low low_switch low_comparator low_staircase low_other low_other_comparator float_reset_low float_clock float_low vref vcm vdd float_case b0=0.8 b1=0.3815
 vswitch_low top_low low_switch 0
 vcomparator_low top_low low_comparator 0
 vstaircase_low top_low low_staircase 0
 vother_low low_other low_other_comparator 0
-xfloat_mid top_mid mid_switch mid_comparator mid_staircase mid_other mid_other_comparator float_reset float_clock float_low vref vcm vdd float_case b0=0.8 b1=0.4171
+xfloat_mid top_mid mid_switch mid_comparator mid_staircase mid_other mid_other_comparator float_reset_mid float_clock float_low vref vcm vdd float_case b0=0.8 b1=0.4171
 vswitch_mid top_mid mid_switch 0
 vcomparator_mid top_mid mid_comparator 0
 vstaircase_mid top_mid mid_staircase 0
 vother_mid mid_other mid_other_comparator 0
-xfloat_high top_high high_switch high_comparator high_staircase high_other high_other_comparator float_reset float_clock float_low vref vcm vdd float_case b0=0 b1=0.39
+xfloat_high top_high high_switch high_comparator high_staircase high_other high_other_comparator float_reset_high float_clock float_low vref vcm vdd float_case b0=0 b1=0.39
 vswitch_high top_high high_switch 0
 vcomparator_high top_high high_comparator 0
 vstaircase_high top_high high_staircase 0

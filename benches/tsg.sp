@@ -2,8 +2,12 @@ staircase generator, 192 steps into the positive top plate
 
 .param frame=200n
 
-* supplies, references through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
-vvdd vdd 0 {vdd}
+* supplies, each through 100 nF of decoupling and 1 nH and 0.5 ohm of wire
+vvdd vdd_board 0 {vdd}
+rvdd vdd_board vdd_bypass 2
+cvdd vdd_bypass 0 100n
+lvdd vdd_bypass vdd_wire 1n
+rvdd_wire vdd_wire vdd 0.5
 vvref vref_source 0 {vref}
 rvref vref_source vref_bypass 2
 cvref vref_bypass 0 100n

@@ -671,7 +671,8 @@ Drive of the analog lines
 Each line to the analog blocks leaves the controller through the cell that the
 flow placed on its port, and the benches drive it as that cell does. An ideal
 source with 50 ps edges (the d_cosim output bridge in the whole-circuit benches,
-a PWL source in ``sampler_settle``, ``dac_settle``, ``tsg`` and ``offset``)
+a PWL source in ``sampler_settle``, ``dac_settle``, ``tsg``, ``offset`` and
+``top_leak``)
 drives the line through the cell's output resistance at the corner and the
 route's resistance, and the line carries the route's capacitance on the kit's
 wire-load model ``cparasitic``, which follows the corner's capacitance. The
