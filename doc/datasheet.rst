@@ -71,7 +71,7 @@ The common-mode range keeps both top plates above -15 mV after sampling, where t
 
 Each input pin carries a 0.26 pF MIM reservoir inside its sampler at all times. In cycle 15 and cycles 0 to 2 (62.5 ns) it also charges the sampling plates of its side from the levels that the previous conversion left on them (vref, vcm or ground) to the input, which is a charge of up to 2.2 pC a frame. The sampled capacitance is 2.752 pF a side from the sampled bottom plates to the top plate (AC run of the extracted array at the slow corner in the ``model`` bench). Through 1 kOhm the plates come within 43.9 uV of the source after 50 ns of track at the slow corner (``sampler_error``).
 
-vdd feeds the analog blocks and the controller alike. The macro has no vdd decoupling of its own. The whole-circuit benches feed the analog blocks' vdd as they feed the references, from 100 nF behind 2 Ohm through 1 nH and 0.5 Ohm, and a conversion at tt, with the controller's lines driven as its routed cells drive them, gives the same codes, wake-up, power and power-down current as with a stiff vdd and ideal lines. The block benches hold vdd stiff at the pin. The analog blocks draw 35.2 uW at 5 MS/s and tt. The controller's power in operation is not given yet (Open items), and it is far larger than the analog power, because the controller clocks about 220 flip-flops at 80 MHz.
+vdd feeds the analog blocks and the controller alike. The macro has no vdd decoupling of its own. The whole-circuit benches feed the analog blocks' vdd as they feed the references, from 100 nF behind 2 Ohm through 1 nH and 0.5 Ohm, and a conversion at tt, with the controller's lines driven as its routed cells drive them, gives the same codes, wake-up, power and power-down current as with a stiff vdd and ideal lines. The block benches feed vdd the same way. The analog blocks draw 35.2 uW at 5 MS/s and tt. The controller's power in operation is not given yet (Open items), and it is far larger than the analog power, because the controller clocks about 220 flip-flops at 80 MHz.
 
 Ports
 -----
@@ -457,7 +457,7 @@ The items below stand on the pending list (``signoff/pending``) with their figur
      - not measured
      - next work
    * - the controller's lines driven through the output resistance of its cells, and vdd through a bond wire
-     - done in the whole-circuit benches and in ``sampler_settle``, ``dac_settle``, ``tsg`` and ``offset``, where ``sampler_stress`` and ``sampler_boost_stress`` read 1.363 and 1.352 V at the fast corner. The block benches keep a stiff vdd, ``top_leak`` keeps its 50 Ohm reset drive, and ``staircase`` and ``model`` have not run with the new drive.
+     - done in the whole-circuit benches and in every block bench, where ``sampler_stress`` and ``sampler_boost_stress`` read 1.368 and 1.358 V at the fast corner. ``staircase`` and ``model`` have not run with the new drive, and the comparator clock of ``top_leak``'s floating plates keeps its 50 Ohm drive.
      - next work
    * - ``sampler_stress`` at the crossings
      - 1.355 V (sampler_stress) and 1.346 V (sampler_boost_stress) with fast devices, 1.32 V, 85 C and worst-case passives (Crossings)

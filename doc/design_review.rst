@@ -246,8 +246,8 @@ The macro as landed, with every row of the specification built and the array dra
    * - U6
      - The controller's lines reach the analog blocks through ideal bridges, and vdd is stiff in every bench.
      - medium
-     - Every line is driven from an ideal source with 50 ps edges (the d_cosim bridge, or a deck's own source) through the output resistance of the cell on its port in the routed layout, at the corner, and the route's resistance, into the route's capacitance (Controller reference, Drive of the analog lines). sg13g2_buf_8 drives ``pre`` and ``tsg_pulse`` (364 to 718 Ohm) and sg13g2_buf_1 the other 71 lines (2636 to 5573 Ohm), with 1.5 to 19.8 fF and 20 to 238 Ohm of route. ``python3 -m hibsar.drive`` writes the table from a flow run, the command benches pick the corner by its name and the plain decks by vdd, and ``flow/run.sh`` fails when the table is stale. In the whole-circuit benches vdd reaches the analog blocks through 1 nH and 0.5 Ohm from 100 nF behind 2 Ohm, as the references do, and vdd is held at the supply while the operating point is found, without which ngspice found none. ``convert`` at tt reads 0 LSB, 235.8 ns, 35.22 uW and 0.281 uA, as before. At the fast corner ``sampler_stress`` reads 1.363 V (1.356 V before), mostly from the slower edge of ``top_rst``, and ``sampler_boost_stress`` 1.352 V (1.347 V), from ``track``, both already out of reach there (Design failures, Sampler stress with the controller's drive). The other rows of those benches hold: ``sampler_error`` 44.5 uV at slow (43.9 uV), ``dac_settle`` 0.0076 code (0.0066), the staircase at slow 209.8 and 227.9 uV and 40.32 mV over 20 samples (209.8, 228.0 and 40.3), and the offset -4.14 and 4.31 mV (-4.14 and 4.32). The plain block decks keep vdd stiff, and ``top_leak`` keeps its reset through 50 Ohm.
-     - ``convert`` at tt; ``sampler_settle`` at every corner; ``dac_settle`` at slow; ``tsg`` at slow and ``offset`` at tt, 20 samples each; ``flow``; ``tests/test_drive.py``. ``staircase`` and ``model`` not yet run with the new drive
+     - Every line is driven from an ideal source with 50 ps edges (the d_cosim bridge, or a deck's own source) through the output resistance of the cell on its port in the routed layout, at the corner, and the route's resistance, into the route's capacitance (Controller reference, Drive of the analog lines). sg13g2_buf_8 drives ``pre`` and ``tsg_pulse`` (364 to 718 Ohm) and sg13g2_buf_1 the other 71 lines (2636 to 5573 Ohm), with 1.5 to 19.8 fF and 20 to 238 Ohm of route. ``python3 -m hibsar.drive`` writes the table from a flow run, the command benches pick the corner by its name and the plain decks by vdd, and ``flow/run.sh`` fails when the table is stale. In the whole-circuit benches vdd reaches the analog blocks through 1 nH and 0.5 Ohm from 100 nF behind 2 Ohm, as the references do, and vdd is held at the supply while the operating point is found, without which ngspice found none. ``convert`` at tt reads 0 LSB, 235.8 ns, 35.22 uW and 0.281 uA, as before. At the fast corner ``sampler_stress`` reads 1.363 V (1.356 V before), mostly from the slower edge of ``top_rst``, and ``sampler_boost_stress`` 1.352 V (1.347 V), from ``track``, both already out of reach there (Design failures, Sampler stress with the controller's drive). The other rows of those benches hold: ``sampler_error`` 44.5 uV at slow (43.9 uV), ``dac_settle`` 0.0076 code (0.0066), the staircase at slow 209.8 and 227.9 uV and 40.32 mV over 20 samples (209.8, 228.0 and 40.3), and the offset -4.14 and 4.31 mV (-4.14 and 4.32). The line table was then written again from the routed layout of the clock-gated controller, after which the plain block decks feed vdd as the whole-circuit benches do, and ``top_leak`` drives its reset through the line of ``top_rst``, each floating plate on a line of its own. Against the same decks with vdd held at the pin, ``sampler_stress`` reads 1.368 V at the fast corner (1.356 V) and ``sampler_boost_stress`` 1.358 V (1.352 V), because vdd reaches 1.357 V on its wire (Design failures, Sampler stress with vdd on its bond wire). The other rows hold: ``sampler_error`` 43.7 uV at slow (43.8 uV), ``dac_settle`` 0.0076 code (0.0079), ``top_leak`` 0.523 fC at fast (0.526 fC), with ``float_charge_fc`` 0.308 fC (0.353 fC), the staircase at slow 209.9 and 228.0 uV and 40.33 mV over 20 samples (not run again with vdd held), and the offset -4.15 and 4.32 mV (-4.15 and 4.32). The comparator clock of ``top_leak``'s floating plates is still driven through 50 Ohm with 100 ps edges.
+     - ``convert`` at tt; ``sampler_settle`` at every corner; ``dac_settle`` at slow; ``tsg`` at slow and ``offset`` at tt, 20 samples each; ``top_leak`` at fast; ``flow``; ``tests/test_drive.py``. ``staircase``, ``model`` and ``make crossings`` not yet run with the new drive
    * - U7
      - ``top_leak`` counted 25 ns through the reset switch alone, while a top plate floats about 150 ns in a conversion with more devices on it.
      - medium

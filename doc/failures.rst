@@ -172,6 +172,9 @@ Power-down state set by the operating point
 Sampler stress with the controller's drive
    With every line driven as the routed controller drives it (Controller reference, Drive of the analog lines), ``sampler_settle`` at the fast corner read 1.363 V for ``sampler_stress`` and 1.352 V for ``sampler_boost_stress``, against 1.356 and 1.347 V with 100 ps edges through 50 Ohm. Putting one line at a time back on its former drive traced both. ``top_rst`` now rises and falls through 3.2 kOhm (sg13g2_buf_1 and 238 Ohm of route) into 19.8 fF of route, and with its former drive the row reads 1.357 V (1.360 V with the switch lines on theirs). The sampling plates dip 42 mV below ground in place of 30 mV against the precharge pMOS bulk. ``track`` alone makes the boosted pairs' 5 mV (1.347 V with its former drive). ``pre`` and the static levels move neither row by more than 1 mV. Both rows were out of reach at that corner before and keep their limits. The drive is the routed controller's, and in the macro ``top_rst`` carries four reset switches where the bench has two, so a fix belongs in the sampler or the reset switches.
 
+Sampler stress with vdd on its bond wire
+   With vdd fed in ``sampler_settle`` as in the whole-circuit benches, from 100 nF behind 2 Ohm through 1 nH and 0.5 Ohm to the pin, the fast corner read 1.368 V for ``sampler_stress`` and 1.358 V for ``sampler_boost_stress``, against 1.356 and 1.352 V from the same deck with vdd held at the pin. The pin carries only the sampler, the bottom-plate and reset switches and the comparator's input device, and on its wire it reaches 1.357 V against ground, so any device that holds the full supply already passes the 1.32 V limit. The worst pair moved to ``xpreonp``'s drain to source (pre_on against vdd), and 84 pairs pass 1.32 V where 82 did. The worst boosted pair is the cascode's drain to gate. At tt and slow neither row moves by more than 2.2 mV, and both hold. The supply and its wire are those of the whole-circuit benches and were kept. Both rows were out of reach at the fast corner before and keep their limits.
+
 Power-down current
 ------------------
 
