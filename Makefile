@@ -11,7 +11,7 @@ STDCELL = $(KIT)/libs.ref/sg13g2_stdcell
 # the stock flow's synthesis corner; leakage comes from the cells' SPICE netlists, never from Liberty
 GATE_LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all setup rtl gates layout plots curves gmid sim flow test unit signoff pending crossings clean
+.PHONY: all setup rtl gates layout plots curves gmid sim flow power_check test unit signoff pending crossings clean
 
 all: rtl gates layout
 
@@ -66,6 +66,14 @@ sim: setup rtl gates layout
 # the controller's stock flow outside the sign-off
 flow:
 	flow/run.sh build/flow
+
+# the controller's power in conversion from a transistor transient of its routed netlist, against OpenSTA's for the
+# same frames; outside CI, about an hour of single-threaded ngspice
+POWER_FLOW ?= build/flow
+POWER_FRAMES ?= 2
+
+power_check:
+	$(PYTHON) -m hibsar.power_check $(POWER_FLOW) --frames $(POWER_FRAMES) --out build/power_check
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest==8.3.4 numpy==2.4.6 gdstk==1.0.2

@@ -51,7 +51,9 @@ def pin_directions(text):
             direction = re.search(r'\bdirection\s*:\s*"?(\w+)"?', part)
             if not pin or not direction:
                 raise NetlistError(f"cannot read a pin of the Liberty cell {name[1]}")
-            pins[pin[1]] = direction[1]
+            # a clock gate's latch node is a pin of Liberty's statetable, never of the instance
+            if direction[1] != "internal":
+                pins[pin[1]] = direction[1]
         cells[name[1]] = pins
     if not cells:
         raise NetlistError("the Liberty file holds no cell")
@@ -264,8 +266,11 @@ def groups(assigns):
     return list(found.values())
 
 
-def subcircuit(verilog, cells, directions, source=""):
-    """SPICE text of the module of a gate netlist: its port bits, then vdd and vss."""
+def subcircuit(verilog, cells, directions, source="", capacitances=None):
+    """SPICE text of the module of a gate netlist: its port bits, then vdd and vss.
+
+    capacitances maps net bits, (name, index) as the netlist names them, to a capacitance in F from the net to vss.
+    """
     module = Reader(verilog).module()
     nodes, owners, canonical, joins = {}, {}, {}, []
 
@@ -352,10 +357,19 @@ def subcircuit(verilog, cells, directions, source=""):
         if len(found) > 1:
             raise NetlistError(f"net {node} has {len(found)} drivers: {', '.join(found)}")
 
+    # wiring
+    wires = []
+    for index, (bit, value) in enumerate((capacitances or {}).items()):
+        if bit not in nodes:
+            raise NetlistError(f"no cell or port of the netlist uses the net {node_name(*bit, plain=True)}")
+        if not value >= 0:
+            raise NetlistError(f"net {node_name(*bit, plain=True)} is given a capacitance of {value}")
+        wires.append(f"cwire{index} {nodes[bit]} vss {value:.6g}")
+
     title = f"* {module.name}, gate netlist" + (f" from {source}" if source else "")
     ports = wrap([".subckt", module.name] + [node_of(bit) for bit in outer_bits] + ["vdd", "vss"])
     joins = [f"vjoin{index} {first} {second} 0" for index, (first, second) in enumerate(joins)]
-    return "\n".join([title, *ports, *lines, *joins, f".ends {module.name}", ""])
+    return "\n".join([title, *ports, *lines, *joins, *wires, f".ends {module.name}", ""])
 
 
 def wrap(words, width=100):

@@ -290,23 +290,24 @@ def sta(folder, name, design, **settings):
     return output
 
 
-def compile_bench(folder, sources):
-    """The bench on sources into folder/power_tb.vvp.
+def compile_bench(folder, sources, tops=()):
+    """The bench on sources into folder/power_tb.vvp, with further top modules of sources beside it.
 
     The kit's cell models need -gspecify for the SDF. Icarus then makes their delayed_* nets of $setuphold
     and $recrem copies of the pins, never toggles their notifiers, and drops their ifnone paths on an edge
     with a 'sorry', which leaves each of those arcs its conditional paths to take the delays.
     """
-    run([tool("iverilog"), "-g2012", "-gspecify", "-ginterconnect", "-I", str(ROOT / "benches"), "-s", "power_tb",
+    roots = [word for top in ("power_tb", *tops) for word in ("-s", top)]
+    run([tool("iverilog"), "-g2012", "-gspecify", "-ginterconnect", "-I", str(ROOT / "benches"), *roots,
          "-o", "power_tb.vvp", *map(str, sources), str(BENCH)], folder, "power_tb_compile")
 
 
-def simulate(folder, scenario, word, names):
-    """One scenario of the bench: its output checked and its dump cut to the window."""
+def simulate(folder, scenario, word, names, settle=SETTLE, frames=FRAMES, options=()):
+    """One scenario of the bench: its output checked and its dump cut to a window of frames after settle frames."""
     dump = folder / f"{scenario}.vcd"
     arguments = [f"+scenario={scenario}", "+normal=power_normal.txt", "+calibration=power_calibration.txt",
-                 "+sdf=power_sim.sdf", f"+vcd={dump.name}", f"+settle={SETTLE}", f"+frames={FRAMES}", f"+word={word}",
-                 f"+cal_word={word}"]
+                 "+sdf=power_sim.sdf", f"+vcd={dump.name}", f"+settle={settle}", f"+frames={frames}", f"+word={word}",
+                 f"+cal_word={word}", *options]
     text = run([tool("vvp"), "-n", "power_tb.vvp", *arguments], folder, f"power_tb_{scenario}")
     sdf_problems = [line for line in text.splitlines() if line.startswith(("SDF ERROR", "SDF WARNING"))]
     if sdf_problems:
@@ -314,15 +315,15 @@ def simulate(folder, scenario, word, names):
     found, failed = logic.results(text, ["checks", "failures", "frames_checked", "window_frames_checked"], "power_tb done")
     if failed or found["failures"]:
         raise SimulationError(f"the {scenario} bench failed {found['failures']} checks, e.g. {failed[0] if failed else ''}")
-    expected = 0 if scenario == "power_down" else FRAMES
+    expected = 0 if scenario == "power_down" else frames
     if found["window_frames_checked"] != expected:
         raise MeasurementError(f"the {scenario} window holds {found['window_frames_checked']} checked frames, not {expected}")
     window = printed(text, ["window_start_ps", "window_end_ps"])
     start, end = int(window["window_start_ps"]), int(window["window_end_ps"])
-    if end - start != round(FRAMES * FRAME_NS * 1000):
-        raise MeasurementError(f"the {scenario} window lasts {end - start} ps, not {FRAMES} frames")
+    if end - start != round(frames * FRAME_NS * 1000):
+        raise MeasurementError(f"the {scenario} window lasts {end - start} ps, not {frames} frames")
     dump.write_text(window_dump(dump.read_text(), names, start, end))
-    return found
+    return found | {"window_start_ps": start, "window_end_ps": end}
 
 
 def measure(work):
