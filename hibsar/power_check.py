@@ -10,11 +10,11 @@ import time
 from pathlib import Path
 
 from . import gates, kit, power
+from .standby import CELLS
 from .benches.setting import FAILURES, ROOT, SimulationError
 from .measure import NUMBER, MeasurementError, printed
 
 LOG = ROOT / "benches" / "power_stimulus_log.sv"
-CELLS = Path("spice") / "sg13g2_stdcell.spice"
 CORNER = "tt"
 VDD = 1.2
 TEMPERATURE = 25
@@ -24,11 +24,14 @@ LONGEST_STEP = 1e-9
 # ngspice found no operating point of the whole netlist in 14 minutes, so the run starts with every node at 0 V
 # and the supply rises before the bench's reset at 2 ns
 RAMP = 1e-9
-PERIOD = 12.5e-9
+# the supply's charge is integrated by the simulator on this capacitor: meas avg over gear's time points read
+# 4 % above it over two reset cycles, where the trapezoidal rule and the charge agreed within 0.01 %
+INTEGRATOR = 1e-12
+FRAME = power.FRAME_NS * 1e-9
 SAMPLE = 3e-9
 SETTLE = 1
 FRAMES = 2
-MINUTES = 240
+MINUTES = 600
 
 INPUTS = ("clk", "rst_n", "pd", "cal", "cal_load", "cal_word_in", "cmp_p", "cmp_n")
 WIDTHS = {"cal_word_in": 4}
@@ -170,22 +173,21 @@ def rising_edges(changes):
 def deck(subcircuit, module, ports, sources, loads, stop, window, samples):
     """The gate netlist on the kit's cells with the bench's inputs, and the supply's current over the window and its frames."""
     start, end = window
-    frames = round((end - start) / (16 * PERIOD))
+    frames = round((end - start) / FRAME)
     outputs = ["dvalid"] + [f"{name}{bit}" for name, width in CODES.items() for bit in range(width)]
     lines = [f"* {module} at {CORNER}, {VDD} V and {TEMPERATURE} C, transistor transient", *kit.model_lines(CORNER),
              f'.include "{kit.stdcell() / CELLS}"', f'.include "{subcircuit}"', f".temp {TEMPERATURE}",
              # the trapezoidal rule with 1 ns steps lost convergence as the supply rose, and gear integration did not
              ".options method=gear", "",
              # the supply node is not named vdd: ngspice reads vdd on a long instance line as a parameter
-             f"vsupply supply 0 pwl(0 0 {RAMP * 1e9:g}n {VDD})"]
+             f"vsupply supply 0 pwl(0 0 {RAMP * 1e9:g}n {VDD})",
+             "fcharge 0 charge vsupply 1", f"ccharge charge 0 {INTEGRATOR:g}", "rcharge charge 0 1e15"]
     lines += gates.wrap(["xdut"] + [{"vdd": "supply", "vss": "0"}.get(port, port) for port in ports] + [module])
     lines += ["", *(pwl_source(node, node, changes) for node, changes in sources.items()), ""]
     lines += [f"cload_{node} {node} 0 {value:.6g}" for node, value in loads.items()]
-    lines += ["", ".control", "set num_threads=1", "save i(vsupply) " + " ".join(f"v({node})" for node in outputs),
-              f"tran {STEP * 1e9:g}n {stop * 1e9:.4f}n 0 {LONGEST_STEP * 1e9:g}n uic",
-              f"meas tran supply_current avg i(vsupply) from={start * 1e9:.4f}n to={end * 1e9:.4f}n"]
-    lines += [f"meas tran frame{index}_current avg i(vsupply) from={(start + index * 16 * PERIOD) * 1e9:.4f}n "
-              f"to={(start + (index + 1) * 16 * PERIOD) * 1e9:.4f}n" for index in range(frames)]
+    lines += ["", ".control", "set num_threads=1", "save v(charge) " + " ".join(f"v({node})" for node in outputs),
+              f"tran {STEP * 1e9:g}n {stop * 1e9:.4f}n 0 {LONGEST_STEP * 1e9:g}n uic"]
+    lines += [f"meas tran charge{index} find v(charge) at={(start + index * FRAME) * 1e9:.4f}n" for index in range(frames + 1)]
     lines += [f"meas tran {node}_at{index} find v({node}) at={when * 1e9:.4f}n"
               for index, when in enumerate(samples) for node in outputs]
     lines += [".endc", ".end", ""]
@@ -273,9 +275,9 @@ def measure(work, folder, frames=FRAMES, settle=SETTLE, minutes=MINUTES):
     module, ports = header[1], header[2].replace("\n+", " ").split()
     loads = {gates.node_name(*bit, plain=True): value for bit, value in port_loads((design / "6_final.sdc").read_text()).items()}
     sources = stimulus((folder / "power_stimulus.txt").read_text())
-    outputs = set(ports) - set(sources) - {"vdd", "vss"}
-    if set(sources) - set(ports) or outputs != set(loads):
-        raise MeasurementError(f"the ports are not the logged inputs and the loaded outputs: {sorted(outputs ^ set(loads))}")
+    driven = set(ports) - set(sources) - {"vdd", "vss"}
+    if set(sources) - set(ports) or driven != set(loads):
+        raise MeasurementError(f"the ports are not the logged inputs and the loaded outputs: {sorted(driven ^ set(loads))}")
 
     if len(sources["rst_n"]) < 2 or sources["rst_n"][1][0] < 2 * RAMP:
         raise MeasurementError("the bench does not reset the controller after the supply has risen")
@@ -285,13 +287,16 @@ def measure(work, folder, frames=FRAMES, settle=SETTLE, minutes=MINUTES):
     text, outputs = deck(folder / "hibsar_ctrl.sp", module, ports, sources, loads, stop, window, samples)
     print(f"power_check: {len(subcircuit.splitlines())} netlist lines, transient to {stop * 1e9:.1f} ns", file=sys.stderr, flush=True)
     output = ngspice(folder, "power_check", text, minutes)
-    names = ["supply_current"] + [f"frame{index}_current" for index in range(frames)]
-    values = printed(output, names + [f"{node}_at{index}" for index in range(len(samples)) for node in outputs])
+    charges = [f"charge{index}" for index in range(frames + 1)]
+    values = printed(output, charges + [f"{node}_at{index}" for index in range(len(samples)) for node in outputs])
     seconds["transistor"] = time.monotonic() - start
 
     expected = [tuple(map(int, line.split()[1:])) for line in (folder / "power_normal.txt").read_text().splitlines()]
     check_codes(frame_codes(values, samples, outputs), expected[:checks["frames_checked"]])
-    transistor = {"power": -VDD * values["supply_current"], "frames": [-VDD * values[name] for name in names[1:]],
+    # the supply delivers current out of its positive node, which reads as a falling charge
+    charge = [values[name] * INTEGRATOR for name in charges]
+    transistor = {"power": -VDD * (charge[-1] - charge[0]) / (window[1] - window[0]),
+                  "frames": [-VDD * (after - before) / FRAME for before, after in zip(charge, charge[1:])],
                   "nets": len(wires), "window": window}
     return transistor, logic, seconds
 

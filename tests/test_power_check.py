@@ -172,7 +172,6 @@ def test_deck_for_two_frames():
     assert "xdut clk rst_n dvalid supply 0 small" in text.splitlines()
     assert "vsupply supply 0 pwl(0 0 1n 1.2)" in text.splitlines()
     assert "cload_dvalid dvalid 0 2e-14" in text.splitlines()
-    assert "meas tran supply_current avg i(vsupply) from=5.2500n to=405.2500n" in text
-    assert "meas tran frame1_current avg i(vsupply) from=205.2500n to=405.2500n" in text
-    assert "frame2_current" not in text
+    assert "fcharge 0 charge vsupply 1" in text.splitlines() and "ccharge charge 0 1e-12" in text.splitlines()
+    assert re.findall(r"meas tran charge\d+ find v\(charge\) at=(\S+)n", text) == ["5.2500", "205.2500", "405.2500"]
     assert len(outputs) == 22 and "meas tran dout9_at0 find v(dout9) at=9.2500n" in text
