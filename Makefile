@@ -68,7 +68,7 @@ flow:
 	flow/run.sh build/flow
 
 # the controller's power in conversion from a transistor transient of its routed netlist, against OpenSTA's for the
-# same frames; outside CI, about an hour of single-threaded ngspice
+# same frames, outside CI: the transient from reset takes ngspice hours on one thread
 POWER_FLOW ?= build/flow
 POWER_FRAMES ?= 2
 

@@ -612,3 +612,44 @@ show in the output checks. The bench also passes without the SDF.
 Leakage is below 0.4 uW in every scenario, and all 5885 pins take their
 activity from the dump. With the clock running in power-down the flip-flops'
 clock pins and the clock tree draw almost all of the power of conversion.
+
+OpenSTA's figure was checked once, outside CI, against a transient of the routed
+netlist on the kit's cell netlists at tt (``make power_check``, which runs
+``python3 -m hibsar.power_check FLOW_FOLDER --frames N``). ``hibsar.gates``
+converts ``6_final.v`` into a subcircuit, and each net gets the total
+capacitance of its ``*D_NET`` in the SPEF (wire to ground and couplings, as
+OpenSTA sums them) as one capacitor to ground at its node. The output ports
+carry the loads of the routed constraints, and vdd is 1.20 V at 25 C. The
+converting scenario of the power bench runs once more in Icarus with a second
+top module, ``benches/power_stimulus_log.sv``, which logs the controller's
+inputs as the bench drives them, the comparator's answers included. The deck
+replays them as PWL sources whose 100 ps edges are centred on the logged times,
+from the reset to the end of the window, and OpenSTA reads the dump of the same
+window from that Icarus run. The window starts after the first conversion
+frame. The simulator integrates the supply's charge on a capacitor, and the
+power is that charge times vdd over the window. The run gives no figure unless
+``raw`` and ``dout`` at every ``dvalid`` of the transient equal the model's codes.
+
+.. list-table:: Power of a routed clock-gated controller converting at 5 MS/s, tt, 1.20 V, 25 C
+   :header-rows: 1
+
+   * - Window
+     - OpenSTA (uW)
+     - Transistors (uW)
+   * - second frame after wake-up (442.75 to 642.75 ns)
+     - 668.5
+     - SPICE_FRAME
+   * - second and third frames
+     - 668.4
+     -
+   * - 32 frames of ``hibsar.power``
+     - 669.3
+     -
+
+The transistors draw RATIO_TEXT. The transient leaves out the wires'
+resistance, and it puts the couplings between nets to ground. The input ports
+are driven by ideal sources, which deliver the charge of the input pins and
+their nets, and OpenSTA does not count that charge either. OpenSTA takes the
+cells' internal power from the Liberty tables at the slews that it computes,
+where the transient has the cells' own short-circuit and internal currents.
+The transient of 648 ns took RUN_TIME of one core on a shared machine.

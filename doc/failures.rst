@@ -81,6 +81,9 @@ Switch drives late for the comparator clock (row setup_slack, met)
    1. The tree built with ``-balance_levels``: the option is obsolete in this OpenROAD (CTS-0132), the tree did not change, and the slack after the tree's repair stayed at -0.325 ns (tree only, not routed).
    2. The gate moved onto the nearest leaf of the register tree after the tree was built, and timing repaired after the move (``flow/post_cts.tcl``): 0.114 ns at slow and 0.425 ns at fast. The hold slack is 0.060 ns at fast, against a repair margin of 0.05 ns.
 
+Whole routed netlist from reset (power check)
+   The power check simulates the routed controller (1,973 cells, each net with its wire capacitance) from reset at tt. With the default solver of this ngspice (Sparse 1.3), its operating point was still in gmin stepping after 14 minutes, so the transient starts with every node at 0 V and the supply rising within 1 ns, before the bench's reset at 2 ns. From that start the trapezoidal rule with steps of up to 1 ns stopped at 0.61 ns with a time step too small. With steps of up to 100 ps it ran, and so did gear integration with steps of up to 1 ns, both at about 4 ns of circuit time a minute on a shared machine (605 and 475 time points over the first 40 ns). Over two clock cycles in reset (10 to 35 ns), ngspice's ``meas avg`` of the supply current read 4.3 % more charge under gear than under the trapezoidal rule, while the charge that gear integrated on a capacitor fed with the supply current agreed with the trapezoidal figure within 0.02 %. The error lies in averaging gear's currents between its time points, so the check runs gear with steps of up to 1 ns and takes the charge that the simulator integrates.
+
 Density rules on the macro
    The platform's KLayout deck gave 13 markers on the first layout, all global density rules (Activ, Metal1 to Metal5, TopMetal1 and TopMetal2, and the fill coverage of Metal1 to Metal5). The flow's own metal fill (``USE_FILL = 1``) left 9 of them. These rules apply to the whole chip after its fill, so the flow checks the macro with ``densityRules=false``, which gives no marker.
 

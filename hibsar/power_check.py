@@ -24,8 +24,8 @@ LONGEST_STEP = 1e-9
 # ngspice found no operating point of the whole netlist in 14 minutes, so the run starts with every node at 0 V
 # and the supply rises before the bench's reset at 2 ns
 RAMP = 1e-9
-# the supply's charge is integrated by the simulator on this capacitor: meas avg over gear's time points read
-# 4 % above it over two reset cycles, where the trapezoidal rule and the charge agreed within 0.01 %
+# The supply's charge is integrated by the simulator on this capacitor. Over two cycles in reset, meas avg of the
+# current at gear's time points read 4.3 % above it, and a trapezoidal run agreed with it within 0.02 %.
 INTEGRATOR = 1e-12
 FRAME = power.FRAME_NS * 1e-9
 SAMPLE = 3e-9

@@ -175,3 +175,13 @@ def test_deck_for_two_frames():
     assert "fcharge 0 charge vsupply 1" in text.splitlines() and "ccharge charge 0 1e-12" in text.splitlines()
     assert re.findall(r"meas tran charge\d+ find v\(charge\) at=(\S+)n", text) == ["5.2500", "205.2500", "405.2500"]
     assert len(outputs) == 22 and "meas tran dout9_at0 find v(dout9) at=9.2500n" in text
+
+
+def test_an_incomplete_flow_folder_fails(tmp_path):
+    design = tmp_path / "results" / "ihp-sg13g2" / "hibsar_ctrl" / "base"
+    design.mkdir(parents=True)
+    (design / "6_final.v").write_text("module hibsar_ctrl (); endmodule\n")
+    with pytest.raises(SystemExit, match="6_final.sdc is missing"):
+        power_check.main([str(tmp_path), "--out", str(tmp_path / "check")])
+    with pytest.raises(SystemExit):
+        power_check.main([str(tmp_path), "--frames", "0"])
