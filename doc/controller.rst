@@ -577,7 +577,7 @@ figures are the worst over every path group (register paths, ports, recovery
 and removal, the bounds on the asynchronous inputs) at either corner, on the
 parasitics that the flow extracts from the routed layout.
 
-.. list-table:: Results, ``flow`` bench, @@RUN@@
+.. list-table:: Results, ``flow`` bench, clean-clone CI run of commit 7cd454d
    :header-rows: 1
 
    * - Figure
@@ -637,7 +637,7 @@ renamed in the netlist and SDF that Icarus reads, and the dump gets their names
 back before OpenSTA reads it. Icarus runs no timing checks, so a race would only
 show in the output checks. The bench also passes without the SDF.
 
-.. list-table:: Power of the routed controller (uW), before gating (commit c5c9996, one run of ``hibsar.power`` outside CI) and after (@@RUN@@)
+.. list-table:: Power of the routed controller (uW), before gating (commit c5c9996, one run of ``hibsar.power`` outside CI) and after (clean-clone CI run of commit 7cd454d)
    :header-rows: 1
 
    * - Scenario
@@ -661,17 +661,17 @@ show in the output checks. The bench also passes without the SDF.
      - 993
      - 0.2
    * - converting at 5 MS/s, gated
-     - @@CTRL_UW@@
-     - @@CTRL_CLOCK_UW@@
-     - @@CTRL_SEQ_UW@@
-     - @@CTRL_COMB_UW@@
+     - 621.6
+     - 224.5
+     - 232.4
+     - 164.6
    * - calibrating, gated
-     - @@CTRL_CAL_UW@@
+     - 599.6
      -
      -
      -
    * - power-down, clock running, gated
-     - @@CTRL_PD_UW@@
+     - 228.7
      -
      -
      -
@@ -680,7 +680,7 @@ Leakage is below 0.4 uW in every scenario, and every pin takes its activity
 from the dump. The clock network includes the clock gates, and the sequential
 part is the flip-flops. Before gating, the flip-flops' clock pins and the clock
 tree drew almost all of the power of conversion. After it, the free clock alone
-draws @@CTRL_PD_UW@@ uW, which is the floor of a controller clocked at 80 MHz
+draws 228.7 uW, which is the floor of a controller clocked at 80 MHz
 and lies above the 200 uW of the row ``controller_power`` (Design failures,
 Controller power).
 
@@ -709,7 +709,7 @@ power is that charge times vdd over the window. The run gives no figure unless
      - Transistors (uW)
    * - second frame after wake-up (442.75 to 642.75 ns)
      - 668.5
-     - SPICE_FRAME
+     - not finished
    * - second and third frames
      - 668.4
      -
@@ -717,13 +717,15 @@ power is that charge times vdd over the window. The run gives no figure unless
      - 669.3
      -
 
-The transistors draw RATIO_TEXT. The transient leaves out the wires'
-resistance, and it puts the couplings between nets to ground. The input ports
-are driven by ideal sources, which deliver the charge of the input pins and
-their nets, and OpenSTA does not count that charge either. OpenSTA takes the
-cells' internal power from the Liberty tables at the slews that it computes,
-where the transient has the cells' own short-circuit and internal currents.
-The transient of 648 ns took RUN_TIME of one core on a shared machine.
+The transient of 648 ns had not finished when this was written: after about
+100 minutes of one core on a shared machine it had reached 212 ns, about a
+third, so the check has no transistor figure yet and stands on the pending list.
+When it runs, it leaves out the wires' resistance, puts the couplings between
+nets to ground, and drives the input ports from ideal sources, which deliver the
+charge of the input pins and their nets that OpenSTA does not count either.
+OpenSTA takes the cells' internal power from the Liberty tables at the slews
+that it computes, where the transient has the cells' own short-circuit and
+internal currents.
 
 Drive of the analog lines
 -------------------------

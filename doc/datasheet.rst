@@ -69,9 +69,9 @@ Operating conditions
 
 The common-mode range keeps both top plates above -15 mV after sampling, where the open reset switches still hold their charge. A common mode far from vcm moves both top plates toward a rail and is not supported.
 
-Each input pin carries a 0.26 pF MIM reservoir inside its sampler at all times. In cycle 15 and cycles 0 to 2 (62.5 ns) it also charges the sampling plates of its side from the levels that the previous conversion left on them (vref, vcm or ground) to the input, which is a charge of up to 2.2 pC a frame. The sampled capacitance is 2.752 pF a side from the sampled bottom plates to the top plate (AC run of the extracted array at the slow corner in the ``model`` bench). Through 1 kOhm the plates come within 43.9 uV of the source after 50 ns of track at the slow corner (``sampler_error``).
+Each input pin carries a 0.26 pF MIM reservoir inside its sampler at all times. In cycle 15 and cycles 0 to 2 (62.5 ns) it also charges the sampling plates of its side from the levels that the previous conversion left on them (vref, vcm or ground) to the input, which is a charge of up to 2.2 pC a frame. The sampled capacitance is 2.752 pF a side from the sampled bottom plates to the top plate (AC run of the extracted array at the slow corner in the ``model`` bench). Through 1 kOhm the plates come within 43.7 uV of the source after 50 ns of track at the slow corner (``sampler_error``).
 
-vdd feeds the analog blocks and the controller alike. The macro has no vdd decoupling of its own. The whole-circuit benches feed the analog blocks' vdd as they feed the references, from 100 nF behind 2 Ohm through 1 nH and 0.5 Ohm, and a conversion at tt, with the controller's lines driven as its routed cells drive them, gives the same codes, wake-up, power and power-down current as with a stiff vdd and ideal lines. The block benches feed vdd the same way. The macro draws @@MACRO_UW@@ uW at 5 MS/s and tt, @@CTRL_UW@@ uW of it in the controller (Power below).
+vdd feeds the analog blocks and the controller alike. The macro has no vdd decoupling of its own. Every bench feeds the analog blocks' vdd as it feeds the references, from 100 nF behind 2 Ohm through 1 nH and 0.5 Ohm, and drives the controller's lines as its routed cells drive them (controller reference, Drive of the analog lines). The macro draws 656.8 uW at 5 MS/s and tt, 621.6 uW of it in the controller (Power below).
 
 Ports
 -----
@@ -161,7 +161,7 @@ The comparator decides in the high half of each cycle and the array settles in t
 
 Calibration. A rising cal starts eight repeats while pd is low. Each repeat presets the top plates 24 codes above mid-scale, then adds one staircase step to the positive top plate each frame and converts, until the code falls below 1024. The count of missing codes there, D[n-1] - D[n] - 1, is summed over the repeats and w = (sum + 4) >> 3. cal_busy stays high for at most 8 x 193 frames (309 us). A repeat that does not cross within 192 steps, a count above 8, or a rising pd ends the calibration with cal_fail high and the previous word kept. cal is ignored while cal_busy or pd is high. The word survives power-down and can be loaded from cal_word_in with a rising cal_load, except while cal_busy is high.
 
-Power-down and wake-up. With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running, but the controller then draws @@CTRL_PD_UW@@ uW at tt (Power below), so it should be stopped. pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
+Power-down and wake-up. With pd high every bottom plate sits on vcm, the top plates are held on vcm, the comparator is in reset, the samplers and the staircase generator are off, and the calibration word is kept. The clock may keep running, but the controller then draws 228.7 uW at tt (Power below), so it should be stopped. pd passes through a two-flop synchroniser, and the first frame starts at the third rising clock edge after pd falls. Its code is valid and comes with dvalid 200 ns later, so the first valid code follows pd by 225 to 237.5 ns, depending on where pd falls within a clock period.
 
 Outputs. dout, raw, cal_word, cal_busy and cal_fail change only at a rising clock edge. dout and raw are loaded at the rising edge that starts cycle 15 and hold until the next frame's cycle 15, and dvalid is high for cycle 15, so the chip's logic takes the code at the next rising edge while dvalid is high. The controller's flow times every output to be valid at most 6.25 ns after the rising edge into 20 fF at its slow Liberty corner, and to change no earlier than that edge at its fast corner (controller reference, Constraints).
 
@@ -170,12 +170,12 @@ Calibration word after reset. rst_n clears the calibration word to 0, so every r
 References
 ----------
 
-vref and vcm are not buffered inside the macro. The bottom-plate switches draw their charge from the reference pins in the low half of every comparison cycle. Inside the macro each pin carries 20 pF of MIM capacitance behind 10 Ohm, which damps the bond wire's ringing and supplies the fast part of each decision's charge. Outside, each pin needs a decoupling capacitor of 100 nF or more, reached through no more than 1 nH and 0.5 Ohm of bond wire and routing. Every bench feeds both pins this way, behind 2 Ohm of source resistance. At 5 MS/s vref delivers 4.59 uW at tt (4.83 uW at slow and 4.4 uW at fast), and vcm -0.232, -0.151 and -0.311 uW, where a negative figure flows back into the pin.
+vref and vcm are not buffered inside the macro. The bottom-plate switches draw their charge from the reference pins in the low half of every comparison cycle. Inside the macro each pin carries 20 pF of MIM capacitance behind 10 Ohm, which damps the bond wire's ringing and supplies the fast part of each decision's charge. Outside, each pin needs a decoupling capacitor of 100 nF or more, reached through no more than 1 nH and 0.5 Ohm of bond wire and routing. Every bench feeds both pins this way, behind 2 Ohm of source resistance. At 5 MS/s vref delivers 4.58 uW at tt (4.82 uW at slow and 4.38 uW at fast), and vcm -0.224, -0.144 and -0.302 uW, where a negative figure flows back into the pin.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one run of ``.ci/run`` in a clean clone of commit b88910e (``signoff run`` on both configurations), with fixed mismatch seeds. The rows up to hold_slack are the specification's, and those after the line marked own rows are the project's own, from the design reviews. The source says what was simulated: ``extracted`` is a transistor run with the capacitor array extracted from its layout and every other block from its netlist, ``schematic`` a block bench without the array, ``model`` the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw, ``RTL`` the controller in Icarus and ``controller layout`` the stock flow's routed layout timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Where a row is judged at one corner, the figures of the other corners come from the same runs.
+Every figure in this table comes from one run of ``.ci/run`` in a clean clone of commit 7cd454d (``signoff run`` on both configurations), with fixed mismatch seeds. The rows up to hold_slack are the specification's, and those after the line marked own rows are the project's own, from the design reviews. The source says what was simulated: ``extracted`` is a transistor run with the capacitor array extracted from its layout and every other block from its netlist, ``schematic`` a block bench without the array, ``model`` the behavioural model with every parameter from transistor runs of the extracted array at the same corner and draw, ``RTL`` the controller in Icarus and ``controller layout`` the stock flow's routed layout timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and measured for power at the typical one (1.20 V, 25 C). Where a row is judged at one corner, the figures of the other corners come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -207,34 +207,34 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
      - at most 80 at tt
      - 35.2
      - 31.6
-     - 44.1
+     - 44.2
      - extracted
    * - pd_current (stretch)
      - power-down current, clock stopped (uA)
      - at most 1 at fast
-     - 0.281
-     - 0.0899
-     - 9.55, missed
+     - 0.283
+     - 0.09
+     - 9.69, missed
      - extracted, controller's gate netlist
    * - missing_codes
      - missing codes at mid-scale, calibration resolution
      - 1 to 4
      - 2
      - 2
-     - 2
+     - 1
      - extracted
    * - agreement
      - staircase Nmc against the model's (codes)
      - at most 1
      - 0
      - 0
-     - 1
+     - 0
      - extracted
    * - step_low
      - smallest staircase step, 20 samples (uV)
      - at least 200
-     - 259.3
-     - 209.8
+     - 259.4
+     - 209.9
      - 327.7
      - extracted
    * - step_high
@@ -254,7 +254,7 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
    * - offset, offset_negative
      - comparator offset, mean - 3 sigma and mean + 3 sigma of 20 samples (mV)
      - -12 to 12 at tt
-     - -4.14, 4.32
+     - -4.15, 4.32
      -
      -
      - schematic
@@ -269,14 +269,14 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
      - SNDR at 2.40 MHz, -0.5 dBFS, after calibration (dB)
      - at least 57 at slow
      -
-     - 60.15
+     - 60.16
      -
      - model
    * - sndr_stretch (stretch)
      - the same
      - at least 60 at slow
      -
-     - 60.15
+     - 60.16
      -
      - model
    * - logic_bench
@@ -303,14 +303,14 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
    * - setup_slack
      - worst setup slack, slow and fast Liberty, 5 % derate (ns)
      - at least 0
-     - 0.114
+     - 0.126
      -
      -
      - controller layout
    * - hold_slack
      - worst hold slack, slow and fast Liberty, 5 % derate (ns)
      - at least 0
-     - 0.06
+     - 0.026
      -
      -
      - controller layout
@@ -332,46 +332,46 @@ Every figure in this table comes from one run of ``.ci/run`` in a clean clone of
      - plate error after 50 ns of track, 0.8 V step (uV)
      - at most 78 at slow
      - 6.7
-     - 43.9
+     - 43.7
      - 42.0
      - extracted
    * - sampler_stress
      - largest voltage across a terminal pair of a sampler device (V)
      - at most 1.32
-     - 1.248
-     - 1.200
-     - 1.356, out of reach
+     - 1.246
+     - 1.201
+     - 1.368, out of reach
      - extracted
    * - sampler_boost_stress
      - largest voltage across a MOS pair on the boosted gate, the capacitor's top plate or the isolated well (V)
      - at most 1.32
-     - 1.242
-     - 1.194
-     - 1.347, missed
+     - 1.237
+     - 1.186
+     - 1.358, missed
      - extracted
    * - top_leak
      - charge an open reset switch alone loses in 25 ns (fC)
      - at most 1 at fast
      -
      -
-     - 0.5262
+     - 0.5235
      - extracted
    * - dac_settle
      - 32-unit step, residue 5 ns after the edge (codes)
      - at most 0.05 at slow
      -
-     - 0.006579
+     - 0.007632
      -
      - extracted
    * - controller_power
      - controller's power converting at 5 MS/s, typical Liberty (uW)
      - at most 200 at tt
-     - @@CTRL_UW@@, out of reach
+     - 621.6, out of reach
      -
      -
      - controller layout
 
-The controller's rows run once and are listed under tt. The missed stretch row ``pd_current`` and the rows ``sampler_stress`` and ``sampler_boost_stress`` (out of reach after five and three recorded attempts in the design failures) stand on the pending list (Open items). ``missing_codes`` and ``agreement`` run a controller built with a preset that starts the staircase 8 codes above mid-scale, so that 32 steps cross mid-scale at every corner, where the product's preset starts it 24 codes above. A floating top plate loses 0.35 fC over a conversion at the fast corner through its reset switch, the comparator and the staircase generator (``float_charge_fc``), about 0.04 LSB.
+The controller's rows run once and are listed under tt. The missed stretch row ``pd_current`` and the rows ``sampler_stress`` and ``sampler_boost_stress`` (out of reach after five and three recorded attempts in the design failures) stand on the pending list (Open items). ``missing_codes`` and ``agreement`` run a controller built with a preset that starts the staircase 8 codes above mid-scale, so that 32 steps cross mid-scale at every corner, where the product's preset starts it 24 codes above. A floating top plate loses 0.31 fC over a conversion at the fast corner through its reset switch, the comparator and the staircase generator (``float_charge_fc``), about 0.04 LSB.
 
 Typical curves
 --------------
@@ -381,7 +381,7 @@ The curves are drawn by ``make plots`` from the runs of the same CI run.
 .. image:: linearity.png
    :width: 600
 
-DNL and INL of the model at the slow corner for the worst of the 20 mismatch draws, before calibration (w = 0) and after it. Before calibration every MSB boundary shows its missing codes. After calibration the boundaries keep the residue of a word that counts whole codes. Of the 20 draws, the words are 1 in 8, 2 in 12 (w = 1: 0.571 to 0.692 LSB; w = 2: 0.181 to 0.450 LSB), because the comparator's noise lowers the count (design failures, Model statistics), and the draws with w = 1 give the larger DNL.
+DNL and INL of the model at the slow corner for the worst of the 20 mismatch draws, before calibration (w = 0) and after it. Before calibration every MSB boundary shows its missing codes. After calibration the boundaries keep the residue of a word that counts whole codes. Of the 20 draws, the words are 1 in 8, 2 in 12 (w = 1: 0.571 to 0.692 LSB; w = 2: 0.181 to 0.454 LSB), because the comparator's noise lowers the count (design failures, Model statistics), and the draws with w = 1 give the larger DNL.
 
 .. image:: spectrum.png
    :width: 600
@@ -391,14 +391,14 @@ Spectrum of 4096 conversions of the model at the slow corner without mismatch, f
 .. image:: staircase.png
    :width: 600
 
-Raw codes of the whole circuit's calibration staircase across mid-scale at each corner, against the model's, up to the first code below 1024. The counts agree at tt and slow (2 missing codes each). At the fast corner the circuit reads 2 against the model's 1, an agreement of 1 code, which is the row's limit. Where the circuit crosses a step before or after the model, its step differs from the model's by the figure of the ``staircase`` bench (+0.8 %, +1.8 % and +0.5 % at tt, slow and fast).
+Raw codes of the whole circuit's calibration staircase across mid-scale at each corner, against the model's, up to the first code below 1024. The counts agree at every corner: 2, 2 and 1 missing codes at tt, slow and fast. Where the circuit crosses a step before or after the model, its step differs from the model's by the figure of the ``staircase`` bench (+1.7 %, +2.0 % and +1.3 % at tt, slow and fast).
 
 Power
 -----
 
 The macro's power in operation is that of its analog blocks and of its controller. The analog figure is the ``convert`` bench's: the whole circuit at 5 MS/s with the charge drawn from vdd, vref and vcm (extracted array). The controller's figure is the ``flow`` bench's: its routed layout with the kit's typical Liberty (1.20 V, 25 C) and the routed parasitics, and the switching activity of its routed netlist simulated with the routed delays while it converts a full-scale sine with the model's decisions. Every net of the routed netlist takes its activity from that simulation.
 
-.. list-table:: Power at 5 MS/s and tt (uW), @@RUN@@
+.. list-table:: Power at 5 MS/s and tt (uW), clean-clone CI run of commit 7cd454d
    :header-rows: 1
 
    * - Part
@@ -407,29 +407,29 @@ The macro's power in operation is that of its analog blocks and of its controlle
      - Power-down, clock running
      - Source
    * - analog blocks
-     - @@ANALOG_UW@@
+     - 35.2
      -
      -
      - extracted, ``convert``
    * - controller
-     - @@CTRL_UW@@
-     - @@CTRL_CAL_UW@@
-     - @@CTRL_PD_UW@@
+     - 621.6
+     - 599.6
+     - 228.7
      - controller layout, ``flow``
    * - macro
-     - @@MACRO_UW@@
+     - 656.8
      -
      -
      - sum
 
-Of the controller's @@CTRL_UW@@ uW, the clock network with its gates draws @@CTRL_CLOCK_UW@@ uW, the flip-flops @@CTRL_SEQ_UW@@ uW and the logic @@CTRL_COMB_UW@@ uW. Its clocks are gated, which cut its power from 2256 uW (the routed controller before gating, converting, same bench outside CI). The project's own row for the controller (at most 200 uW at tt) is out of reach for a controller clocked at 80 MHz (Open items).
+Of the controller's 621.6 uW, the clock network with its gates draws 224.5 uW, the flip-flops 232.4 uW and the logic 164.6 uW. Its clocks are gated, which cut its power from 2256 uW (the routed controller before gating, converting, same bench outside CI). The project's own row for the controller (at most 200 uW at tt) is out of reach for a controller clocked at 80 MHz (Open items).
 
-The Walden figure of merit, P / (2^ENOB f_s), with ENOB = (SNDR - 1.76 dB) / 6.02 dB from the model's SNDR of @@SNDR_DB@@ dB at 2.40 MHz (slow corner, the worst of 20 mismatch draws, after calibration), is @@FOM_FJ@@ fJ per conversion step for the macro at tt and @@FOM_ANALOG_FJ@@ fJ for its analog blocks alone. The power and the SNDR come from different corners, because the SNDR row is judged at the slow corner.
+The Walden figure of merit, P / (2^ENOB f_s), with ENOB = (SNDR - 1.76 dB) / 6.02 dB from the model's SNDR of 60.16 dB at 2.40 MHz (slow corner, the run without mismatch, after calibration), is 158 fJ per conversion step for the macro at tt and 8.5 fJ for its analog blocks alone. The power and the SNDR come from different corners, because the SNDR row is judged at the slow corner.
 
 Power-down current
 ------------------
 
-The power-down current is that of the whole macro with pd high and clk held low: the analog blocks in their power-down state, and the controller, which stays powered to keep the calibration word and its synchronisers. The ``convert`` bench takes the analog part from the whole circuit, averaged over 0.9 us of power-down, as the sum of the currents that the vdd, vref and vcm pins carry, and the controller's part from its synthesised gate netlist on the kit's cell netlists, cell by cell in the state that reset, a word load and power-down leave (the design failures give the method). The clock should be stopped in power-down. With the clock running at 80 MHz the gated controller draws @@CTRL_PD_UW@@ uW at tt on its routed layout (Power). Before its clocks were gated it drew 801 uA at the fast corner in one transient of its gate netlist outside CI, without its clock tree.
+The power-down current is that of the whole macro with pd high and clk held low: the analog blocks in their power-down state, and the controller, which stays powered to keep the calibration word and its synchronisers. The ``convert`` bench takes the analog part from the whole circuit, averaged over 0.9 us of power-down, as the sum of the currents that the vdd, vref and vcm pins carry, and the controller's part from its synthesised gate netlist on the kit's cell netlists, cell by cell in the state that reset, a word load and power-down leave (the design failures give the method). The clock should be stopped in power-down. With the clock running at 80 MHz the gated controller draws 228.7 uW at tt on its routed layout (Power). Before its clocks were gated it drew 801 uA at the fast corner in one transient of its gate netlist outside CI, without its clock tree.
 
 .. list-table:: Power-down current (uA), clock stopped, same CI run
    :header-rows: 1
@@ -440,7 +440,7 @@ The power-down current is that of the whole macro with pd high and clk held low:
      - fast
    * - analog blocks from vdd
      - 0.00398
-     - 0.000658
+     - 0.000647
      - 0.149
    * - analog blocks from vref
      - 1.16e-05
@@ -451,13 +451,13 @@ The power-down current is that of the whole macro with pd high and clk held low:
      - 0.0018
      - 0.0292
    * - controller
-     - 0.274
-     - 0.0874
-     - 9.37
+     - 0.277
+     - 0.0876
+     - 9.51
    * - macro
-     - 0.281
-     - 0.0899
-     - 9.55
+     - 0.283
+     - 0.09
+     - 9.69
 
 The comparator's output latch only holds in power-down, and a balanced latch would draw microamperes for as long as power-down lasts. Every whole-circuit bench starts it set, and ``convert`` fails when its outputs come closer than vdd/2 while the current is measured. At the fast corner the vref pin returns a fraction of a nanoampere, which counts by its size.
 
@@ -491,14 +491,14 @@ The items below stand on the pending list (``signoff/pending``) with their figur
      - 1.347 V at the fast corner, and 1.324 V held for 1 ns with the input at ground. Met at tt and slow.
      - out of reach after three recorded attempts
    * - ``pd_current`` (stretch), power-down current at most 1 uA at the fast corner
-     - 9.548 uA, of which the controller leaks 9.370 uA
+     - 9.69 uA, of which the controller leaks 9.51 uA
      - missed, and the switched controller supply is the next work
    * - ``controller_power``, the controller's power converting at 5 MS/s and tt at most 200 uW (own row)
-     - @@CTRL_UW@@ uW, and @@CTRL_PD_UW@@ uW in power-down with the clock running, which the free clock alone sets
+     - 621.6 uW, and 228.7 uW in power-down with the clock running, which the free clock alone sets
      - out of reach after three recorded attempts; a SAR loop timed by the comparator's ready signal is the next step
    * - the controller's lines driven through the output resistance of its cells, and vdd through a bond wire
-     - done in the whole-circuit benches and in every block bench, where ``sampler_stress`` and ``sampler_boost_stress`` read 1.368 and 1.358 V at the fast corner. ``staircase`` and ``model`` have not run with the new drive, and the comparator clock of ``top_leak``'s floating plates keeps its 50 Ohm drive.
-     - next work
+     - done in the whole-circuit benches and in every block bench, where ``sampler_stress`` and ``sampler_boost_stress`` read 1.368 and 1.358 V at the fast corner. The comparator clock of ``top_leak``'s floating plates keeps its 50 Ohm drive, and ``make crossings`` has not been rerun.
+     - done but for these two
    * - ``sampler_stress`` at the crossings
      - 1.355 V (sampler_stress) and 1.346 V (sampler_boost_stress) with fast devices, 1.32 V, 85 C and worst-case passives (Crossings)
      - missed, as at the fast corner

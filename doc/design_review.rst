@@ -186,7 +186,7 @@ The landed netlists, benches and waveforms were read at the three corners, and t
    * - T14
      - The controller leaks about 1 uA by the slow Liberty at 125 C and about ten times that at the fast corner and 85 C.
      - medium
-     - ``make`` synthesises the controller. A transient of the whole gate netlist took 501 s at the fast corner (Design failures, Power-down current), too long for every corner, so ``convert`` takes the power-down state of every node from the gate netlist and simulates one cell of each group of equal cell, input levels and stored state on the kit's cell netlist at its own corner, in a short transient, and adds the sum. At the fast corner the controller draws 9.37 uA (9.349 uA from one whole-netlist transient) and the stretch row read 9.52 uA (9.55 uA once vref and vcm are counted, U8), which stands on the pending list with the supply arrangement that would meet it (datasheet, Power-down current).
+     - ``make`` synthesises the controller. A transient of the whole gate netlist took 501 s at the fast corner (Design failures, Power-down current), too long for every corner, so ``convert`` takes the power-down state of every node from the gate netlist and simulates one cell of each group of equal cell, input levels and stored state on the kit's cell netlist at its own corner, in a short transient, and adds the sum. At the fast corner the controller draws 9.37 uA (9.349 uA from one whole-netlist transient) and the stretch row read 9.52 uA (9.69 uA once vref and vcm are counted, U8), which stands on the pending list with the supply arrangement that would meet it (datasheet, Power-down current).
      - ``convert`` at every corner; ``tests/test_standby.py``
    * - T15
      - A duty-cycle figure in ``tsg`` cannot fail, because that deck drives its own pulse.
@@ -226,12 +226,12 @@ The macro as landed, with every row of the specification built and the array dra
    * - U2
      - ``sampler_stress`` cannot pass at the fast corner, where its limit equals the supply and fast edges kick logic nodes past the rails. The sampler's nodes had no wire load.
      - high
-     - Every sampler node has its estimated wire load, and release carries 3 fF. The fifth attempt read 1.356 V at the fast corner (met at tt and slow), and the row keeps its limit with its five attempts as out of reach. The bench echoes every pair above 1.32 V. The boosted pairs (gate, boost and cb) have a row of their own, ``sampler_boost_stress``, which is met at tt (1.242 V) and slow (1.194 V) and missed at the fast corner (1.347 V). At the fast corner these pairs rest at the full supply in the off time, and an input at ground leaves 1.324 V held for 1 ns or longer. Two more attempts (a start pulse in place of track_on on ``xstart``, and a clamp on the gate line) missed and weakened the bootstrap, so that row too stands as out of reach with the records of its three attempts (Design failures, Boosted-pair stress).
+     - Every sampler node has its estimated wire load, and release carries 3 fF. The fifth attempt read 1.368 V at the fast corner (met at tt and slow), and the row keeps its limit with its five attempts as out of reach. The bench echoes every pair above 1.32 V. The boosted pairs (gate, boost and cb) have a row of their own, ``sampler_boost_stress``, which is met at tt (1.237 V) and slow (1.186 V) and missed at the fast corner (1.358 V). At the fast corner these pairs rest at the full supply in the off time, and an input at ground leaves 1.324 V held for 1 ns or longer. Two more attempts (a start pulse in place of track_on on ``xstart``, and a clamp on the gate line) missed and weakened the bootstrap, so that row too stands as out of reach with the records of its three attempts (Design failures, Boosted-pair stress).
      - ``sampler_settle`` at every corner; ``make crossings``; both rows on the pending list
    * - U3
      - The macro's power with its controller is not given, and the controller's clock tree alone draws far more than the analog blocks.
      - high
-     - The ``flow`` bench measures the controller's power on its routed layout with the typical Liberty and the activity of its routed netlist (2256 uW converting before gating), and its clocks are gated (X1). The datasheet gives the macro's whole power and figure of merit. The controller's own row, at most 200 uW, is out of reach for a controller clocked at 80 MHz after three recorded attempts (best @@CTRL_UW@@ uW).
+     - The ``flow`` bench measures the controller's power on its routed layout with the typical Liberty and the activity of its routed netlist (2256 uW converting before gating), and its clocks are gated (X1). The datasheet gives the macro's whole power and figure of merit. The controller's own row, at most 200 uW, is out of reach for a controller clocked at 80 MHz after three recorded attempts (best 621.6 uW).
      - ``flow`` (``controller_power_uw``); datasheet, Power; ``controller_power`` on the pending list
    * - U4
      - The comparator's noise estimate left out the reset noise sampled on the integration nodes.
@@ -241,17 +241,17 @@ The macro as landed, with every row of the specification built and the array dra
    * - U5
      - The stretch SNDR needs the comparator at about 195 uV or less.
      - medium
-     - Integration capacitors of 64 fF instead of 32 fF, an input pair twice as wide and reset devices twice as wide. The estimate is 163.6 uV, the SNDR 60.15 dB, and the decision takes 3.08 ns at 0.423 V and 4.14 ns at 0.497 V of common mode at the slow corner, against about 6 ns allowed. The offset reads -4.14 and 4.32 mV (mean minus and plus 3 sigma) against -4.03, 4.45 mV on the resistive source. Two draws of 20 moved to w = 2, and the DNL row stays at 0.692 LSB. The whole-circuit rows hold, ``agreement`` at the fast corner at its limit (Design failures, Staircase count at the fast corner after the comparator change).
+     - Integration capacitors of 64 fF instead of 32 fF, an input pair twice as wide and reset devices twice as wide. The estimate is 163.6 uV, the SNDR 60.16 dB, and the decision takes 3.08 ns at 0.423 V and 4.14 ns at 0.497 V of common mode at the slow corner, against about 6 ns allowed. The offset reads -4.15 and 4.32 mV (mean minus and plus 3 sigma) against -4.03, 4.45 mV on the resistive source. Two draws of 20 moved to w = 2, and the DNL row stays at 0.692 LSB. The whole-circuit rows hold, ``agreement`` at the fast corner at its limit (Design failures, Staircase count at the fast corner after the comparator change).
      - ``sndr_stretch`` and ``dnl`` at the slow corner; ``offset`` and ``offset_negative`` at tt; ``convert`` at every corner
    * - U6
      - The controller's lines reach the analog blocks through ideal bridges, and vdd is stiff in every bench.
      - medium
-     - Every line is driven from an ideal source with 50 ps edges (the d_cosim bridge, or a deck's own source) through the output resistance of the cell on its port in the routed layout, at the corner, and the route's resistance, into the route's capacitance (Controller reference, Drive of the analog lines). sg13g2_buf_8 drives ``pre`` and ``tsg_pulse`` (364 to 718 Ohm) and sg13g2_buf_1 the other 71 lines (2636 to 5573 Ohm), with 1.5 to 19.8 fF and 20 to 238 Ohm of route. ``python3 -m hibsar.drive`` writes the table from a flow run, the command benches pick the corner by its name and the plain decks by vdd, and ``flow/run.sh`` fails when the table is stale. In the whole-circuit benches vdd reaches the analog blocks through 1 nH and 0.5 Ohm from 100 nF behind 2 Ohm, as the references do, and vdd is held at the supply while the operating point is found, without which ngspice found none. ``convert`` at tt reads 0 LSB, 235.8 ns, 35.22 uW and 0.281 uA, as before. At the fast corner ``sampler_stress`` reads 1.363 V (1.356 V before), mostly from the slower edge of ``top_rst``, and ``sampler_boost_stress`` 1.352 V (1.347 V), from ``track``, both already out of reach there (Design failures, Sampler stress with the controller's drive). The other rows of those benches hold: ``sampler_error`` 44.5 uV at slow (43.9 uV), ``dac_settle`` 0.0076 code (0.0066), the staircase at slow 209.8 and 227.9 uV and 40.32 mV over 20 samples (209.8, 228.0 and 40.3), and the offset -4.14 and 4.31 mV (-4.14 and 4.32). The line table was then written again from the routed layout of the clock-gated controller, after which the plain block decks feed vdd as the whole-circuit benches do, and ``top_leak`` drives its reset through the line of ``top_rst``, each floating plate on a line of its own. Against the same decks with vdd held at the pin, ``sampler_stress`` reads 1.368 V at the fast corner (1.356 V) and ``sampler_boost_stress`` 1.358 V (1.352 V), because vdd reaches 1.357 V on its wire (Design failures, Sampler stress with vdd on its bond wire). The other rows hold: ``sampler_error`` 43.7 uV at slow (43.8 uV), ``dac_settle`` 0.0076 code (0.0079), ``top_leak`` 0.523 fC at fast (0.526 fC), with ``float_charge_fc`` 0.308 fC (0.353 fC), the staircase at slow 209.9 and 228.0 uV and 40.33 mV over 20 samples (not run again with vdd held), and the offset -4.15 and 4.32 mV (-4.15 and 4.32). The comparator clock of ``top_leak``'s floating plates is still driven through 50 Ohm with 100 ps edges.
-     - ``convert`` at tt; ``sampler_settle`` at every corner; ``dac_settle`` at slow; ``tsg`` at slow and ``offset`` at tt, 20 samples each; ``top_leak`` at fast; ``flow``; ``tests/test_drive.py``. ``staircase``, ``model`` and ``make crossings`` not yet run with the new drive
+     - Every line is driven from an ideal source with 50 ps edges (the d_cosim bridge, or a deck's own source) through the output resistance of the cell on its port in the routed layout, at the corner, and the route's resistance, into the route's capacitance (Controller reference, Drive of the analog lines). In the layout of the clock-gated controller sg13g2_buf_1 drives 70 lines (2636 to 5573 Ohm), sg13g2_buf_8 drives ``up_p10`` and ``down_bar_n2`` (362 to 718 Ohm) and a delay cell of the hold repair drives ``tsg_en``, with 1.5 to 17.5 fF and 29 to 86 Ohm of route. ``python3 -m hibsar.drive`` writes the table from a flow run, the command benches pick the corner by its name and the plain decks by vdd, and ``flow/run.sh`` fails when the table is stale. Every bench feeds vdd through 1 nH and 0.5 Ohm from 100 nF behind 2 Ohm, as it feeds the references. In the clean-clone CI run of commit 7cd454d every row that was met before still holds, and ``sampler_stress`` and ``sampler_boost_stress`` read 1.368 and 1.358 V at the fast corner (1.356 and 1.347 V before), because vdd itself reaches about 1.357 V on its wire there (Design failures, Sampler stress with vdd on its bond wire). Both rows were already out of reach at that corner. The comparator clock of ``top_leak``'s floating plates is still driven through 50 Ohm with 100 ps edges (pending list).
+     - ``convert``, ``staircase`` and ``model``; ``sampler_settle`` at every corner; ``dac_settle``; ``tsg`` and ``offset``, 20 samples each; ``top_leak``; ``flow``; ``tests/test_drive.py``. ``make crossings`` not rerun
    * - U7
      - ``top_leak`` counted 25 ns through the reset switch alone, while a top plate floats about 150 ns in a conversion with more devices on it.
      - medium
-     - The bench adds three plates that float from the sampling edge through 11 decisions of a clocked comparator, with the reset switch, the comparator and the disabled staircase generator on them, and that return to their starting level, so that only charge lost remains. The comparator's part is taken against its other input. ``float_charge_fc`` is the worst of the three, 0.35 fC at the fast corner, about 0.04 LSB (one LSB is about 4.3 fC on one top plate of 2.8 pF). The row keeps its 25 ns figure.
+     - The bench adds three plates that float from the sampling edge through 11 decisions of a clocked comparator, with the reset switch, the comparator and the disabled staircase generator on them, and that return to their starting level, so that only charge lost remains. The comparator's part is taken against its other input. ``float_charge_fc`` is the worst of the three, 0.31 fC at the fast corner, about 0.04 LSB (one LSB is about 4.3 fC on one top plate of 2.8 pF). The row keeps its 25 ns figure.
      - ``top_leak`` at the fast corner; ``make crossings``
    * - U8
      - ``pd_current`` read vdd only.
@@ -306,7 +306,7 @@ The plan's section on work beyond the specification (the macro's whole power, a 
    * - X1
      - Clock gating cannot bring the controller to 60 uW. A latch clock gate passes a rising and the next falling edge as one pulse, so the drive register still clocks in most cycles, and the flops left on the free clock alone draw tens of microwatts.
      - high
-     - Each capacitor group's drive flops, the ``code`` register, the results and the frame registers are clocked through their own latch clock gates on the frame schedule (Controller, Clock gating). The controller drew 2256 uW converting before gating and @@CTRL_UW@@ uW after, against 200 uW. With the clock running in power-down, where only the free clock toggles, it still draws @@CTRL_PD_UW@@ uW, of which about 71 uW are the delay buffers that balance the comparator clock gate against the gated registers. The three attempts are recorded (Design failures, Controller power), and the row stands as out of reach until the SAR loop is timed by the comparator's ready signal.
+     - Each capacitor group's drive flops, the ``code`` register, the results and the frame registers are clocked through their own latch clock gates on the frame schedule (Controller, Clock gating). The controller drew 2256 uW converting before gating and 621.6 uW after, against 200 uW. With the clock running in power-down, where only the free clock toggles, it still draws 228.7 uW, of which about 71 uW are the delay buffers that balance the comparator clock gate against the gated registers. The three attempts are recorded (Design failures, Controller power), and the row stands as out of reach until the SAR loop is timed by the comparator's ready signal.
      - ``flow`` (``controller_power_uw``); the row ``controller_power`` with its three attempt records; pending list
    * - X2
      - The power-down budget of the switched supply sums to about 1.15 uA, not 0.85 uA, and the dac_switch input inverters conduct with a mid-rail input.

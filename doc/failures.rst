@@ -24,8 +24,8 @@ Model gain taken at a large swing
 Boundary levels on a code threshold
    With the model corrected, a clean-clone run read a code error of 1 LSB at every corner, each time at one of the two levels across the segment boundary, while the residues of those frames matched the model within 9 uV at tt and slow. The two levels sat half an LSB on either side of the boundary. Because the boundary skips its missing codes, the next raw threshold lies one raw code beyond it, which is where the upper level sat, and a threshold of the output code fell there too. The levels are now the centres of the nearest output codes that lie wholly on either side of the boundary, and a unit test moves each by 0.3 LSB both ways without a change of code. ``convert`` then read 0 LSB at the fast corner (schematic, ``signoff sim signoff/hibsar.toml convert --corner fast``).
 
-Staircase count at the fast corner after the comparator change (row agreement, met at its limit)
-   In the clean-clone CI run of commit b88910e, with the quieter comparator, the ``staircase`` bench at the fast corner counted 2 missing codes where the model counts 1, so ``agreement`` reads 1 against its limit of 1 (0 in the run of commit 81fe795, with the former comparator). The array's gap is 2.43 codes there, so whether a repeat counts 1 or 2 depends on where the staircase's steps fall against the two raw thresholds beside mid-scale, and a small difference between the circuit and the model in the step (+0.5 %) or in the trip point moves the count by one. The difference in this run was not traced to one of them. The row holds without margin, and nothing was changed.
+Staircase count at the fast corner after the comparator change (row agreement, met)
+   In the clean-clone CI run of commit b88910e, with the quieter comparator, the ``staircase`` bench at the fast corner counted 2 missing codes where the model counts 1, so ``agreement`` read 1 against its limit of 1 (0 in the run of commit 81fe795, with the former comparator). The array's gap is 2.43 codes there, so whether a repeat counts 1 or 2 depends on where the staircase's steps fall against the two raw thresholds beside mid-scale, and a small difference between the circuit and the model in the step or in the trip point moves the count by one. In the clean-clone CI run of commit 7cd454d, with the controller's lines driven by its cells and vdd on its bond wire, the bench counts 1 against the model's 1 (step +1.3 % against the model), so ``agreement`` reads 0. Nothing was changed for it.
 
 Model statistics
 ----------------
@@ -261,6 +261,8 @@ CI time after the quieter comparator (31 to 42 minutes before, missed)
    The clean-clone run of commit 2ab7277 took 52.6 minutes, against 31.4 to 41.9 minutes in the three clean-clone runs before this work, and the run of commit 08d8288 took 54.0 minutes. The whole-circuit runs took as long as before (16.5 to 17.0 minutes for a conversion and 19.3 to 27.5 minutes for a staircase in the run of 2ab7277). What grew is the model bench, whose every mismatch run now also measures the integration gain in a second decision and the integration nodes' capacitance in an AC run for the reset noise, and whose comparator decides more slowly: its 21 runs took about 57 minutes of one core against about 41 before. The sign-off starts the model bench only once the staircase generator's 60 runs and the offset's 20 are done, about 32 minutes into the check in that run, so the model's 13 minutes from its first run to its last and the planted faults' 5 minutes after it set the end. A shorter model run would need the mismatch runs to take the noise from the run without mismatch, which the sign-off's benches cannot share, and the run stays above its earlier length.
 
    Counted from the times of the run folders of commit 08d8288, one chain sets the end. The six whole-circuit runs start together and hold six cores for 19 to 30 minutes, so the staircase generator's 60 runs get two cores until the conversions end, and they end 34 minutes in. The offset's 20 runs and the model's 20 mismatch runs follow. The model's run without mismatch starts about 37.5 minutes in and takes 8.7 minutes, 6.7 of them in the sampler's sine run, and the planted faults start after it, where ``bootstrap_cap_length`` repeats that run (7.8 minutes). The sampler's sine run now covers 25 frames at exactly 2.4 MHz (12 periods) in place of 32 frames at 2.34 MHz. On the deck of the slow corner that takes 21 % fewer time points (19,994 against 25,293, accepted and rejected) and 17 % less time side by side (434 s against 520 s, one thread each). The clean-clone run of commit b88910e took 69.3 minutes, but every run in it took longer than the same run in the run of 08d8288, including those whose decks did not change: 2.9 to 3.1 minutes for a mismatch draw of the model against 1.7 to 2.0, 26.3 to 26.8 minutes for a conversion against 19.4 to 20.1 (from the times of the run folders), and 9.6 minutes for the model's run without mismatch against 8.7 despite its shorter sine. The machine ran slower in that sitting, and the cut in the model's run is smaller than that spread, so the run stays above its earlier length. A second clean-clone run, of commit c5c9996, whose circuits, benches and configuration are those of b88910e, took 57.7 minutes with nothing else running on the machine. Single runs on this machine vary in speed with its load, so the lengths of separate CI runs carry a spread: the model's blocks deck of the slow corner took 84 s in the run of commit 08d8288 and 140 s alone in a later sitting.
+
+   The clean-clone run of commit 7cd454d (the clock-gated controller, its power measured in the ``flow`` bench, and every line and vdd driven as the macro has them) took 89.5 minutes. During most of it the machine also ran a transistor transient of the controller on one core and the session's other work.
 
 Where a whole-circuit frame spends its time
    ngspice's ``rusage`` on a four-frame deck of the whole circuit at tt gave 90 % of the time to evaluating devices, about 4,700 accepted and 2,000 rejected time points a frame, and 112 controller output edges a frame at 26 distinct times, none of them needless. ngspice lowers trtol to 1 when XSPICE devices are present, and that setting was kept. KLU was slower than the default solver on this deck. The 1 nH reference wire then doubled the time of a frame, and the damped decoupling and the single-stage drivers described above took it back. The four-frame deck was run side by side at tt in one sitting, each on one thread (schematic):

@@ -58,7 +58,7 @@ The run without mismatch adds the sampler and the sampled noise:
 Comparator noise
 ----------------
 
-ngspice has no periodic noise analysis, so the comparator's noise is an estimate. A transient of the comparator on 2.5 pF plates gives the integration window T, from the clock's rising edge to the moment the latch nodes leave ground (0.1 V), and the level that the input pair's drains reach by then. A ``.noise`` analysis then holds the comparator with its clock high, its drains at half that level and its latch nodes at ground, each through 1 MH, which sets the operating point. The inductors load the drains at the lowest frequencies, but the noise and the gain see the same load, so the input-referred density does not depend on them. The input-referred density of the drain difference is weighted by the integrate-and-dump response sinc\ :sup:`2`\ (pi f T) and integrated from 1 kHz to 1 THz. The reset devices leave kT/C on the two integration nodes when they open at the clock edge. An AC run gives each node's capacitance C with the clock high and the nodes on ground, and two decisions with 0.5 mV of input either way give the integration gain A, the split of the two nodes per volt of input when the latch nodes leave ground. The reset part referred to the input is sqrt(kT/C_p + kT/C_n) / \|A\|, and it adds to the ``.noise`` part in rms. The noise of the regenerative latch is not counted, because it is seen through the integration gain and more. In the CI run of commit b88910e the slow corner gave 157.4 uV from ``.noise`` over a window of 1.391 ns and 44.53 uV of reset noise (90.48 fF a node, gain -6.242), 163.6 uV in all without mismatch and 162.4 to 165.3 uV over the 20 draws.
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate. A transient of the comparator on 2.5 pF plates gives the integration window T, from the clock's rising edge to the moment the latch nodes leave ground (0.1 V), and the level that the input pair's drains reach by then. A ``.noise`` analysis then holds the comparator with its clock high, its drains at half that level and its latch nodes at ground, each through 1 MH, which sets the operating point. The inductors load the drains at the lowest frequencies, but the noise and the gain see the same load, so the input-referred density does not depend on them. The input-referred density of the drain difference is weighted by the integrate-and-dump response sinc\ :sup:`2`\ (pi f T) and integrated from 1 kHz to 1 THz. The reset devices leave kT/C on the two integration nodes when they open at the clock edge. An AC run gives each node's capacitance C with the clock high and the nodes on ground, and two decisions with 0.5 mV of input either way give the integration gain A, the split of the two nodes per volt of input when the latch nodes leave ground. The reset part referred to the input is sqrt(kT/C_p + kT/C_n) / \|A\|, and it adds to the ``.noise`` part in rms. The noise of the regenerative latch is not counted, because it is seen through the integration gain and more. In the CI run of commit 7cd454d the slow corner gave 157.4 uV from ``.noise`` over a window of 1.391 ns and 44.53 uV of reset noise (90.48 fF a node, gain -6.242), 163.6 uV in all without mismatch and 162.4 to 165.3 uV over the 20 draws.
 
 Measurements
 ------------
@@ -70,7 +70,7 @@ Comparison with the transistors
 
 The model without noise is compared with the whole circuit on two figures at every corner. The ``convert`` bench gives 18 levels to the whole circuit with the model's calibration word preloaded and compares each code with the model's, and the ``staircase`` bench runs 32 staircase steps across mid-scale and compares the circuit's Nmc with the model's.
 
-.. list-table:: Model without noise against the whole circuit (extracted array, every other block from its schematic), CI run of commit b88910e
+.. list-table:: Model without noise against the whole circuit (extracted array, every other block from its schematic), CI run of commit 7cd454d
    :header-rows: 1
 
    * - Figure
@@ -86,17 +86,17 @@ The model without noise is compared with the whole circuit on two figures at eve
      - 3
      - 2
    * - largest residue difference before the last decision (uV)
-     - 11.8
-     - 22.7
-     - 97.1
+     - 12.4
+     - 24.1
+     - 102.4
    * - Nmc of the circuit and of the model
      - 2 and 2
      - 2 and 2
-     - 2 and 1
+     - 1 and 1
    * - whole circuit's mean staircase step against the model's
-     - +0.8 %
-     - +1.8 %
-     - +0.5 %
+     - +1.7 %
+     - +2.0 %
+     - +1.3 %
 
 Each level sits at the centre of an output code, which spans two raw codes, so the level lies on a raw threshold. The raw code may then differ by one, or by three beside a segment boundary, where the raw code jumps over the missing codes, while the output code stays. The residue difference, about 0.1 code at calibration resolution at the fast corner, is what the model misses of the circuit's weights, and it stays below the half code that would move an output code.
 
@@ -108,7 +108,7 @@ Where the model is simpler than the circuit:
    * - Simplification
      - Cost, and the run that bounds it
    * - every node settled before a decision
-     - the 32-unit step leaves 0.006579 code at the slow corner (``dac_settle``), and the sampled plate is within 43.9 uV after 50 ns of track (``sampler_settle``)
+     - the 32-unit step leaves 0.007632 code at the slow corner (``dac_settle``), and the sampled plate is within 43.7 uV after 50 ns of track (``sampler_settle``)
    * - weights independent of the top plate's voltage
      - residue difference against the circuit before the last decision
    * - constant offset
@@ -118,4 +118,4 @@ Where the model is simpler than the circuit:
    * - white comparator noise, one draw a decision, from an estimate
      - the transistor runs have no noise, so the noise enters only through the model
    * - sampler distortion fitted at 2.400 MHz and applied at 2.401 MHz, no clock jitter
-     - the fit leaves 2.279 uV rms at the slow corner, and the harmonics it finds are 90 dB or more below the fundamental
+     - the fit leaves 2.198 uV rms at the slow corner, and the harmonics it finds are 90 dB or more below the fundamental
