@@ -717,15 +717,20 @@ power is that charge times vdd over the window. The run gives no figure unless
      - 669.3
      -
 
-The transient of 648 ns had not finished when this was written: after about
-100 minutes of one core on a shared machine it had reached 212 ns, about a
-third, so the check has no transistor figure yet and stands on the pending list.
-When it runs, it leaves out the wires' resistance, puts the couplings between
-nets to ground, and drives the input ports from ideal sources, which deliver the
-charge of the input pins and their nets that OpenSTA does not count either.
-OpenSTA takes the cells' internal power from the Liberty tables at the slews
-that it computes, where the transient has the cells' own short-circuit and
-internal currents.
+The transient of the conversion window has not finished. The run of 648 ns was
+stopped after about 97 minutes of one core, at 343 ns, to free the core for a CI
+run, and a whole run takes about 3.5 hours, so the check has no transistor figure
+for conversion yet and stands on the pending list. Two shorter windows before
+wake-up were compared by hand with the check's deck, outside CI, on the same
+layout: in reset with the clock running (10 to 35 ns) OpenSTA gives 253.6 uW and
+the transistors 201.7 uW (0.795 of it), and in power-down after the word load
+with the clock running (42.75 to 192.75 ns) 295.7 uW against 223.3 uW (0.755,
+and 221.7 uW with the trapezoidal rule at steps of 100 ps). Every output bit
+sampled there matched Icarus. The transient leaves out the wires' resistance,
+puts the couplings between nets to ground, and drives the input ports from ideal
+sources, whose pin and net charge OpenSTA does not count either. OpenSTA takes
+the cells' internal power from the Liberty tables at the slews that it computes,
+where the transient has the cells' own short-circuit and internal currents.
 
 Drive of the analog lines
 -------------------------
