@@ -10,7 +10,115 @@ from hibsar.measure import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
 VERILOG = (CASES / "drive_small.v").read_text()
-SPEF = (CASES / "drive_small.spef").read_text()
+# a small parasitics file written here for the reader's tests
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "small_ctrl"
+*VENDOR "hand-written test case"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 net1
+*2 net2
+*3 q
+*4 clk
+*5 pre
+*6 track
+*7 up_p[0]
+*8 up_p[1]
+*9 state\\$_DFF_PN0_
+*10 _1_
+*11 _2_
+*12 place3
+*13 output4
+*14 output5
+*15 output6
+
+*PORTS
+clk I
+pre O
+track O
+up_p[0] O
+up_p[1] O
+
+*D_NET *5 0.011172
+*CONN
+*P pre O
+*I *12:X O *D sg13g2_buf_8
+*CAP
+1 pre 0.00153013
+2 *12:X 0.00285948
+3 *5:8 0.00438961
+4 *5:8 *3 0.000273794
+5 *5:8 *6 0.00166712
+6 pre *7 0.000451886
+*RES
+1 *12:X *5:8 47.0776
+2 *5:8 pre 15.6992
+*END
+
+*D_NET *6 0.00375712
+*CONN
+*P track O
+*I *13:X O *D sg13g2_buf_1
+*CAP
+1 track 0.000812
+2 *13:X 0.000637
+3 *6:4 0.000641
+4 *5:8 *6 0.00166712
+*RES
+1 *13:X *6:4 46.1688
+2 *6:4 track 27.9904
+*END
+
+*D_NET *7 0.004672
+*CONN
+*P up_p[0] O
+*I *14:X O *D sg13g2_buf_1
+*CAP
+1 up_p[0] 0.00151
+2 *14:X 0.00092
+3 *7:3 0.001790114
+4 pre *7 0.000451886
+*RES
+1 *14:X *7:3 30.2
+2 *7:3 up_p[0] 12.5
+*END
+
+*D_NET *8 0.001
+*CONN
+*P up_p[1] O
+*I *15:X O *D sg13g2_buf_2
+*CAP
+1 up_p[1] 0.0004
+2 *15:X 0.0006
+*RES
+1 *15:X up_p[1] 20
+*END
+
+*D_NET *3 0.00347379
+*CONN
+*I *9:Q O *D sg13g2_dfrbpq_1
+*I *10:A I *D sg13g2_inv_1
+*I *12:A I *D sg13g2_buf_8
+*I *14:A I *D sg13g2_buf_1
+*CAP
+1 *9:Q 0.0011
+2 *3:2 0.0021
+3 *5:8 *3 0.000273794
+*RES
+1 *9:Q *3:2 10
+2 *3:2 *10:A 5
+3 *3:2 *12:A 7
+4 *3:2 *14:A 9
+*END
+"""
 SMALL_PORTS = ["pre", "track", "up_p0", "up_p1"]
 
 

@@ -8,7 +8,70 @@ from hibsar import kit as pdk
 from hibsar.measure import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
-SPEF = (CASES / "power_check_small.spef").read_text()
+# a small parasitics file written here for the reader's tests
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "small"
+*DATE "written by hand for tests/test_power_check.py"
+*VENDOR "hibsar"
+*PROGRAM "hand"
+*VERSION "1"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 _0_
+*2 sum\\.inner[0]
+*3 one
+*4 _1_
+*5 _2_
+*6 _4_
+
+*PORTS
+clk I
+d[0] I
+q[1] O
+
+*D_NET *1 0.0025
+*CONN
+*I *4:Y O *D sg13g2_nand2_1
+*I *5:D I *D sg13g2_dfrbpq_1
+*CAP
+1 *4:Y 0.001
+2 *5:D 0.0012
+3 *5:D *2:1 0.0003
+*RES
+1 *4:Y *5:D 40.5
+*END
+
+*D_NET *2 0.00175
+*CONN
+*I *4:B I *D sg13g2_nand2_1
+*CAP
+1 *2:1 0.00145
+2 *2:1 *5:D 0.0003
+*RES
+1 *2:1 *4:B 12
+*END
+
+*D_NET d[0] 0.004
+*CONN
+*P d[0] I
+*CAP
+1 d[0] 0.004
+*END
+
+*D_NET *3 0
+*CONN
+*I *6:L_HI O *D sg13g2_tiehi
+*CAP
+*END
+"""
 SMALL = (CASES / "gates_small.v").read_text()
 
 LOG = """time_ps clk rst_n pd cal cal_load cal_word_in cmp_p cmp_n
