@@ -243,9 +243,12 @@ synchroniser. During reset the outputs take the power-down levels, ``sleep``
 included, and ``dout``, ``raw``, ``dvalid``, ``cal_word``, ``cal_busy`` and
 ``cal_fail`` are zero. The input synchronisers reset high, so that a ``cal`` or
 ``cal_load`` level held through reset is not taken for a rising edge and the
-controller waits until ``pd`` is seen low. With ``pd`` low, the fifth rising edge
-after ``rst_n`` rises starts the first frame, and the controller then converts
-continuously.
+controller waits until ``pd`` is seen low. For the same reason a ``cal`` or
+``cal_load`` that is already high at the third rising edge after ``rst_n`` rises
+is ignored: the word stays 0 and no flag is set. Four clock cycles after the
+release are enough whatever the release's phase. With ``pd`` low, the fifth
+rising edge after ``rst_n`` rises starts the first frame, and the controller
+then converts continuously.
 
 Clock gating
 ------------

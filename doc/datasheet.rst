@@ -165,7 +165,7 @@ Power-down and wake-up. With pd high every bottom plate sits on vcm, the top pla
 
 Outputs. dout, raw, cal_word, cal_busy and cal_fail change only at a rising clock edge. dout and raw are loaded at the rising edge that starts cycle 15 and hold until the next frame's cycle 15, and dvalid is high for cycle 15, so the chip's logic takes the code at the next rising edge while dvalid is high. The controller's flow times every output to be valid at most 6.25 ns after the rising edge into 20 fF at its slow Liberty corner, and to change no earlier than that edge at its fast corner (controller reference, Constraints).
 
-Calibration word after reset. rst_n clears the calibration word to 0, so every reset must be followed by a calibration or a preload before the codes are used, because with w = 0 the output keeps every MSB boundary's missing codes. A preload takes cal_word_in at the third rising clock edge after cal_load rises, so cal_word_in must be stable from the rising cal_load for four clock cycles. pd, cal, cal_load and the release of rst_n are synchronised inside and need no timing to the clock.
+Calibration word after reset. rst_n clears the calibration word to 0, so every reset must be followed by a calibration or a preload before the codes are used, because with w = 0 the output keeps every MSB boundary's missing codes. A preload takes cal_word_in at the third rising clock edge after cal_load rises, so cal_word_in must be stable from the rising cal_load for four clock cycles. pd, cal, cal_load and the release of rst_n are synchronised inside and need no timing to the clock. cal and cal_load must still be low at the third rising clock edge after rst_n rises, which holds whatever the release's phase if they rise four clock cycles or more after it; a rise before that edge is ignored, leaves the word at 0 and sets no flag.
 
 References
 ----------

@@ -288,6 +288,11 @@ The macro as landed, with every row of the specification built and the array dra
      - low
      - The README and the datasheet say so where the rows are given.
      - README, datasheet
+   * - U15
+     - A ``cal`` or ``cal_load`` already high at the third rising clock edge after ``rst_n`` rises is ignored without a flag, which the datasheet did not say.
+     - medium
+     - Stated in the datasheet and the controller reference.
+     - datasheet; controller reference
 
 Review of the extensions
 ------------------------
