@@ -5,33 +5,15 @@
 
 module logic_tb;
 
-  localparam real PERIOD = 12.5;
+  `include "hibsar_ctrl_harness.svh"
+
   localparam int STEPS = 192;
   localparam int UP = 1;
   localparam int DOWN = 2;
-  localparam int NORMAL = 0;
-  localparam int PRESET = 1;
-  localparam int STEP = 2;
 
-  `include "hibsar_ctrl_inputs.svh"
-
-  `include "hibsar_ctrl_outputs.svh"
-
-  hibsar_ctrl dut (.*);
-
-  initial begin
-    #(PERIOD / 2);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD / 2);
-      clk = 1'b0;
-      #(PERIOD / 2);
-    end
-  end
+  `include "hibsar_ctrl_finish.svh"
 
   // checks, by group
-  int failures = 0;
-  int checks = 0;
   string group_name[0:15];
   int group_checks[0:15];
   int group_failures[0:15];
@@ -88,10 +70,7 @@ module logic_tb;
   // invariants at every clock edge
   `include "hibsar_ctrl_unknowns.svh"
 
-  function automatic bit asleep_ok();
-    return top_rst && hold_bar_p == '0 && hold_bar_n == '0 && up_p == '0 && down_bar_p == '1
-        && up_n == '0 && down_bar_n == '1 && !pre && !track && !cmp_clk && !tsg_en && !tsg_pulse;
-  endfunction
+  `include "hibsar_ctrl_asleep.svh"
 
   bit running = 1'b0;
 
@@ -764,20 +743,9 @@ module logic_tb;
     for (int i = 0; i <= groups; i++)
       $display("group %s: %0d checks, %0d failures", group_name[i], group_checks[i], group_failures[i]);
     $display("vectors played: %0d of %0d", vectors_done, vector_raw.size());
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $display("logic_tb done");
-    $finish;
+    finish_run("logic_tb");
   end
 
-  initial begin
-    #50ms;
-    failures++;
-    $display("FAIL: watchdog at %0.2f ns", $realtime);
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $display("logic_tb done");
-    $finish;
-  end
+  initial watchdog("logic_tb", 50ms);
 
 endmodule

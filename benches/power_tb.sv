@@ -5,34 +5,16 @@
 
 module power_tb;
 
-  localparam real PERIOD = 12.5;
+  `include "hibsar_ctrl_harness.svh"
+
   localparam int CYCLES = 16;
   localparam real SAMPLE = 3.0;
   localparam real DECIDE = 1.0;
   localparam real LEAD = 1.0;
-  localparam int NORMAL = 0;
-  localparam int PRESET = 1;
-  localparam int STEP = 2;
 
-  `include "hibsar_ctrl_inputs.svh"
-
-  `include "hibsar_ctrl_outputs.svh"
-
-  hibsar_ctrl dut (.*);
-
-  initial begin
-    #(PERIOD / 2);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD / 2);
-      clk = 1'b0;
-      #(PERIOD / 2);
-    end
-  end
+  `include "hibsar_ctrl_finish.svh"
 
   // checks
-  int failures = 0;
-  int checks = 0;
   string phase = "reset";
 
   task automatic fail(input string what);
@@ -44,10 +26,7 @@ module power_tb;
 
   `include "hibsar_ctrl_unknowns.svh"
 
-  function automatic bit asleep_ok();
-    return top_rst && hold_bar_p == '0 && hold_bar_n == '0 && up_p == '0 && down_bar_p == '1
-        && up_n == '0 && down_bar_n == '1 && !pre && !track && !cmp_clk && !tsg_en && !tsg_pulse;
-  endfunction
+  `include "hibsar_ctrl_asleep.svh"
 
   // the model's codes, in the order the frames come
   int normal_raw[$];
@@ -292,20 +271,9 @@ module power_tb;
     running = 1'b0;
     $display("frames_checked = %0d", frames_checked);
     $display("window_frames_checked = %0d", window_frames_checked);
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $display("power_tb done");
-    $finish;
+    finish_run("power_tb");
   end
 
-  initial begin
-    #1ms;
-    failures++;
-    $display("FAIL: watchdog at %0.2f ns", $realtime);
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $display("power_tb done");
-    $finish;
-  end
+  initial watchdog("power_tb", 1ms);
 
 endmodule
